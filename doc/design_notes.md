@@ -118,3 +118,9 @@ translinear loop saturated at slow_cold, 1.7 V.
 - `.option seed=N` after signoff's header does not change the mismatch draw, since the
   header's own seed comes first. Block decks that need other seeds carry their own copy
   of the header; the project's benches take the seed from signoff.
+
+## Linearity set
+
+## Core layout
+
+## Start-up, bias and corners
