@@ -2,10 +2,22 @@
 PYTHON ?= python3
 CONFIG := signoff/cenrad.toml
 
-.PHONY: check test stimulus stimulus-check signoff sine bench inl-full
+.PHONY: check test stimulus stimulus-check signoff sine bench inl-full layout layout-plot
 
 # what CI runs
-check: stimulus-check test signoff
+check: stimulus-check test layout signoff
+
+# the drawn core, from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	$(MAGIC) layout/cenrad_core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep -q "Generating output for cell cenrad_core" build/layout.log || (tail -20 build/layout.log; exit 1)
+	@echo "wrote build/layout/cenrad_core.gds"
+
+# a picture of the drawn core for the docs
+layout-plot: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py build/layout/cenrad_core.gds doc/plots/core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q
@@ -13,9 +25,11 @@ test:
 # the code lists that the transient benches play
 stimulus:
 	$(PYTHON) -m cenrad.stimulus
+	$(PYTHON) -m cenrad.startup
 
 stimulus-check:
 	$(PYTHON) -m cenrad.stimulus --check
+	$(PYTHON) -m cenrad.startup --check
 
 # every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -32,8 +46,15 @@ CORNER ?= tt
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Full INL and DNL through all 1024 codes, too long for CI: eight parts side by side
-INL_RUNS := build/signoff/cenrad_inl.sim.inl/spec/inl
+# Full INL and DNL through all 1024 codes, too long for CI: eight parts side by side.
+# SAMPLES=2 plays mismatch samples 1 and 2 (signoff takes no single sample beside
+# --at), each the same draw as that sample of the inl bench. INL_FLAGS=--schematic
+# keeps the core schematic once it is drawn.
+SAMPLES ?= 0
+INL_JOBS ?= 8
+INL_FLAGS ?=
+INL_OUT ?= build/signoff/cenrad_inl.sim.inl
 inl-full:
-	signoff sim long/cenrad_inl.toml inl --corner $(CORNER) --samples 0 --at chunk=0,1,2,3,4,5,6,7
-	$(PYTHON) -m cenrad.post inl $(INL_RUNS)/$(CORNER)_chunk_*
+	signoff sim long/cenrad_inl.toml inl --corner $(CORNER) --samples $(SAMPLES) -j $(INL_JOBS) \
+		--at chunk=0,1,2,3,4,5,6,7 --out $(INL_OUT) $(INL_FLAGS)
+	$(PYTHON) -m cenrad.post sweep $(INL_OUT)/spec/inl/$(CORNER)_*chunk_*

@@ -1,4 +1,4 @@
-Cenrad switch drops: I*Ron of every leg and of the terminating dummy
+Cenrad switch drops (I*Ron of every leg and of the terminating dummy), servo residual and bias pin margins
 .include environment.inc
 .include ../spice/cenrad_taps.sp
 .include static_code.inc
@@ -45,6 +45,8 @@ echo "drop_p8_uv = $&drop_p8_uv"
 echo "drop_p9_uv = $&drop_p9_uv"
 echo "drop_t_uv = $&drop_t_uv"
 echo "drop_spread_p_uv = $&drop_spread_p_uv"
+let vg_code0_uv = (v(xdac.vgp) - v(xdac.vgn)) * 1e6
+echo "vg_code0_uv = $&vg_code0_uv"
 
 * every leg on vgn
 alter vcode dc=1023
@@ -82,5 +84,26 @@ echo "drop_n7_uv = $&drop_n7_uv"
 echo "drop_n8_uv = $&drop_n8_uv"
 echo "drop_n9_uv = $&drop_n9_uv"
 echo "drop_spread_n_uv = $&drop_spread_n_uv"
+let vg_code1023_uv = (v(xdac.vgp) - v(xdac.vgn)) * 1e6
+echo "vg_code1023_uv = $&vg_code1023_uv"
+
+* bias pins, and their margin over each mirror's compliance (the cascode's source
+* plus its vdsat, or the plain mirror's vdsat)
+let bias_amp_p_v = v(xdac.ibamp_p)
+let bias_amp_n_v = v(xdac.ibamp_n)
+let bias_servo_v = v(xdac.ibservo)
+let bias_drv_v = v(xdac.ibdrv)
+let margin_amp_p_v = bias_amp_p_v - v(xdac.xbias.sap) - @m.xdac.xbias.xmapc.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_amp_n_v = bias_amp_n_v - v(xdac.xbias.san) - @m.xdac.xbias.xmanc.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_servo_v = bias_servo_v - v(xdac.xbias.ssv) - @m.xdac.xbias.xmsvc.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_drv_v = bias_drv_v - @m.xdac.xbias.xmdr.msky130_fd_pr__nfet_01v8[vdsat]
+echo "bias_amp_p_v = $&bias_amp_p_v"
+echo "bias_amp_n_v = $&bias_amp_n_v"
+echo "bias_servo_v = $&bias_servo_v"
+echo "bias_drv_v = $&bias_drv_v"
+echo "margin_amp_p_v = $&margin_amp_p_v"
+echo "margin_amp_n_v = $&margin_amp_n_v"
+echo "margin_servo_v = $&margin_servo_v"
+echo "margin_drv_v = $&margin_drv_v"
 .endc
 .end

@@ -1,25 +1,20 @@
-Cenrad INL and DNL, DC sweep through the codes
+Cenrad linearity set: code 0, the single bits and the bit pairs in one transient, clock held low
 .include environment.inc
 .include ../spice/cenrad_taps.sp
-.include static_code.inc
+.include stimulus/inl.inc
+.save v(outp) v(outn) v(xdac.vgp) v(xdac.vgn)
 
-* Every DC point of the whole circuit is solved afresh here, which takes seconds, so
-* the sweep runs as eight parts of 128 codes (chunk 0 to 7) side by side.
-.param chunk=0
-.csparam first_code = {chunk*128}
-.csparam last_code = {chunk*128 + 127}
+* The holds are static, so the steps grow to the 1 us limit. The trapezoidal rule
+* rings from step to step there (hundreds of uV on vgp - vgn), so Gear is used.
+.options method=gear
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vcode $&first_code $&last_code 1
+tran 5n $&tstop 0 1u
 let vout = v(outp) - v(outn)
-wrdata inl.txt vout
-
-* servo residual over the sweep
-let residual = abs(v(xdac.vgp) - v(xdac.vgn))
-let residual_uv = vecmax(residual) * 1e6
-echo "vg_residual_uv = $&residual_uv"
+let vg = v(xdac.vgp) - v(xdac.vgn)
+wrdata inl_set.txt vout vg
 .endc
 .end

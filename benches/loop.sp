@@ -1,4 +1,4 @@
-Cenrad loop gains: amp N at code 0, amp P at code 1023, and the servo
+Cenrad loop gains: amp N at code 0, amp P at code 1023, the servo and the tail replicas
 .include environment.inc
 
 * The amplifier loops are swept from 10 kHz up. Below about 1 kHz the servo holds vgn
@@ -51,5 +51,31 @@ alter @i.xdac.xnull.iinj[acmag]=1
 ac dec 20 0.01 100meg
 let iprobe = i(v.xdac.xnull.vinj)
 wrdata loop_servo_i.txt iprobe
+alter @i.xdac.xnull.iinj[acmag]=0
+
+* tail replica of amp N, broken at its gate
+alter @v.xdac.xrep_n.vinj[acmag]=1
+ac dec 20 10 1g
+let vreturn = v(xdac.xrep_n.tap_probe)
+let vsense = v(xdac.tailgate_n)
+wrdata loop_rep_n_v.txt vreturn vsense
+alter @v.xdac.xrep_n.vinj[acmag]=0
+alter @i.xdac.xrep_n.iinj[acmag]=1
+ac dec 20 10 1g
+let iprobe = i(v.xdac.xrep_n.vinj)
+wrdata loop_rep_n_i.txt iprobe
+alter @i.xdac.xrep_n.iinj[acmag]=0
+
+* tail replica of amp P
+alter @v.xdac.xrep_p.vinj[acmag]=1
+ac dec 20 10 1g
+let vreturn = v(xdac.xrep_p.tap_probe)
+let vsense = v(xdac.tailgate_p)
+wrdata loop_rep_p_v.txt vreturn vsense
+alter @v.xdac.xrep_p.vinj[acmag]=0
+alter @i.xdac.xrep_p.iinj[acmag]=1
+ac dec 20 10 1g
+let iprobe = i(v.xdac.xrep_p.vinj)
+wrdata loop_rep_p_i.txt iprobe
 .endc
 .end

@@ -2,7 +2,9 @@
 
 Run as `python3 -m cenrad.post BENCH [--dir RUN_FOLDER]`; the folder defaults to
 $SIGNOFF_DIR. Prints one `name = value` line a figure and exits non-zero when a table
-is missing or not what the deck writes.
+is missing or not what the deck writes. `sweep PART...` reads the full INL sweep of
+long/cenrad_inl.toml, and `compare --dir INL_RUN PART...` sets the inl bench's rebuilt
+codes against such a sweep.
 """
 
 import argparse
@@ -12,26 +14,46 @@ import sys
 
 import numpy as np
 
-from cenrad import linearity, loopgain, settling, spectrum, stimulus
+from cenrad import linearity, loopgain, rebuild, settling, spectrum, startup, stimulus
 from cenrad.waveform import WaveformError, read_table
 
 
-def inl_levels(folders):
-    """The output at every code, in code order, from a sweep run in parts (one folder
-    a part); fails unless the parts hold each code exactly once."""
+def sweep_codes(folders):
+    """The codes and output levels of a sweep run in parts (one folder a part), or of
+    the operating points of long/cenrad_inl.toml's inl_points bench, in code order;
+    fails when two parts hold the same code."""
     codes, levels = [], []
     for folder in folders:
-        table = read_table(pathlib.Path(folder) / "inl.txt", ["vout"])
+        folder = pathlib.Path(folder)
+        points = sorted(folder.glob("point_*"))
+        if points and not (folder / "inl.txt").exists():
+            # operating points of the inl_points deck, one file a code
+            for path in points:
+                code = path.name.removeprefix("point_")
+                if not code.isdigit():
+                    raise WaveformError(f"{path}: not named point_CODE")
+                codes.append(np.array([int(code)]))
+                levels.append(read_table(path, ["vout", "vg"], rows=1)["vout"])
+            continue
+        table = read_table(folder / "inl.txt", ["vout"])
         codes.append(np.rint(table["v-sweep"]).astype(int))
         levels.append(table["vout"])
     codes, levels = np.concatenate(codes), np.concatenate(levels)
     order = np.argsort(codes, kind="stable")
     codes, levels = codes[order], levels[order]
+    if np.any(np.diff(codes) == 0):
+        raise WaveformError(f"the parts hold {len(codes)} codes, not each of 0 to 1023 once (some twice)")
+    return codes, levels
+
+
+def inl_levels(folders):
+    """The output at every code, in code order, from a sweep run in parts; fails unless
+    the parts hold each code exactly once."""
+    codes, levels = sweep_codes(folders)
     if not np.array_equal(codes, np.arange(linearity.CODES)):
         missing = sorted(set(range(linearity.CODES)) - set(codes.tolist()))
         raise WaveformError(
-            f"the parts hold {len(codes)} codes, not each of 0 to 1023 once"
-            + (f" (missing from {missing[0]})" if missing else " (some twice)")
+            f"the parts hold {len(codes)} codes, not each of 0 to 1023 once (missing from {missing[0]})"
         )
     return levels
 
@@ -50,6 +72,128 @@ def inl_parts(folders):
 
 def transient(folder, name, columns, count):
     return read_table(folder / f"{name}.txt", columns, last=stimulus.stop_time(count))
+
+
+def inl_set(folder):
+    """Output and vgp - vgn at the end of each code's hold, in the order played, and
+    how far the output moved over the hold's last SETTLE_WINDOW."""
+    codes = stimulus.inl_order()
+    stop = len(codes) * stimulus.HOLD_TIME
+    table = read_table(pathlib.Path(folder) / "inl_set.txt", ["vout", "vg"], last=stop)
+    time = table["time"]
+    end = [stimulus.held_sample_time(k) for k in range(len(codes))]
+    before = [stimulus.held_sample_time(k, stimulus.SETTLE_WINDOW) for k in range(len(codes))]
+    vout = np.array([settling.value_at(time, table["vout"], when) for when in end])
+    return {
+        "codes": np.array(codes),
+        "vout": vout,
+        "vg": np.array([settling.value_at(time, table["vg"], when) for when in end]),
+        "hold_change": vout - np.array([settling.value_at(time, table["vout"], when) for when in before]),
+    }
+
+
+def inl_rebuilt(folder):
+    """The played set and checks, and all 1024 codes rebuilt from the set."""
+    played = inl_set(folder)
+    count = len(rebuild.set_codes())
+    result = rebuild.rebuild(played["codes"][:count], played["vout"][:count], played["vg"][:count])
+    return played, count, result["levels"], result
+
+
+def inl(folder):
+    played, count, levels, result = inl_rebuilt(folder)
+    summary = linearity.summary(levels)
+    lsb = summary["lsb_v"]
+    # Each check is compared at the vgp - vgn it was played with, since vgp - vgn
+    # drifts with time over the record rather than with the output.
+    checks = played["codes"][count:]
+    rebuilt = rebuild.played_check(result, checks, played["vg"][count:])
+    error, index = linearity.worst((rebuilt - played["vout"][count:]) / lsb)
+    change, moved = linearity.worst(played["hold_change"] / lsb)
+    return {
+        "inl_lsb": summary["inl_lsb"],
+        "inl_code": summary["inl_code"],
+        "dnl_lsb": summary["dnl_lsb"],
+        "dnl_code": summary["dnl_code"],
+        "vg_residual_uv": float(np.max(np.abs(played["vg"][:count]))) * 1e6,
+        "vg_slope_uv_per_v": result["vg_slope"] * 1e6,
+        "rebuild_err_lsb": error,
+        "rebuild_err_code": checks[index],
+        "hold_change_lsb": change,
+        "hold_change_code": played["codes"][moved],
+        "lsb_uv": lsb * 1e6,
+    }
+
+
+def compare(folder, parts):
+    """The rebuilt set against a sweep of the same circuit, code by code.
+
+    The sweep may leave parts out, but it must hold codes 0 and 1023, whose line sets
+    the LSB of both the level and the INL differences.
+    """
+    codes, swept = sweep_codes(parts)
+    if codes[0] != 0 or codes[-1] != linearity.CODES - 1:
+        raise WaveformError("the sweep must hold codes 0 and 1023, whose line sets the LSB")
+    played, count, levels, _ = inl_rebuilt(folder)
+    lsb = (swept[-1] - swept[0]) / (linearity.CODES - 1)
+    difference, place = linearity.worst((levels[codes] - swept) / lsb)
+
+    # INL of both against their own endpoint lines
+    rebuilt_inl, _, _ = linearity.endpoint_errors(levels)
+    swept_inl = (swept - swept[0]) / lsb - codes
+    inl_difference, inl_place = linearity.worst(rebuilt_inl[codes] - swept_inl)
+
+    held = np.isin(played["codes"], codes)
+    at = np.searchsorted(codes, played["codes"][held])
+    played_difference, played_place = linearity.worst((played["vout"][held] - swept[at]) / lsb)
+    figures = {
+        "sweep_codes": len(codes),
+        "diff_lsb": difference,
+        "diff_code": codes[place],
+        "inl_diff_lsb": inl_difference,
+        "inl_diff_code": codes[inl_place],
+        "played_diff_lsb": played_difference,
+        "played_diff_code": played["codes"][held][played_place],
+        "set_inl_lsb": linearity.summary(levels)["inl_lsb"],
+        "set_dnl_lsb": linearity.summary(levels)["dnl_lsb"],
+    }
+    if len(codes) == linearity.CODES:
+        reference = linearity.summary(swept)
+        figures.update({
+            "sweep_inl_lsb": reference["inl_lsb"],
+            "sweep_inl_code": reference["inl_code"],
+            "sweep_dnl_lsb": reference["dnl_lsb"],
+            "sweep_dnl_code": reference["dnl_code"],
+        })
+    return figures
+
+
+CORE_CHECKS = [171, 511, 512, 852, 1023]
+
+
+def core(folder):
+    """The drawn core alone: every code's steered current rebuilt from the set that
+    its .dc plays, and the played check codes against the rebuild."""
+    codes = rebuild.set_codes() + CORE_CHECKS
+    table = read_table(folder / "core.txt", ["played", "idiff"], rows=len(codes))
+    played = np.rint(table["played"]).astype(int)
+    if not np.array_equal(played, codes):
+        raise WaveformError(f"{folder / 'core.txt'}: the codes played are not the linearity set and checks")
+    count = len(rebuild.set_codes())
+    v0, single, pair = rebuild.quadratic_form(played[:count], table["idiff"][:count])
+    levels = rebuild.evaluate(v0, single, pair)
+    summary = linearity.summary(levels)
+    lsb = summary["lsb_v"]
+    error, index = linearity.worst((levels[CORE_CHECKS] - table["idiff"][count:]) / lsb)
+    return {
+        "dnl_lsb": summary["dnl_lsb"],
+        "dnl_code": summary["dnl_code"],
+        "inl_lsb": summary["inl_lsb"],
+        "inl_code": summary["inl_code"],
+        "rebuild_err_lsb": error,
+        "rebuild_err_code": CORE_CHECKS[index],
+        "lsb_na": lsb * 1e9,
+    }
 
 
 def settle(folder):
@@ -85,13 +229,22 @@ def sine_samples(folder):
 
 def sine(folder):
     samples = sine_samples(folder)
+    codes = stimulus.sine_codes()
     return {
         "sfdr_db": spectrum.sfdr_db(samples, stimulus.SINE_CYCLES),
         "spur_bin": spectrum.worst_spur_bin(samples, stimulus.SINE_CYCLES),
+        "sfdr_error_db": spectrum.error_sfdr_db(samples, codes, stimulus.SINE_CYCLES),
+        "error_spur_bin": spectrum.error_spur_bin(samples, codes, stimulus.SINE_CYCLES),
     }
 
 
-LOOPS = {"n": "amp N at code 0", "p": "amp P at code 1023", "servo": "servo"}
+LOOPS = {
+    "n": "amp N at code 0",
+    "p": "amp P at code 1023",
+    "servo": "servo",
+    "rep_n": "amp N's tail replica",
+    "rep_p": "amp P's tail replica",
+}
 
 
 def loop(folder):
@@ -110,20 +263,24 @@ def loop(folder):
     return figures
 
 
-BENCHES = {"settle": settle, "func": func, "sine": sine, "loop": loop}
+BENCHES = {"settle": settle, "func": func, "sine": sine, "loop": loop, "startup": startup.figures, "inl": inl, "core": core}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its tables.")
-    parser.add_argument("bench", choices=sorted(BENCHES) + ["inl"])
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["sweep", "compare"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the bench's run folder")
-    parser.add_argument("parts", nargs="*", help="inl: the run folder of every part of the sweep")
-    arguments = parser.parse_args(argv)
+    parser.add_argument("parts", nargs="*", help="sweep, compare: the run folder of every part of the full sweep")
+    arguments = parser.parse_intermixed_args(argv)
     try:
-        if arguments.bench == "inl":
-            if not arguments.parts:
-                parser.error("inl needs the run folders of its parts")
+        if arguments.bench in ("sweep", "compare") and not arguments.parts:
+            parser.error(f"{arguments.bench} needs the run folders of the sweep's parts")
+        if arguments.bench == "sweep":
             figures = inl_parts(arguments.parts)
+        elif arguments.bench == "compare":
+            if not arguments.dir:
+                parser.error("compare needs the inl bench's run folder in --dir")
+            figures = compare(pathlib.Path(arguments.dir), arguments.parts)
         else:
             if not arguments.dir:
                 parser.error("no run folder: give --dir or set SIGNOFF_DIR")

@@ -42,3 +42,49 @@ def worst_spur_bin(samples, cycles):
     power[0] = 0
     power[cycles] = 0
     return int(np.argmax(power))
+
+
+def endpoint_error(samples, codes):
+    """The samples less the ideal codes on their own line.
+
+    The line's gain and offset come from a least-squares fit of the samples to the
+    codes, so only the circuit's own error is left, not the codes' rounding.
+    """
+    samples = np.asarray(samples, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if samples.shape != codes.shape or samples.ndim != 1:
+        raise SpectrumError(f"{samples.size} samples for {codes.size} codes")
+    if not np.all(np.isfinite(samples)):
+        raise SpectrumError("a sample is not finite")
+    if np.ptp(codes) == 0:
+        raise SpectrumError("the codes do not move")
+    gain, offset = np.polyfit(codes, samples, 1)
+    return samples - (gain * codes + offset)
+
+
+def error_spectrum(samples, codes, cycles):
+    """Power of the fundamental of the samples, and the error's power in every bin
+    from 1 to N/2 with the fundamental's bin cleared."""
+    error = endpoint_error(samples, codes)
+    sfdr_db(samples, cycles)  # refuses a record that does not hold the sine
+    signal = np.abs(np.fft.rfft(np.asarray(samples, dtype=float))[cycles]) ** 2
+    power = np.abs(np.fft.rfft(error)) ** 2
+    power[0] = 0
+    power[cycles] = 0
+    return signal, power
+
+
+def error_sfdr_db(samples, codes, cycles):
+    """SFDR in dB of the circuit's own error: the record's fundamental against the
+    largest spur of the samples less the ideal codes on the fitted line."""
+    signal, power = error_spectrum(samples, codes, cycles)
+    spur = np.max(power)
+    if spur <= 0:
+        return float("inf")
+    return float(10 * np.log10(signal / spur))
+
+
+def error_spur_bin(samples, codes, cycles):
+    """Bin of the error's largest spur, for reports."""
+    _, power = error_spectrum(samples, codes, cycles)
+    return int(np.argmax(power))

@@ -1,5 +1,5 @@
 * cenrad_amp: three-stage nested-Miller amplifier for the I-V converters
-.subckt cenrad_amp inp inn nullp nulln out ib vdd vss
+.subckt cenrad_amp inp inn nullp nulln out ib bt btg vdd vss
 
 * bias from the 10 uA pin current
 xmb0 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA, the density every ib mirror copies
@@ -12,8 +12,10 @@ xmb6 cp cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 ad=0.812 as=0.812 pd=6.
 
 * tail bias by a replica of one input device
 * The tail sits about 30 mV under vdd at slow_cold, so its reference runs at the same drain voltage.
+* The loop leaves the cell at bt and returns at btg, so that the loop bench can break it
+* in the top level's tap wire like the other loops.
 xmb9 bt bn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
-xmbt rt bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ quarter of xmt1
+xmbt rt btg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ quarter of xmt1
 xmrep bt inp rt rt sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ half of xm1a, same density
 xcbt vdd bt sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, dominant pole of the replica loop
 

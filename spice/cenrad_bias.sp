@@ -1,4 +1,4 @@
-* cenrad_bias: 10 uA bench current into cascoded NMOS mirrors that sink each block's bias
+* cenrad_bias: 10 uA bench current into NMOS mirrors that sink each block's bias
 
 .subckt cenrad_bias ibias ibamp_p ibamp_n ibservo ibdrv vdd vss
 
@@ -35,7 +35,9 @@ xmsv1 ssv ibias ssv2 vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 xmsv2 ssv2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ibdrv, 5 uA
-xmdrc ibdrv vcas sdr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.80 as=5.80 pd=40.58 ps=40.58
-xmdr sdr ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.80 as=5.80 pd=40.58 ps=40.58
+* A plain mirror. The driver's pfet_01v8 diode needs about 1.24 V at slow_cold and
+* leaves this pin near 0.45 V, less than 0.2 V above a cascode's compliance (its
+* source plus vdsat, about 0.29 V).
+xmdr ibdrv ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.80 as=5.80 pd=40.58 ps=40.58
 
 .ends cenrad_bias

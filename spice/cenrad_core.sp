@@ -30,9 +30,16 @@ xrfn outn vgn vss cenrad_core_unit
 * About 7 pF across each unit. They sit here rather than in the amplifier so that
 * the loop bench's break at the tap cuts every feedback path, and they hold the
 * loop's high-frequency feedback factor up at the mid codes, where up to ten legs
-* of ladder capacitance hang on a virtual ground.
-xcfp outp vgp sky130_fd_pr__cap_mim_m3_1 w=59 l=59
-xcfn outn vgn sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+* of ladder capacitance hang on a virtual ground. Each is four 29.5 um squares with
+* the area of one 59 um square, since the kit's generator draws no side over 30 um.
+xcfp1 outp vgp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xcfp2 outp vgp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xcfp3 outp vgp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xcfp4 outp vgp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xcfn1 outn vgn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xcfn2 outn vgn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xcfn3 outn vgn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xcfn4 outn vgn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 
 * series units
 xs9 vref rung8 vss cenrad_core_unit

@@ -23,9 +23,12 @@ xgates
 + gn5 gnb5 gp5 gpb5 gn6 gnb6 gp6 gpb6 gn7 gnb7 gp7 gpb7 gn8 gnb8 gp8 gpb8 gn9 gnb9 gp9 gpb9
 + vss cenrad_gate_wires
 
-* I-V converters; amp P's null port rests on vcm
-xampp vcm_ampp vgp_ampp vcm_ampp vcm_ampp outp ibamp_p vdd vss cenrad_amp
-xampn vcm_ampn vgn_ampn null_ampn vcm_ampn outn ibamp_n vdd vss cenrad_amp
+* I-V converters; amp P's null port rests on vcm, and each tail replica loop closes
+* through a tap wire
+xampp vcm_ampp vgp_ampp vcm_ampp vcm_ampp outp ibamp_p tail_p tailgate_p vdd vss cenrad_amp
+xampn vcm_ampn vgn_ampn null_ampn vcm_ampn outn ibamp_n tail_n tailgate_n vdd vss cenrad_amp
+xrep_p tail_p tailgate_p vss cenrad_tap_wire length=20
+xrep_n tail_n tailgate_n vss cenrad_tap_wire length=20
 
 * virtual-ground servo and bias
 xservo vgp_servo vgn_servo vcm null ibservo vdd vss cenrad_servo

@@ -68,4 +68,19 @@ xmlpc null dn pd sp sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.80 as=34.80 pd=2
 xcint1 null vss sky130_fd_pr__cap_mim_m3_1 w=141 l=142
 xcint2 null vss sky130_fd_pr__cap_mim_m3_1 w=141 l=142
 
+* power-on hold
+* From power-up the gate clamps null to vcm, where it settles in operation, until a
+* tiny copy of ib has charged the timer capacitor past the inverter's threshold,
+* 0.5 to 0.7 ms after power-up. Left alone, the integrator would start at 0 V
+* with the null port saturated and take 9 to 12 ms to lock. Once open, the gate sits
+* with only the servo's trim (tens of mV) across it.
+xmtim timer ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 nA, 1/400 of xmpb
+xctim timer vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF; at 2 pF the gate opened before the servo itself had settled
+xhold_n hold timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crossover current on the slow ramp
+xhold_p hold timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhold_n
+xholdb_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhold_n
+xholdb_p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhold_n
+xclamp_n null hold vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charges 80 pF in a few us
+xclamp_p null holdb vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xclamp_n
+
 .ends cenrad_servo

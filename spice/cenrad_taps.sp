@@ -1,4 +1,4 @@
-* Wires from a star tap to a sensing input of the Cenrad top level
+* Tap wires of the Cenrad top level: star taps to sensing inputs, and the tail replica loops
 
 * The loop bench swaps this file for one that breaks each loop at these wires.
 .subckt cenrad_tap_wire tap input vss length=100

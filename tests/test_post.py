@@ -24,7 +24,7 @@ def test_inl_from_parts_finds_a_step_at_a_part_boundary(tmp_path, capsys):
     levels[512:] += 0.25 / 1024
     parts = write_parts(tmp_path, levels)
     # the parts may come in any order
-    assert post.main(["inl"] + parts[::-1]) == 0
+    assert post.main(["sweep"] + parts[::-1]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["dnl_lsb"]) == pytest.approx(0.25, abs=2e-3)
     assert int(float(printed["dnl_code"])) == 512
@@ -32,13 +32,13 @@ def test_inl_from_parts_finds_a_step_at_a_part_boundary(tmp_path, capsys):
 
 def test_inl_with_a_part_missing_fails(tmp_path, capsys):
     parts = write_parts(tmp_path, -0.5 + np.arange(1024) / 1024)
-    assert post.main(["inl"] + parts[:-1]) == 1
+    assert post.main(["sweep"] + parts[:-1]) == 1
     assert "missing from 896" in capsys.readouterr().err
 
 
 def test_truncated_table_fails_with_a_message(tmp_path, capsys, cases):
     (tmp_path / "inl.txt").write_text((cases / "inl_truncated.txt").read_text())
-    assert post.main(["inl", str(tmp_path)]) == 1
+    assert post.main(["sweep", str(tmp_path)]) == 1
     assert "cut short" in capsys.readouterr().err
 
 
@@ -74,12 +74,12 @@ def write_loop(folder, name, second_pole):
     table(folder / f"loop_{name}_i.txt", [("iprobe", i_vinj)])
 
 
-@pytest.mark.parametrize("poles", [(2e6, 20e6, 20e6), (20e6, 20e6, 2e6), (20e6, 2e6, 20e6)])
-def test_loop_bench_reports_the_lowest_margin_whichever_loop_has_it(tmp_path, capsys, poles):
-    for name, pole in zip(["n", "p", "servo"], poles):
-        write_loop(tmp_path, name, pole)
+@pytest.mark.parametrize("low", range(len(post.LOOPS)))
+def test_loop_bench_reports_the_lowest_margin_whichever_loop_has_it(tmp_path, capsys, low):
+    for place, name in enumerate(post.LOOPS):
+        write_loop(tmp_path, name, 2e6 if place == low else 20e6)
     assert post.main(["loop", "--dir", str(tmp_path)]) == 0
     printed = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-    margins = [printed["pm_n_deg"], printed["pm_p_deg"], printed["pm_servo_deg"]]
+    margins = [printed[f"pm_{name}_deg"] for name in post.LOOPS]
     assert printed["pm_deg"] == min(margins)
-    assert margins.index(min(margins)) == poles.index(2e6)
+    assert margins.index(min(margins)) == low

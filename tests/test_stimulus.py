@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cenrad import stimulus
+from cenrad import rebuild, stimulus
 
 
 def level_at(points, when):
@@ -48,6 +48,43 @@ def test_sine_codes():
 def test_carry_sequence_spans_the_range():
     assert stimulus.CARRY_SEQUENCE[0] == 0 and stimulus.CARRY_SEQUENCE[-1] == 1023
     assert len(stimulus.CARRY_SEQUENCE) == 32
+
+
+def test_inl_list_plays_the_set_once_then_the_checks():
+    order = stimulus.inl_order()
+    count = len(rebuild.set_codes())
+    assert count == 56
+    assert sorted(order[:count]) == sorted(set(order[:count]))
+    assert set(order[:count]) == {0} | {1 << k for k in range(10)} | {(1 << j) | (1 << k) for j in range(10) for k in range(j)}
+    assert order[count:] == stimulus.CHECK_CODES
+    assert order[0] != 0
+
+
+def pwl_points(text, bit):
+    line = next(line for line in text.splitlines() if line.startswith(f"vd{bit} "))
+    fields = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    times = [float(value.rstrip("n")) * 1e-9 for value in fields[0::2]]
+    levels = [1.0 if value == "{vdd}" else 0.0 for value in fields[1::2]]
+    return times, levels
+
+
+def test_held_list_plays_each_code_through_its_hold_with_the_clock_low():
+    codes = [5, 1023, 0, 512]
+    text = stimulus.held_sources("trial", codes)
+    assert "vclk clk_source 0 0" in text
+    for k, code in enumerate(codes):
+        for when in (stimulus.held_update_time(k) + 2 * stimulus.EDGE,
+                     stimulus.held_sample_time(k, stimulus.SETTLE_WINDOW), stimulus.held_sample_time(k)):
+            bits = [np.interp(when, *pwl_points(text, bit)) for bit in range(stimulus.BITS)]
+            assert sum(int(round(level)) << bit for bit, level in enumerate(bits)) == code
+    assert f".csparam tstop = {4 * stimulus.HOLD_TIME:.9g}" in text
+
+
+def test_held_samples_fall_late_in_their_own_hold():
+    for k in range(3):
+        start, end = stimulus.held_update_time(k), stimulus.held_update_time(k + 1)
+        before, last = stimulus.held_sample_time(k, stimulus.SETTLE_WINDOW), stimulus.held_sample_time(k)
+        assert start + stimulus.HOLD_TIME / 2 < before < last < end
 
 
 def test_out_of_range_code_is_refused():

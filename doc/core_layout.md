@@ -1,21 +1,195 @@
-# Core layout rules
+# Core layout
 
 The core (ladder, feedback units and switch array, without the drivers) is the one
-block that is drawn. It is not drawn yet. These rules bind the layout when it is.
+block that is drawn. `make layout` runs layout/cenrad_core.tcl in Magic, which places
+the kit's generated devices and draws every wire, and writes
+build/layout/cenrad_core.gds in about 5 s. `make layout-plot` draws the picture below
+with KLayout.
 
-The 33 resistor units are placed common-centroid with a ring of dummy units, so that a
-linear gradient across the array cancels between the legs. Each switch unit sits beside
-its leg, and each side of the array is wired in a star: every leg runs its own wire to
-one tap, and the feedback unit, the amplifier input and the servo sense meet at that tap
-and nowhere else. A leg's metal and contacts count in its I Ron drop, which is about
-1 mV at slow_cold, so the MSB leg (16 switch units in parallel) can take only a few ohms
-of wire.
+![The drawn core](plots/core_layout.png)
 
-The extracted netlist that the INL, DNL and settling benches run on must carry wire
-resistance as well as capacitance (`parasitics = "rc"` in the configuration of kind
-analog, Magic's extresist). A capacitance-only extraction hides the drop of the leg
-wires. As an example, 500 um of 2 um wide metal at 0.125 Ohm per square is 31 Ohm,
-which lowers the MSB leg's current by 0.13 % (0.66 LSB of DNL at 511 to 512) and would
-leave both rows apparently met.
+The resistor array sits at the bottom, the channel of horizontal tracks above it, and
+the two switch rows at the top right (the vgn row below the vgp row). The feedback
+capacitors are at the two ends of the channel. The cell is 1031 by 526 um (0.54 mm2),
+of which the resistor array takes 869 by 285 um.
 
-The layout's planted fault is a lengthened MSB-leg wire, and it must fail the DNL row.
+## Floorplan
+
+| region | what it holds |
+|---|---|
+| resistor array | one generated res_high_po_5p73 device of 140 strips (5.73 by 281.2 um, 6.21 um pitch), cut by metal into 35 slots of four strips |
+| channel | 32 metal3 tracks from 150 to 289 um, reached by metal4 stubs from the unit terminals |
+| vgn row, vgp row | one group of unit transmission gates for each leg and side, with the dummy at the end of the vgp row |
+| star taps | a metal4 bar a side near x = 0, where the star wires, the feedback unit's wire and the port meet |
+| feedback capacitors | four 29.5 um MIM squares a side at x = -482 and +482 um |
+
+Each unit is four strips: the left pair in parallel is terminal A, the right pair is
+terminal B, and all four bottom heads are joined, so the unit is two parallel pairs in
+series (16 kOhm at tt). Every terminal is stacked from metal1 up to metal4 over the
+whole head (11.3 um wide), so that each unit sees the same contact and via resistance.
+
+Metal is used in one direction a layer: metal1 inside devices, columns and gate bars,
+metal2 for the switch buses, metal3 horizontal (tracks and star wires), metal4 vertical
+(stubs, risers and tap bars).
+
+The two rows' n-wells are joined to vdd by a metal2 spine at their right end, which also
+holds the dummy's NMOS gates on. The substrate taps (in the rows, beside the dummy units
+and at the end of the dummy's PMOS gate bar) reach vss only through the substrate, with the vss
+port labelled on the vgn row's upper tap strip. A vss rail in metal is still to be drawn
+before the core is placed with the other blocks.
+
+## Unit order
+
+The slots are filled from the centre out. A leg's two units sit at -d and +d, so a
+linear gradient across the array cancels in each 2R, and the MSB leg is innermost, so
+it cancels against the rest of the ladder at the smallest distance. The series units
+fill the slots between the mirrored legs next to their rungs, and the least critical
+units go outward.
+
+| offset from centre | left unit | right unit |
+|---|---|---|
+| 0 | s9 | |
+| 1 | a9 | b9 |
+| 2 | s8 | s7 |
+| 3 | a8 | b8 |
+| 4 | s6 | s5 |
+| 5 | a7 | b7 |
+| 6 | s4 | s3 |
+| 7 | a6 | b6 |
+| 8 | s2 | s1 |
+| 9 to 14 | a5 to a0 | b5 to b0 |
+| 15 | at | bt |
+| 16 | rf_p | rf_n |
+| 17 | dummy | dummy |
+
+Here sk is the series unit from rung k to rung k - 1 (s9 from vref), ak is leg k's unit
+on its rung and bk its unit on the switches. Each dummy unit has its four strips
+shorted end to end and tied to a substrate tap beside the array, so LVS drops it. The
+dummies line the two long sides of the array. The head ends have no dummy row, since
+there the strips end in their contact heads and the channel's metal.
+
+## Switch rows
+
+Every switch is the unit transmission gate of the schematic (nfet_01v8_lvt 15/0.5 over
+pfet_01v8 15/0.15). A group is a row of units at a 1.6 um pitch whose facing source
+and drain strips are joined by a metal1 column, NMOS and PMOS alike. A series stack
+uses only its two end columns. A parallel group ties the even columns to the leg bus and
+the odd ones to the virtual-ground bus, both in metal2 between the NMOS and PMOS halves.
+Leg 5 is two stacks of two sharing the virtual-ground column in the middle. Every
+group's gate lines are metal1 bars along its top (NMOS) and bottom (PMOS), labelled
+with the port names. Taps run above, below and through the middle of each row, so every
+diffusion is within the latch-up distance.
+
+Each leg rises in metal4 from its B unit to both rows. Legs 9 and 8 rise straight from
+their units; the others go along a channel track to a riser placed over a free A
+terminal so that no riser crosses another stub. Over its groups, a riser widens to the
+group's width and feeds the leg bus through via arrays along it.
+
+## Star taps and wire widths
+
+Each group's virtual-ground bus has its own metal3 star wire to its side's tap bar, so
+no two legs share metal before the tap. The MSB group's star wire runs over its own bus
+with vias along it, so that bus carries no current lengthwise. The widths follow the
+legs' currents, as their switches do.
+
+| wire | width | estimate from the drawing |
+|---|---|---|
+| leg 9 riser, B stack to the vgn row | 11.3 um metal4, 148 um | 0.62 Ohm |
+| mid9 (a9 to b9) | 8 um metal3, 37 um | 0.22 Ohm |
+| vref (a9 and s9) | 8 um metal3, 25 um | 0.15 Ohm |
+| rung8 (s9, s8, a8) | 8 um metal3, 87 um | 0.51 Ohm |
+| rung7 (s8, s7, a7) | 6 um metal3, 174 um | 1.36 Ohm |
+| mid8 (a8 to b8) | 6 um metal3, 137 um | 1.07 Ohm |
+| leg 9 star wire | 2.5 um metal3 over its own bus | below 0.4 Ohm |
+| leg 8 star wire | 3 um metal3 | |
+| legs 7 to 5, dummy | 1.5 um metal3 | |
+| legs 4 to 0 | 1 um metal3 | up to 17 Ohm (leg 0, whose weight is 1/512 of the MSB's) |
+| rungs 6 to 0, mids 7 to 0 | 4 to 2 um metal3 | |
+
+The estimates use 0.047 Ohm per square for metal3 and metal4. The extracted netlist
+carries the real figures, and the bench below measures what they cost.
+
+## Checks
+
+`signoff run signoff/cenrad_core.toml -j 3` on the working tree on top of commit
+614db2d, 2026-12-22, ended in SIGNOFF PASS:
+
+| check | result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | clean |
+| LVS, Magic and netgen | circuits match uniquely (415 devices after parallel and series merging) |
+| extraction | Magic, resistance and capacitance (`parasitics = "rc"`): 17,847 wire resistors and 5,556 capacitors in the simulated netlist |
+| area | 542,750 um2 |
+| core_dnl, 30 mismatch samples at tt | worst 0.261 LSB (sample 11), limit 0.5 |
+| core_rebuild, nominal at every corner | worst 0.0026 LSB (fast_hot), limit 0.02 |
+| planted fault | core_dnl fails at 0.744 LSB (sample 30), 16 of 30 samples above 0.5 |
+
+The run took 38 minutes of wall time and 74 minutes of CPU on a machine shared with
+other jobs: 21 minutes for the rows and 17 for the fault, each 30 samples of about
+50 s of ngspice after the extraction.
+
+## The core bench
+
+benches/core.sp holds both virtual grounds and both feedback ends at 0.9 V with bench
+sources, feeds vref at 1.4 V through 10 Ohm and drives the 40 gate lines from the code
+through 50 Ohm. Its figure is the current steered to vgn less that steered to vgp.
+
+With the virtual grounds fixed, that current is a quadratic form in the bits, so code 0,
+the ten single bits and the 45 bit pairs fix every code. The bench plays these 56 codes
+and the five check codes 171, 511, 512, 852 and 1023 in one `.dc`, and
+`python3 -m cenrad.post core` rebuilds all 1024 codes and takes the endpoint INL and DNL
+with cenrad/linearity.py. The project's own row core_rebuild holds the checks within
+0.02 LSB of the rebuild. A sweep of all 1024 codes is not run, because ngspice solves
+every .dc point of the extracted core afresh (about 1 s a point with KLU and 1 TOhm
+node shunts, 20 s with gmin stepping without them).
+
+Nominal figures at tt, each from `signoff sim ... core --corner tt --samples 0` on the
+working tree on top of commit 614db2d, 2026-12-22:
+
+| netlist | DNL (LSB) | INL (LSB) | checks against the rebuild (LSB) |
+|---|---|---|---|
+| schematic | 0.0138 at 512 | 0.0117 | 2.5e-6 |
+| extracted, capacitance only | 0.0144 at 512 | 0.0120 | 0.0007 |
+| extracted, resistance and capacitance | 0.0563 at 512 | 0.0424 | 0.0023 |
+
+So the drawn wires cost 0.042 LSB of DNL and 0.030 LSB of INL at the MSB transition,
+which a capacitance-only extraction would not show.
+
+The rebuild was compared once with a `.dc` through all 1024 codes of the same
+extracted netlist (ngspice run by hand on the bench's deck with the sweep widened,
+nominal, tt, 2026-12-22, 31 minutes on one core). The sweep gave DNL 0.0540 LSB at 512
+and INL 0.0406 LSB at 800, and the rebuilt codes lie within 0.0023 LSB of it at every
+code. No mismatch sample has been swept in full.
+
+## Planted fault
+
+tests/faults/core_msb_riser.patch draws the MSB leg's terminal stack and riser at
+minimum width with single vias, the slip of a wire copied from a gate line. On the
+nominal extracted core at tt it moves the DNL at 512 from 0.056 to 0.507 LSB, and over
+the 30 samples the row reads 0.744 LSB.
+
+## In the whole circuit
+
+signoff/cenrad.toml simulates the drawn core in every whole-circuit bench, extracted
+with capacitance only. With resistance as well, the settle bench at tt was still in its
+operating point after 26 minutes (dynamic gmin stepping failed after 21), against about
+4 minutes with capacitance only, so the wire resistance is judged by the core's own row.
+The settling figures on the extracted core (`signoff sim signoff/cenrad.toml settle`,
+2026-12-22) are 1.144 us at tt, 1.145 us at slow_cold and 1.023 us at fast_hot, which
+leaves more than 0.35 us to the limit, so Cf stays at 7 pF.
+
+Run times of ngspice alone at tt, one bench at a time with `signoff sim` on a machine
+shared with other jobs (working tree on top of commit 614db2d, 2026-12-22):
+
+| bench | schematic core | capacitance-only core | R and C core |
+|---|---|---|---|
+| settle | 122 s | 254 s | stopped after 26 min, still in its operating point |
+| func | 298 s | 358 s | not run |
+| loop | 539 s | 661 s | not run |
+| noise | 90 s | 82 s | not run |
+| drops | 96 s | 139 s | not run |
+| sine | 1273 s | 2082 s | not run |
+
+The figures on the capacitance-only core at tt were 1.144 us of settling, 0.024 LSB of
+function error, 2.04 mW, 78.2 degrees of margin, 17.1 uVrms of noise, drop spreads of
+0.04 and 0.37 uV, and 67.18 dB of SFDR.

@@ -121,6 +121,143 @@ translinear loop saturated at slow_cold, 1.7 V.
 
 ## Linearity set
 
+Figures here are from `signoff sim signoff/cenrad.toml inl --corner tt --schematic` on
+the block netlists of commit 614db2d with this part's bench and code on top, 2026-12-22,
+on a machine that carried about 20 simulations at once.
+
+**Codes read before they had settled.** The first bench ran the code clock and held
+each code for two periods (4 us). At tt without mismatch the check codes missed the
+rebuild by 0.10 LSB (code 1023), and samples 1 and 2 gave the same, although the output
+moved by less than 0.01 LSB over each code's second period. A trial with 20 periods a
+code showed why: every step's glitch on vgp - vgn (10 to 24 mV for about 0.3 us)
+charges the gates of the servo's input pair through its 400 kOhm isolation resistors,
+and their recovery draws current through the feedback units. After a full-scale step
+the output is still 60 uV off after one period and 42 uV after two, falling with a time
+constant near 6 us. The rebuild weighs code 0 by up to 36 and each single bit by up to
+8, so a few microvolts on each code become a tenth of an LSB. vgp - vgn does not show
+this current, and read without the vgp - vgn correction the same records came within
+0.03 LSB only because the two effects of the glitches partly cancelled. The bench now
+holds the clock low, so the latches pass the data straight through, and holds each code
+for 30 us. The output moves by at most 0.00065 LSB over the last 10 us before a reading,
+and the checks sit within 0.0069 LSB of the rebuild.
+
+**Trapezoidal ringing in the held codes.** With the clock static the time steps grow to
+their 1 us limit, and the trapezoidal rule rang from one point to the next with
+hundreds of microvolts on vgp - vgn (0.48 mV at code 852 1 us into its hold, still
+0.14 mV at its end) and 2.1 LSB of INL. The deck uses Gear.
+
+**A reading inside the next glitch.** The held codes were first read 10 ns before the
+next code, like the clocked benches. At fast_hot the last time point before one change
+sat 13 ns ahead of it and the next one already inside the new code's edge, so the
+reading of code 36 interpolated into the glitch (vgp - vgn read as 1.04 mV, INL
+3.1 LSB). A held code is now read 2 us before the next, more than the 1 us step limit;
+the same records then give 0.051 LSB at fast_hot.
+
+**Run time.** One sample of the held bench takes 508 s of CPU (573 s wall) on the
+loaded machine, against the plan's 2 minutes. The clocked two-period version took 743 s.
+Most of the time goes into the 61 code changes, not into the holds.
+
+**No full sweep to compare with.** `make inl-full` at nice 19 beside the other work got
+about a seventh of a core a part and ran past its 90-minute limit with some 12 of about
+30 CPU-minutes done in each part. The inl_points bench (operating points at a dozen
+codes, about a minute each) now gives a cheap reference of the same draw, and it agrees
+with the rebuilt set within 0.006 LSB of INL at tt.
+
 ## Core layout
 
+Figures here are from `signoff extract` and `signoff sim signoff/cenrad_core.toml core
+--corner tt --samples 0` on the working tree on top of commit 614db2d, 2026-12-22.
+
+**Feedback capacitor too large for the generator.** The kit's MIM generator stops at
+30 by 30 um, so one 59 um square cannot be drawn. Each Cf is now four 29.5 um squares
+in parallel in spice/cenrad_core.sp as well as in the layout. The area is the same; the
+longer perimeter adds about 45 fF (0.6 %).
+
+**Feedback capacitors shorted top to bottom.** LVS found outp on vgp and outn on vgn.
+The generator brings each bottom plate up to metal4 through a via3 strip whose metal4
+tab reaches 0.6 um past the plate, and the top-plate bar drawn at the plate edge
+touched those tabs. An outp label placed over the gap between the four plates also
+landed on a bottom tab. The bar now runs 1.1 um past the plates, the label sits on a top
+plate, and the outn link passes under its own unit's B stack instead of across it.
+
+**Latch-up rules.** Magic's LU.2 and LU.3 flagged all 448 switch devices: with taps only
+above and below each row, the far end of a 15 um device sat 16.4 um from its tap. A pair
+of contacted tap strips (local interconnect only, since the columns own metal1) now runs
+between the NMOS and PMOS halves of each row.
+
+**The core's .dc sweep takes hours.** Every .dc point of the extracted core (about 6,400
+equations) was solved afresh with gmin stepping, 20 s a code on the shared machine, so
+1024 codes took hours for one sample. KLU alone failed its gmin and source stepping.
+With KLU and a 1 TOhm shunt on every node, each point converges in about 90 Newton
+iterations, near 1 s. Even so, 1024 codes on 30 samples was out of reach, so the core
+bench plays the 61 codes of the linearity set and its checks and rebuilds all 1024 codes
+from the quadratic form. On the extracted core at tt the checks sit within 0.0023 LSB of
+the rebuild (2.5e-6 LSB on the schematic).
+
+**The whole circuit does not find its operating point with R and C.** With the core's
+R and C extraction in signoff/cenrad.toml, the settle bench at tt was still in its
+operating point after 26 minutes (dynamic gmin stepping failed after 21 minutes, true
+gmin stepping had started) and was stopped. With capacitance only it took 5 minutes
+(`signoff sim signoff/cenrad.toml settle --corner tt`). The whole-circuit benches use
+the capacitance-only extraction, and the core's own row carries the wire resistance.
+Settling on it is 1.144, 1.145 and 1.023 us at tt, slow_cold and fast_hot, so Cf stays.
+
 ## Start-up, bias and corners
+
+Figures in this part come from `signoff sim` of the project's benches on the whole
+circuit (schematic), working tree on top of commit 614db2d, 2026-12-22.
+
+**The servo took 10 ms to lock after power-up.** The first startup run (code 0, before
+any fix) at tt had vgp - vgn at 33.7 mV for the first 0.2 ms and within 0.1 mV only
+after 10.3 ms. The integrator starts at 0 V, 0.9 V below its operating point, the null
+port saturates, and the pair slews 80 pF on its tail current alone. The servo now has
+a power-on hold: a transmission gate clamps null to vcm until a 5 nA copy of ib charges
+a timer capacitor past an inverter's threshold. With a 2 pF timer the gate opened at
+about 0.18 ms, and null then fell by 10 mV within 0.1 ms against the sign of vgp - vgn,
+so the servo itself had not reached its operating point yet. vgp - vgn peaked at
+0.62 mV and the lock took 3.57 ms at tt. A 6 pF timer holds for 0.47 to 0.72 ms
+(read at the four crossings of the stated ranges), and the lock takes 0.07 ms (tt),
+0.47 ms (slow_cold) and 0.05 ms (fast_hot), with nothing left to trim in a nominal run. With mismatch, the servo must still trim the offset
+from vcm after the hold, with its 90 Hz loop.
+
+**Trapezoidal ringing in the startup bench.** The 10 us step limit of the wait carries
+into the clocked part, and with the default trapezoidal method the settled codes
+alternated by 0.25 mV from one time point to the next (err_lsb 0.17 at tt). The deck
+uses Gear: 0.046 LSB, against 0.032 LSB from a run whose steps were held to 10 ns after
+the clock started (both before the power-on hold, tt).
+
+**False operating point at code 200.** The point that the first full sweep found is
+the integrator near 0 V. Held there for the operating point, the circuit gives 33.9 mV
+between the virtual grounds and an output 82.2 LSB off, the same as the sweep. Let go,
+it leaves (`signoff sim long/cenrad_recorded.toml false_op --corner tt`): null climbs
+from 0 V on the pair's tail current, and vgp - vgn is 19.5 mV at 1 ms, 1.8 mV at 5 ms,
+0.11 mV at 10 ms and -3.7 uV at 20 ms. It is no second equilibrium but the same slow
+start that the power-on hold removes at power-up. After an upset later on, the hold
+would not act (its timer rests at vdd), and the recovery would take these 10 ms. A .dc
+sweep can still accept the point, so a sweep should set null near vcm with a nodeset.
+
+**The driver's bias pin had no headroom for a cascode.** At slow_cold the driver's
+pfet_01v8 diode needs about 1.24 V and leaves ibdrv at 0.454 V. A cascoded sink there
+needs its source (about 0.2 V) plus its vdsat, which left less than 0.2 V of margin.
+The ibdrv output is now a plain mirror, whose compliance is its own vdsat, and the
+margin is 0.394 V. The drops bench prints every pin and its margin.
+
+**Tail replica loop.** The replica loop in each amplifier had no margin shown. It now
+leaves the cell at bt and returns at btg through a tap wire at the top level, and the
+loop bench breaks it there like the other loops. At tt it has 48.5 dB of loop gain at
+10 Hz and 78.2 degrees at 5.0 MHz, the lowest margin of the five loops.
+
+**Amp N's conditional band, large signal.** Full-scale steps (0 to 1023 and back, each
+held 100 us) at slow_cold and fast_hot settle in 0.73 to 1.16 us, and over the last
+40 us of each hold the output moves by 2.7 uV at most, so the overload of a full-scale
+step does not start an oscillation in the 10 to 30 kHz band
+(`signoff sim long/cenrad_recorded.toml fullscale --corner slow_cold,fast_hot`).
+
+**Latches lost their state in the full-scale bench.** The first full-scale run at
+fast_hot (20 ns step limit) dropped from code 1023 to code 0 at every second rising
+clock edge while the data lines stayed high, so the output swung 1.04 V peak to peak at
+the end of the hold. The same deck with the bias block of commit 614db2d did the same.
+With a 2 ns step limit the latch of bit 9 held through the same edge, so we take the
+upset as numerical (even at 2 ns the clock lines show a millivolt of point-to-point
+ringing, the trapezoidal method's mark). The full-scale deck now uses 5 ns, like the settle bench. The func
+deck also runs at 20 ns, but it changes the code at every clock and has shown no upset.

@@ -11,24 +11,36 @@ row binds at tt alone. It ends by printing `signoff/pending`.
 | bench | deck | figures | rows |
 |---|---|---|---|
 | settle | benches/settle.sp | t_settle_us | settling |
-| loop | benches/loop.sp | pm_n_deg, pm_p_deg, pm_servo_deg, pm_deg | phase_margin |
+| loop | benches/loop.sp | pm_n_deg, pm_p_deg, pm_servo_deg, pm_rep_n_deg, pm_rep_p_deg (the tail replica loops), pm_deg | phase_margin |
 | noise | benches/noise.sp | vn_uvrms | noise |
 | func | benches/func.sp | err_lsb, p_mw | function, power |
-| sine | benches/sine.sp | sfdr_db | function_sine |
-| drops | benches/drops.sp | I Ron of every leg and the dummy, and its spread on each side, in uV | drop_spread_p, drop_spread_n (the project's own, design review R5) |
+| sine | benches/sine.sp | sfdr_db, and sfdr_error_db (the circuit's own error, not judged) | function_sine |
+| inl | benches/inl.sp | inl_lsb, dnl_lsb, vg_residual_uv, rebuild_err_lsb, hold_change_lsb | inl, dnl, inl_stretch (30 samples at tt); rebuild_err (within 0.05 LSB) and inl_settled (within 0.02 LSB), the project's own, 30 samples at tt |
+| drops | benches/drops.sp | I Ron of every leg and the dummy, and its spread on each side, in uV; vgp - vgn at codes 0 and 1023; the four bias pins of cenrad_bias and their margins over the mirrors' compliance | drop_spread_p, drop_spread_n (the project's own, design review R5); bias_margin_amp_p, bias_margin_amp_n, bias_margin_servo, bias_margin_drv (the project's own, at least 0.2 V) |
+| startup | benches/startup.sp | err_lsb, t_lock_ms, vg_20ms_uv | startup; startup_vg (within 200 uV) and startup_lock (below 5 ms), the project's own |
 
 The transient benches play code lists that `python3 -m cenrad.stimulus` writes into
 benches/stimulus/. The data lines change 100 ns after each rising clock edge, the latch
 passes the new code at the falling edge, and each code is sampled 10 ns before the next
-falling edge.
+falling edge. The inl bench is the exception: it holds the clock low, so the latches
+pass the data lines straight through, and holds each code for 30 us (see below).
+
+The startup bench starts every node at 0 V and ramps the supply, vref, vcm and the bias
+current up in 10 us. The clock rests low (code 0 on the ladder) so that ngspice can take
+10 us steps, and starts 11 us before the codes, which follow the same timing from 20 ms
+on: 1023, 171 and 852. Its sources are written by `python3 -m cenrad.startup` into
+benches/startup_codes.inc, and a test fails when that file is stale. t_lock_ms is read
+over the wait alone, before the clock starts.
 
 ## Outside CI
 
 The INL and DNL rows ask for the worst of 30 mismatch samples through all 1024 codes.
 Under signoff every DC point of the whole circuit is solved as a fresh operating point
 with gmin stepping, about 14 s a code with the drivers, so one sample takes some 4 h on
-one core. `make inl-full` runs the sweep at one corner without mismatch as eight parts
-of 128 codes side by side.
+one core. In CI the inl bench rebuilds the 1024 codes from the linearity set instead
+(next section), and the full sweep stays outside CI as its reference. `make inl-full`
+runs the sweep (benches/inl_sweep.sp) at one corner as eight parts of 128 codes side by
+side, without mismatch unless SAMPLES is given.
 
 The first run, `make inl-full CORNER=tt` on 2026-12-21 (commit a04835c, schematic, no
 mismatch), took 30 minutes of wall time on eight cores. Seven of the eight parts
@@ -38,11 +50,271 @@ again alone, took 33 minutes. Code 200 converged to a false operating point, 83 
 the line with 34 mV between the virtual grounds, while codes 199 and 201 sat on the
 line (a sweep of codes 199 to 201 alone puts code 200 on the line too).
 
-`python3 -m cenrad.post inl` over the eight parts gives inl_lsb = 82.6 and dnl_lsb =
+`python3 -m cenrad.post sweep` (then named `inl`) over the eight parts gives inl_lsb = 82.6 and dnl_lsb =
 82.6, both at code 200. Leaving out code 200, with the same endpoint formula as
 `cenrad.linearity`, the endpoint INL over the other 1023 codes is 0.0074 LSB (code 171)
 and the DNL between neighbouring codes is 0.0026 LSB (code 576), with an endpoint LSB
 of 975.6 uV. The largest vgp - vgn over each part's good codes is 4.2 uV.
+
+## Linearity set
+
+With both virtual grounds fixed, the settled output is a quadratic form in the bits,
+v(c) = v0 + sum s_k b_k + sum p_jk b_j b_k (j < k), so code 0, the ten single bits and
+the 45 bit pairs determine every code. The inl bench plays these 56 codes falling from
+768 to 0, which keeps most steps small and puts code 0 last, far from the operating
+point (an error in code 0 enters the rebuilt DNL at 511 to 512 with a weight of 28).
+It then plays the check codes 171, 511, 512, 852 and 1023. `python3 -m cenrad.post inl`
+rebuilds all 1024 codes (cenrad/rebuild.py) and takes endpoint INL and DNL with
+cenrad/linearity.py.
+
+The bench holds the clock low and each code for 30 us, and reads the output 2 us before
+the next code. Each step's glitch on vgp - vgn disturbs the servo's input network, whose
+recovery moves the output by tens of microvolts with a time constant near 6 us (see the
+design notes), and the rebuild weighs code 0 by up to 36 and each single bit by up to
+8. hold_change_lsb is the largest change of the output over the last 10 us before a
+reading, over every code played, and the project's row inl_settled holds it within
+0.02 LSB. For a single time constant of 6 us the error left at the reading is about a
+quarter of that change.
+
+vgp - vgn drifts by a few microvolts over the record, because the servo integrates every
+glitch. The post takes it out of each played code through the sensitivity of the ideal
+ladder, d vout / d (vgp - vgn), from a nodal solution (1.5 at codes 0 and 512, 3.5 at
+code 171), rebuilds the codes at equal virtual grounds, and puts it back for every code
+from a straight-line fit of vgp - vgn against the output over the set. rebuild_err_lsb
+compares each check code as played with the rebuild at the vgp - vgn it was played
+with, and the project's row rebuild_err holds it within 0.05 LSB.
+
+The tests (tests/test_rebuild.py) use a nodal model of the ladder with unit mismatch and
+equal-drop switches that differ leg to leg and side to side. With 0.1 mV between the
+virtual grounds an ideal ladder has 0.193 LSB of INL and 0.068 LSB of DNL, single bits
+alone predict 0.388 and 0.524, and the pairs rebuild every code within 1e-4 LSB. An
+offset of vgp - vgn that follows the output (20 uV plus 30 uV per volt) is taken out
+within 1e-4 LSB, where ignoring it errs by more than 0.05 LSB.
+
+### Runs of the set
+
+`signoff sim signoff/cenrad.toml inl --corner C --schematic --samples S`, on the block
+netlists, environment and taps of commit 614db2d with this part's files on top
+(benches/inl.sp, benches/stimulus/inl.inc and cenrad/), 2026-12-22, schematic. The
+figures were read again with `python3 -m cenrad.post inl --dir RUN` after the reading
+moved to 2 us before the next code; at 10 ns before it, the reading at fast_hot had
+interpolated into the next code's glitch at code 36 (0.33 LSB).
+
+| corner | sample | inl_lsb (code) | dnl_lsb (code) | vg_residual_uv | rebuild_err_lsb (code) | hold_change_lsb |
+|---|---|---|---|---|---|---|
+| tt | none | 0.0130 (85) | 0.0056 (768) | 8.5 | 0.0069 (1023) | 0.00065 |
+| tt | 1 | 0.0674 (341) | 0.0752 (512) | 28.7 | 0.0073 (1023) | 0.00063 |
+| tt | 2 | 0.1298 (213) | 0.0854 (512) | 58.9 | 0.0016 (1023) | 0.00069 |
+| slow_cold | none | 0.0124 (853) | 0.0037 (1016) | 7.7 | 0.0055 (1023) | 0.0012 |
+| fast_hot | none | 0.0513 (171) | 0.0159 (1) | 25.6 | 0.0245 (1023) | 0.0019 |
+
+The INL rows are judged at tt alone, so these runs show the extreme corners. At fast_hot
+vgp - vgn sits at 25.6 uV through the record, which accounts for most of its INL (1.9
+LSB per mV at code 171). At tt without mismatch the rebuild at equal virtual grounds
+gives 0.0039 LSB of INL and 0.0024 LSB of DNL. The full sweep of the same netlists
+(commit a04835c has the same spice/ files) gave 0.0074 and 0.0026 LSB over the 1023 codes
+other than code 200, with 4.2 uV of vgp - vgn or less, so the set and the sweep agree
+in size. No code-by-code comparison has finished yet (below).
+
+One sample at tt took 508 s of CPU and 573 s of wall time while the machine carried
+about 20 simulations at once; slow_cold and fast_hot together took 927 s of CPU. The
+same bench on the working tree as it stood at 04:06 UTC, with the uncommitted changes
+of the other parts to the servo (its power-on hold), amplifiers, bias, core and top
+level, gave at tt without mismatch 0.0130 LSB of INL, 0.0050 LSB of DNL, rebuild_err_lsb
+= 0.0063 and hold_change_lsb = 0.00065, in 473 s of CPU and 478 s of wall time with
+about 10 simulations on the machine. Thirty samples therefore take about 4 CPU-hours.
+
+### Against the full sweep
+
+`python3 -m cenrad.post compare --dir SET_RUN PART...` rebuilds the set of one inl run
+and compares it with a reference of the same netlists and draw, code by code. The
+reference is the eight parts of `make inl-full`, some of them, or the run folder of the
+inl_points bench of long/cenrad_inl.toml (operating points at codes 0, 1023, 85, 171,
+213, 341, 511, 512, 682, 768, 852 and 938, about a minute a code). It must hold codes 0
+and 1023, whose line sets the LSB. It prints the largest level difference (diff_lsb,
+diff_code), the largest difference of the two INL curves, each against its own endpoint
+line (inl_diff_lsb), and the largest difference at the codes that the set played.
+
+signoff numbers its mismatch samples from 1, with `.option seed=N` for sample N, so
+sample N of the sweep or of inl_points and of the inl bench is the same draw on the same
+netlists. `signoff sim` refuses `--samples 1` beside `--at`, so the sweep of one sample
+has to be run as `--samples 2` (samples 1 and 2 of every part).
+
+No full sweep has been compared yet. The eight parts of `make inl-full CORNER=tt
+INL_FLAGS=--schematic`, started at nice 19 while the machine carried about 20
+simulations, ran past their 90-minute limit with about 12 of their 30 or so CPU-minutes
+done, and a rerun of parts 0, 3, 4 and 7 was stopped for the same reason (the pending
+list has both). The operating points stand in for now. They were made before the
+inl_points bench was added, with `signoff sim` of a scratch configuration (a copy of
+signoff/cenrad.toml) on the same tree as the set runs above, `--corner tt --schematic
+--samples S`, 2026-12-22. Its deck was benches/inl_points.sp except that it named its
+tables spot_CODE and wrote the scale twice; the tables were renamed and trimmed to the
+committed form before the comparison. The committed deck itself ran once, on the
+working tree as it stood at 04:48 UTC (`signoff sim long/cenrad_inl.toml inl_points
+--corner tt --samples 0 --schematic`, 474 s of CPU and wall time), and wrote the twelve
+tables that compare reads; the blocks had changed since the set run of 04:06, so that
+pair is no comparison of one netlist.
+
+| sample | diff_lsb (code) | inl_diff_lsb (code) | played_diff_lsb (code) |
+|---|---|---|---|
+| none | 0.0106 (85) | 0.0058 (85) | 0.0114 (1023) |
+| 1 | 0.0105 (85) | 0.0056 (85) | 0.0116 (1023) |
+| 2 | 0.0101 (85) | 0.0059 (85) | 0.0097 (1023) |
+
+Both runs of a sample drew the same mismatch: the set of sample 1 against the operating
+points of sample 2 differs by 0.66 LSB in level and 0.075 LSB in INL, where each sample
+against its own points differs by 0.011 and 0.006 LSB at most. The points of samples 1
+and 2 took 1029 s of CPU together.
+
+Without mismatch the operating points hold vgp - vgn at -4.16 uV at every code, where
+the held set sits near -8 uV, and the difference of about 4 uV (1.9 LSB of INL per mV at
+code 171) is most of the gap. The operating point at code 171 has 0.0075 LSB of INL, as the first full
+sweep had there (0.0074 LSB).
+
+### The sine's own error
+
+The sine row's figure (sfdr_db) is the SFDR of the settled samples, and the rounded
+codes of that record alone give 67.19 dB, so it shows nothing of the circuit. The sine
+post also prints sfdr_error_db: the samples less the ideal codes on a line whose gain
+and offset are a least-squares fit of the samples to the codes, with the largest bin of
+that error (DC and the fundamental's bin left out) set against the samples'
+fundamental. `signoff sim signoff/cenrad.toml sine --corner tt --schematic`, on the same
+tree as the set runs, 2026-12-22, gave sfdr_db = 67.18 and sfdr_error_db = 115.5 dB (the
+second harmonic) in 1560 s of CPU and 1611 s of wall time on the loaded machine.
+
+## Start-up, stability and bias
+
+Every figure in this section comes from the schematic (every block as transistors,
+with estimated wire loads), from `signoff sim` runs of the working tree on top of
+commit 614db2d on 2026-12-22. The machine carried 20 or more simulations at once during
+these runs, so the run times are long against a quiet machine's.
+
+### Power-up
+
+`signoff sim signoff/cenrad.toml startup --corner C`, one run a corner:
+
+| corner | err_lsb (code) | t_lock_ms | vg_20ms_uv | wall / CPU time |
+|---|---|---|---|---|
+| tt | 0.058 (852) | 0.066 | -4.2 | 241 s / 192 s |
+| slow_cold | 0.122 (852) | 0.466 | 7.8 | 305 s / 254 s |
+| fast_hot | 0.070 (171) | 0.052 | -25.7 | 226 s / 176 s |
+
+These runs had the core as a schematic. Once the drawn core (extracted with
+capacitance only) entered signoff/cenrad.toml, the same bench at the three corners
+(`signoff sim signoff/cenrad.toml startup -j 2`) gave err_lsb = 0.073 (tt), 0.139
+(slow_cold) and 0.070 (fast_hot), with t_lock_ms and vg_20ms_uv unchanged, in 282 s of
+wall time and 425 s of CPU on a quieter machine.
+
+The servo's power-on hold keeps null near vcm through the start, so in a nominal run
+vgp - vgn is within 0.1 mV by 0.5 ms at every corner. At slow_cold the clamp is
+weakest (null sat 23 mV under vcm at 0.1 ms), which sets that corner's lock time. The
+figures carry the integration error of Gear's method at 10 us steps. At tt, before the
+hold was added, Gear gave 0.046 LSB where a run held to 10 ns steps after the clock
+start gave 0.032.
+
+In operation the hold's gate is off with millivolts across it. With it in place the
+servo's loop keeps 89.0 to 89.3 degrees (loop bench, three corners), the nominal
+residual is -4.2 uV at tt (drops bench), and the noise bench gives 17.12 uVrms at tt
+(`signoff sim signoff/cenrad.toml noise --corner tt`, 93 s, run with the drawn core
+extracted with capacitance only), against 17.1 uVrms in the last CI run.
+
+### Bias pins
+
+The drops bench reads the four outputs of cenrad_bias at code 1023. The margin is the
+pin voltage over the mirror's compliance: the cascode's source plus its vdsat, or for
+the plain ibdrv mirror its own vdsat. `signoff sim signoff/cenrad.toml drops --corner C`:
+
+| corner | ibamp_p and ibamp_n (margin) | ibservo (margin) | ibdrv (margin) | wall / CPU time |
+|---|---|---|---|---|
+| tt | 1.216 V (0.919 V) | 1.366 V (1.054 V) | 0.669 V (0.594 V) | 425 s / 288 s for tt and fast_hot in turn |
+| slow_cold | 0.926 V (0.638 V) | 1.051 V (0.751 V) | 0.454 V (0.394 V) | 77 s / 72 s |
+| fast_hot | 1.488 V (1.190 V) | 1.655 V (1.341 V) | 0.876 V (0.788 V) | (with tt) |
+
+### Tail replica loops
+
+The loop bench breaks each amplifier's tail replica loop at its gate (the tap wires
+xrep_p and xrep_n of the top level) and sweeps it from 10 Hz to 1 GHz at code 512.
+`signoff sim signoff/cenrad.toml loop --corner C`:
+
+| corner | pm_rep_n_deg | pm_rep_p_deg | crossover | loop gain at 10 Hz | pm_deg (the loop) | wall / CPU time |
+|---|---|---|---|---|---|---|
+| tt | 78.2 | 78.2 | 5.0 MHz | 48.5 dB | 78.2 (replica) | 832 s / 772 s |
+| slow_cold | 90.1 | 90.1 | 1.08 MHz | 31.7 dB | 86.9 (amp N) | 315 s / 310 s |
+| fast_hot | 88.6 | 88.6 | 3.8 MHz | 31.3 dB | 69.7 (amp N) | 743 s / 729 s |
+
+### Amp N's conditional band
+
+Amp N's loop passes through 180 degrees between 10 and 30 kHz while |T| is 150 to 300,
+so an overload that lowered its gain there could start a slow oscillation. The
+full-scale steps of benches/fullscale.sp (every bit rises at once and falls 100 us
+later) were run with `signoff sim long/cenrad_recorded.toml fullscale --corner C`.
+The output settles to 0.5 LSB of its final value in each direction, and over the last
+40 us of each hold the output and vgp - vgn move by no more than the figures below, so
+nothing rings on.
+
+| corner | settling up / down | output peak to peak, last 40 us | vgp - vgn peak to peak, last 40 us | wall / CPU time |
+|---|---|---|---|---|
+| slow_cold | 1.05 / 1.16 us | 1.2 uV | 0.65 uV | 1829 s / 3463 s for both corners side by side |
+| fast_hot | 0.73 / 1.05 us | 2.7 uV | 1.2 uV | (with slow_cold) |
+
+In the startup bench at both corners, vgp - vgn falls into the 0.1 mV band by 0.5 ms
+and stays there for the rest of the 20 ms wait, and the codes after it (the step from 0
+to 1023 first) settle on the line (table above).
+
+### Mismatch at the extremes
+
+`signoff sim long/cenrad_mismatch.toml drops --samples 30 --corner C` runs the drops
+bench on 30 mismatch samples. It prints vgp - vgn at the operating points of codes 0
+and 1023 (the servo's residual, design review R4) and every leg's switch drop (R5,
+14 uV of sigma or less on each leg). The sigmas come from the 30 run logs.
+
+| corner | residual, code 0 | residual sigma | drop sigma by leg, code 0 (legs 0 to 9, dummy) | drop sigma by leg, code 1023 (legs 0 to 9) | drop spread, worst sample (code 0 / 1023) | wall / CPU time |
+|---|---|---|---|---|---|---|
+| slow_cold | -136.5 to 119.1 uV | 71.4 uV | 6.9 7.7 10.8 9.6 14.9 13.1 15.0 14.3 10.0 8.2, 7.3 | 11.6 8.5 10.6 11.4 15.6 10.2 13.2 11.7 6.4 9.5 | 48.8 / 52.1 uV | 2246 s / 2174 s |
+| fast_hot | -183.0 to 89.8 uV | 75.3 uV | 0.4 0.6 0.7 1.1 1.3 1.1 1.8 1.2 0.8 0.5, 0.5 | 6.0 2.0 0.8 1.0 1.6 1.2 1.4 1.2 0.8 0.6 | 6.1 / 16.1 uV | 4120 s / 3760 s |
+
+At code 1023 the residual is the same as at code 0 to within 14 nV on every sample.
+The residual holds R4's 0.2 mV on every sample, though at fast_hot the worst sample
+(sample 7, -183.0 uV) leaves only 17 uV, because the nominal residual there is already
+-25.7 uV. At slow_cold legs 4, 6 and 7 come out at 14.3 to 15.6 uV of drop sigma, just
+over R5's 14 uV. A sigma from 30 samples is itself
+uncertain by about 13 %, and those legs' unit gates are the core's to size.
+
+### Crossings
+
+`signoff sim long/cenrad_crossings.toml drops startup -j 1` and `... settle loop -j 1`
+ran each block's shortest whole-circuit bench at four crossings of the stated ranges.
+The rows there repeat the locked limits and the project's own.
+
+| crossing | process, supply, temperature, passives | drop spread p / n | least bias margin | startup err_lsb, t_lock_ms, vg_20ms_uv | t_settle_us |
+|---|---|---|---|---|---|
+| slow_cold_high | ss, 1.9 V, -40 C, nominal | 0.03 / 0.07 uV | 0.591 V (drv) | 0.031, 0.056, -1.2 | 0.79 |
+| fast_hot_low | ff, 1.7 V, 85 C, nominal | 1.05 / 2.39 uV | 0.591 V (drv) | 0.136, 0.076, -14.5 | 1.22 |
+| slow_passives_low | ss, 1.7 V, -40 C, res and cap low | 1.41 / 2.00 uV | 0.393 V (drv) | 0.010, 0.455, 4.3 | 0.71 |
+| fast_passives_high | ff, 1.9 V, 85 C, res and cap high | 0.64 / 1.83 uV | 0.790 V (drv) | 0.074, 0.051, -18.7 | 1.55, over the 1.5 us limit |
+
+The loop bench gives pm_deg = 79.3 at slow_cold_high (the tail replicas, amp N 85.0),
+77.0 at fast_hot_low, 71.9 at slow_passives_low and 85.3 at fast_passives_high (amp N
+at the last three), so every loop keeps 55 degrees at the crossings. The drops and
+startup runs took 16 minutes of wall time (15 minutes of CPU) one after another, and
+the settle and loop runs 42 minutes (37 minutes of CPU).
+
+At fast_passives_high the rising step (256 to 768) overshoots by 11.6 mV and takes
+1.547 us, and the falling one 1.156 us with 7.2 mV. At fast_hot_low the overshoots are
+10.1 and 8.8 mV (1.22 us), against 4.3 to 7.8 mV at the slow crossings, so the fast
+process rings more, and with Rf and Cf at their high values (Rf Cf near 140 ns) the
+tail is slow as well. This crossing is unmet and is listed in signoff/pending. No fix
+was tried; design review V4's remedy (a smaller Cf, with amp N's margin at code 0 run
+again) is the first candidate.
+
+### Planted circuit fault
+
+tests/faults/servo_sense_crossed.patch crosses the servo's two sense resistors, so the
+servo's loop turns positive and runs null to a rail once the hold ends. Its `[[fault]]`
+entry expects the startup_vg row to fail. Run by hand on a patched copy of the tree
+(`signoff sim signoff/cenrad.toml startup --corner tt`), it gave vg_20ms_uv = -32399,
+t_lock_ms = 19.989 (never locked in the wait) and err_lsb = 58.7, so all three startup
+rows fail at tt. The fault has not yet run under `signoff run`.
 
 ## Run times
 
