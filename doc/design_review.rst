@@ -22,12 +22,13 @@ says so, and the item stands in ``signoff/pending``.
        4.5 pF of pair, switch and resistor capacitance) lands on the crossover and
        leaves about 30 degrees of phase margin.
      - breaks phase margin
-     - A MIM capacitor Cf across each feedback unit, placed inside ``cenrad_amp`` from
-       its inverting input to its output, about twice the input node capacitance.
-       The input pair is sized for flicker noise only.
-     - ``loop`` bench (amp N at code 0, amp P at code 1023), run by ``signoff run`` at
-       tt, slow_cold and fast_hot on the schematic. The extracted core is still to
-       come.
+     - A MIM capacitor Cf across each feedback unit, about twice the input node
+       capacitance. As built it is 7 pF in ``cenrad_core``, so that the loop bench's
+       break at the tap cuts every feedback path. The input pair is sized for flicker
+       noise only.
+     - ``loop`` bench (amp N at code 0, amp P at code 1023, the servo and both tail
+       replica loops), run by ``signoff run signoff/cenrad.toml`` at tt, slow_cold and
+       fast_hot on the drawn core extracted with capacitance only.
    * - R2
      - The settling budget missed Rf times Cf. A 256 to 768 step needs about 1.45 us at
        slow_cold with a 9 pF Cf.
@@ -52,9 +53,10 @@ says so, and the item stands in ``signoff/pending``.
      - likely breaks INL
      - Integrator DC gain of at least 65 dB at every corner, null range of at least
        +-5 mV, a servo pair of about 5400 um2 a device. Residual within 0.2 mV.
-     - ``inl`` bench prints the largest vgp - vgn over its sweep (``vg_residual_uv``).
-       It runs outside CI (``make inl-full``), without mismatch so far. The 30-sample
-       runs at slow_cold and fast_hot are still to come.
+     - ``inl`` bench on 30 samples at tt in CI prints the largest vgp - vgn over the
+       linearity set (``vg_residual_uv``). The drops bench on 30 samples at slow_cold
+       and fast_hot (``long/cenrad_mismatch.toml``, run once outside CI, recorded in
+       doc/verification.md) held the residual within 0.2 mV on every sample.
    * - R5
      - At slow_cold the LVT NMOS switch has 0.15 V of overdrive. Binary widths at
        minimum length give the low legs tiny gates whose threshold mismatch costs 0.5
@@ -65,15 +67,18 @@ says so, and the item stands in ``signoff/pending``.
        corner.
      - ``drops`` bench prints I Ron of every leg and the dummy at every corner, and the
        project's rows ``drop_spread_p`` and ``drop_spread_n`` hold the spread on each side
-       within 20 uV. The 30-sample drop run is still to come.
+       within 20 uV. The 30-sample drop run at slow_cold and fast_hot
+       (``long/cenrad_mismatch.toml``, outside CI) gave 14.3 to 15.6 uV of sigma on
+       legs 4, 6 and 7 at slow_cold, just over 14 uV; listed in ``signoff/pending``.
    * - R6
      - The DNL allocation summed to 0.53 LSB with a median, not a bound, for the
        ladder. With 3500 um2 units the fixed 30 seeds fail the row with a 15 % chance.
      - margin risk on DNL
      - Terms added as root-sum-square at the 90th percentile of a worst-of-30. Unit body
        area of at least 6000 um2.
-     - Still to come: the ``inl`` bench on 30 mismatch samples does not fit CI, and the
-       model's Monte Carlo (2000 sets of 30) comes with the error model.
+     - ``inl`` bench (the linearity set) on 30 mismatch samples at tt in CI, and the
+       core's own ``core_dnl`` row on 30 samples of the extracted core. The model's
+       Monte Carlo (2000 sets of 30) comes with the error model.
    * - R7
      - In the Monticelli loop at slow_cold two stacked PMOS diodes and a cascoded sink
        need 1.75 V against a 1.7 V supply, so the quiescent current collapses.
@@ -88,8 +93,9 @@ says so, and the item stands in ``signoff/pending``.
      - margin risk on INL
      - Star routing from each leg to one tap a side, where Rf, the amplifier input and
        the servo sense meet. Each leg's metal counts in its drop.
-     - The star tap is in the schematic (``cenrad_dac``). The R and C extraction of the
-       drawn core is still to come.
+     - The star taps are drawn in the core (doc/core_layout.md). ``core`` bench of
+       ``signoff/cenrad_core.toml`` on the R and C extraction: 0.056 LSB of DNL
+       against 0.014 LSB with capacitance only, nominal at tt (difference 0.042 LSB).
    * - C1
      - Once the core is extracted its estimated wire loads are dropped, and an
        extraction of capacitance only shows no wire resistance. 31 Ohm of extra metal
@@ -99,4 +105,53 @@ says so, and the item stands in ``signoff/pending``.
      - The simulated core netlist must carry wire resistance (an R and C extraction),
        and the layout's planted fault is a lengthened MSB-leg wire that must fail the
        DNL row.
-     - Not built yet: the core is not drawn. Listed in ``signoff/pending``.
+     - ``signoff/cenrad_core.toml`` simulates the core's R and C extraction, and its
+       planted fault (``tests/faults/core_msb_riser.patch``, the MSB stack and riser
+       at minimum width) fails ``core_dnl`` at 0.744 LSB. The whole-circuit benches use
+       the capacitance-only extraction, because with R and C the whole circuit found
+       no operating point in 26 minutes (pending row ``wire_resistance``).
+   * - V1
+     - In a transient the servo cannot follow a 2 us code, so vgp - vgn moves with
+       the output and a plain bit-pair rebuild errs by up to 0.12 LSB. Code 0 played
+       first enters the rebuilt DNL at 511 to 512 with a weight near 28.
+     - margin risk on inl and dnl
+     - vgp - vgn is recorded at every code, taken out through the ideal ladder's
+       sensitivity and put back from a straight-line fit against the output. Codes
+       171, 511, 512, 852 and 1023 are played as checks, and code 0 comes last.
+     - ``inl`` bench on 30 samples at tt in CI, with the project's rows
+       ``rebuild_err`` (0.05 LSB) and ``inl_settled`` (0.02 LSB). The code-by-code
+       comparison with a full sweep has not finished (pending rows
+       ``inl_sweep_compare`` and ``inl_mismatch_compare``); operating points at 12
+       codes agree with the set within 0.011 LSB on two samples.
+   * - V2
+     - A start-up row on codes 0, 1023, 511 and 512 passes with the servo 5 mV off,
+       and the servo starting from 0 V took 8.6 to 11.8 ms to lock.
+     - breaks INL after a real power-up
+     - Start-up codes 0, 1023, 171 and 852. The servo holds null at vcm through a
+       power-on timer, so it starts near its operating point.
+     - ``startup`` bench at every corner in CI, with the project's rows
+       ``startup_vg`` (200 uV at 20 ms) and ``startup_lock`` (5 ms). The crossed
+       servo sense fault fails ``startup_vg``.
+   * - V3
+     - 20 ms of a clocked whole-circuit transient would take about 6 h a corner.
+     - run time
+     - The clock is held static during the wait and starts just before the codes.
+     - ``startup`` bench, 176 to 254 s of CPU a corner on the loaded machine; its
+       time in CI is in doc/verification.md.
+   * - V4
+     - Rf Cf (112 to 140 ns) leaves about 0.4 us for the extracted core's added
+       capacitance within the 1.5 us settling limit.
+     - margin risk on settling
+     - Cut Rf Cf if the extracted core comes within 0.2 us of the limit.
+     - ``settle`` bench on the extracted core at every corner in CI (1.02 to 1.15 us
+       before the CI run), so Cf stays at 7 pF. At the crossing ff, 1.9 V, 85 C with
+       res and cap high the step takes 1.547 us (``long/cenrad_crossings.toml``,
+       outside CI); listed in ``signoff/pending`` as ``corner_crossings``.
+   * - V5
+     - Mirrored legs push the series units to the leftover slots, and a 550 um
+       series link in 1 um metal1 costs 0.55 LSB of DNL.
+     - breaks DNL in ordinary metal
+     - Each series unit sits next to its rung between the mirrored legs, and every
+       link is sized with the leg above it.
+     - ``core_dnl`` on the R and C extraction, 30 samples (worst 0.261 LSB), and the
+       layout fault of a narrowed MSB riser.

@@ -16,7 +16,9 @@ and is steered by a pair of transmission gates to one of two virtual grounds hel
 feedback units cut from the same ladder, so a 1 in bit k steers leg k to vgn and
 v(outp) - v(outn) rises with the code. A servo senses vgp - vgn and trims amp N's
 offset through a null port until both virtual grounds agree, which removes the dominant
-untrimmed error of a two-amplifier current-mode R-2R.
+untrimmed error of a two-amplifier current-mode R-2R. At power-up the servo holds its
+integrator at vcm until a small timer runs out (about 0.5 to 0.7 ms), so it starts near
+its operating point and locks within a millisecond.
 
 ```
  vref 1.4 V (10 Ohm)
@@ -40,76 +42,117 @@ untrimmed error of a two-amplifier current-mode R-2R.
 
 | block | file | what it holds |
 |---|---|---|
-| cenrad_core | spice/cenrad_core.sp | 33 resistor units, two 7 pF feedback MIMs, 224 unit transmission gates (parallel units for the high legs, series stacks for the low legs, so every leg drops the same I Ron) |
+| cenrad_core (drawn) | spice/cenrad_core.sp, layout/cenrad_core.tcl | 33 resistor units, two 7 pF feedback MIMs (four 29.5 um squares each), 224 unit transmission gates (parallel units for the high legs, series stacks for the low legs, so every leg drops the same I Ron); drawn common-centroid in Magic, 1031 by 526 um (doc/core_layout.md) |
 | cenrad_drv | spice/cenrad_drv.sp | one latch a bit, open while clk is low; make-before-break drivers whose overlap is set by a ramp from the bias current |
-| cenrad_amp | spice/cenrad_amp.sp | nested-Miller amplifier: pfet_01v8_lvt input pair, folded cascode, Monticelli class-AB output, NMOS null pair (alpha 0.05) |
-| cenrad_servo | spice/cenrad_servo.sp | 400 kOhm isolation, 270/20 um nfet_01v8 pair, cascoded single-stage integrator on 80 pF, 22 pF vcm decoupling |
-| cenrad_bias | spice/cenrad_bias.sp | cascoded NMOS mirrors that sink 10 uA for each amplifier, 1 uA for the servo and 5 uA for the drivers |
+| cenrad_amp | spice/cenrad_amp.sp | nested-Miller amplifier: pfet_01v8_lvt input pair with a replica-biased tail (its loop leaves the cell at bt and returns at btg, so the loop bench can break it), folded cascode, Monticelli class-AB output, NMOS null pair (alpha 0.05) |
+| cenrad_servo | spice/cenrad_servo.sp | 400 kOhm isolation, 270/20 um nfet_01v8 pair, cascoded single-stage integrator on 80 pF, 22 pF vcm decoupling, power-on hold of null at vcm (5 nA into a 6 pF timer) |
+| cenrad_bias | spice/cenrad_bias.sp | cascoded NMOS mirrors that sink 10 uA for each amplifier and 1 uA for the servo, and a plain mirror that sinks 5 uA for the drivers (for headroom at slow_cold) |
 | cenrad_dac | spice/cenrad_dac.sp | the top level with its star taps; spice/cenrad_wires.sp and spice/cenrad_taps.sp carry the estimated wire loads |
 
 The benches in benches/ are plain ngspice decks. The measurement code in cenrad/ (the
-table reader, endpoint INL and DNL, SFDR, settling, loop gain by double injection, and
-the code lists that the transient benches play) is Python with pytest tests in tests/.
+table reader, endpoint INL and DNL, the rebuild of all 1024 codes from the linearity
+set, SFDR, settling, loop gain by double injection, the start-up figures, and the code
+lists that the transient benches play) is Python with pytest tests in tests/.
 
 ## Results
 
-Every figure below comes from the schematic (every block as transistors, with junction
-areas and estimated wire loads; the core is not drawn yet). Nothing here comes from an
-extracted layout or from the error model, which are still to come.
+The whole-circuit figures come from the drawn core, extracted by Magic with
+capacitance only, together with the other blocks as schematic transistors (junction
+areas and estimated wire loads). signoff's table labels them "met on the schematic",
+since every block but the core is one. The core's own rows come from its R and C
+extraction. Nothing here comes from the error model, which is still to come.
 
-Unless a row says otherwise, the figures come from `make check` (that is, `signoff run
-signoff/cenrad.toml`) on a clean clone of commit a04835c on 2026-12-21, the run that CI
-makes. They are nominal: no mismatch sample has run yet.
+Unless a row says otherwise, the figures come from `.ci/run` (that is, `make check`) on
+a clean clone of commit 119af20 with an empty HOME on 2026-12-22, the run that CI
+makes. Rows with 30 samples are judged at tt on 30 fixed-seed mismatch samples, and the
+figure is the worst of them.
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| function: carry sequence, largest settled error from the endpoint line | 1 LSB | 0.024 | 0.027 | 0.041 | met |
-| function_sine: whole-circuit sine, SFDR of the settled samples | 60 dB (tt) | 67.2 | | | met |
-| settling, 256 to 768 and back, to 0.5 LSB | 1.5 us | 1.09 | 1.09 | 0.97 | met on the schematic |
-| phase margin, lowest of amp N at code 0, amp P at code 1023 and the servo | 55 deg | 79.6 | 86.9 | 69.7 | met |
-| output noise, 100 Hz to 100 kHz, code 512 (from .noise, an estimate for a clocked circuit) | 40 uVrms | 17.1 | 14.5 | 19.6 | met |
-| supply power (vdd and the reference input) | 2.6 mW (tt) | 2.04 | | | met |
-| INL, all 1024 codes, no mismatch | 1 LSB, worst of 30 samples | 82.6 at code 200, 0.0074 without it (see below) | | | open |
-| DNL, all 1024 codes, no mismatch | 0.5 LSB, worst of 30 samples | 82.6 at code 200, 0.0026 without it (see below) | | | open |
-| SFDR of the error model | 60 dB, worst of 30 samples | | | | open, no model yet |
-| model agreement, logic bench, slack and routing | | | | | open, not built yet |
+| row | limit | tt | slow_cold | fast_hot | netlist | status |
+|---|---|---|---|---|---|---|
+| inl: endpoint INL, all 1024 codes rebuilt from the linearity set | 1 LSB | 0.292 (worst of 30) | 0.012 (nominal) | 0.051 (nominal) | whole circuit, core extracted (C) | met |
+| dnl | 0.5 LSB | 0.253 (worst of 30) | 0.004 (nominal) | 0.016 (nominal) | whole circuit, core extracted (C) | met |
+| core_dnl: drawn core alone, virtual grounds held | 0.5 LSB | 0.261 (worst of 30) | | | core, R and C extraction | met |
+| settling, 256 to 768 and back, to 0.5 LSB | 1.5 us | 1.144 | 1.145 | 1.023 | whole circuit, core extracted (C) | met |
+| phase margin, lowest of amp N at code 0, amp P at code 1023, the servo and both tail replica loops | 55 deg | 78.2 | 86.7 | 71.3 | whole circuit, core extracted (C) | met |
+| output noise, 100 Hz to 100 kHz, code 512 (from .noise, an estimate for a clocked circuit) | 40 uVrms | 17.1 | 14.5 | 19.6 | whole circuit, core extracted (C) | met |
+| supply power (vdd and the reference input) | 2.6 mW (tt) | 2.04 | | | whole circuit, core extracted (C) | met |
+| function: carry sequence, largest settled error from the endpoint line | 1 LSB | 0.024 | 0.027 | 0.030 | whole circuit, core extracted (C) | met |
+| function_sine: whole-circuit sine, SFDR of the settled samples | 60 dB (tt) | 67.18 | | | whole circuit, core extracted (C) | met |
+| startup: power-up from 0 V, settled error 20 ms later | 1 LSB | 0.073 | 0.139 | 0.070 | whole circuit, core extracted (C) | met |
+| inl_stretch | 0.5 LSB | 0.292 (worst of 30) | | | whole circuit, core extracted (C) | met (stretch) |
+| sfdr and sfdr_stretch (error model) | 60 and 66 dB | | | | | open, no model yet |
+| model agreement, logic bench, slack and routing | | | | | | open, not built yet |
 
-The INL and DNL figures come from `make inl-full CORNER=tt` on 2026-12-21 (commit
-a04835c, schematic, no mismatch), whose part for codes 256 to 383 ran past that run's
-time limit and was run again alone with the longer limit. Over all 1024 codes
-`python3 -m cenrad.post inl` gives 82.6 LSB, because code 200 landed on a false
-operating point; over the other 1023 codes the endpoint INL is 0.0074 LSB and the DNL
-0.0026 LSB. doc/verification.md has the details.
+The slow_cold and fast_hot figures of inl and dnl are not judged by the rows (30
+samples run at tt alone). They come from `signoff sim signoff/cenrad.toml inl --corner
+C --schematic --samples 0` on 2026-12-22, with the core as a schematic and the other
+blocks of commit 614db2d (doc/verification.md, "Runs of the set").
 
-The switch drops (`make bench BENCH=drops`, 2026-12-21) are 450 uV on every leg at tt,
-with a spread of 0.04 uV (legs on vgp) and 0.37 uV (legs on vgn); the spreads are 0.78
-and 1.77 uV at slow_cold and 0.63 and 2.61 uV at fast_hot.
+The project's own rows in the same CI run:
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| rebuild_err: check codes 171, 511, 512, 852, 1023 against the rebuild | 0.05 LSB | 0.0073 (worst of 30) | | |
+| inl_settled: change over the last 10 us of a code's hold | 0.02 LSB | 0.00088 (worst of 30) | | |
+| startup_vg: vgp - vgn 20 ms after power-up | 200 uV | -4.2 | 7.8 | -25.7 |
+| startup_lock: time from which vgp - vgn stays within 0.1 mV | 5 ms | 0.066 | 0.466 | 0.053 |
+| drop_spread_p and drop_spread_n: I Ron spread on each side | 20 uV | 0.04 / 0.37 | 0.78 / 1.78 | 0.63 / 2.62 |
+| bias margins, least of the four pins (ibdrv) | 0.2 V | 0.594 | 0.394 | 0.788 |
+| core_rebuild (drawn core) | 0.02 LSB | 0.0020 to 0.0026 over the three corners | | |
+
+In that run `signoff run signoff/cenrad.toml` ended SIGNOFF OPEN, with only the six
+rows of the error model and the logic failing, all of them on the pending list, and
+its planted fault (the servo's sense resistors crossed) failed startup_vg as it must.
+`signoff run signoff/cenrad_core.toml` ended SIGNOFF PASS: DRC and LVS clean, and its
+planted fault (the MSB leg's riser at minimum width) failed core_dnl. The sine's own
+error, the settled samples less the ideal codes on a least-squares line, has its
+largest spur 115.4 dB under the fundamental (sfdr_error_db), so the 67.18 dB of the
+row is the rounding of the codes.
 
 ![Spectrum of the settled sine samples](doc/plots/sine_tt.png)
 
 ![Half-scale steps at slow_cold](doc/plots/settle_slow_cold.png)
 
-The plots are written by `python3 -m cenrad.plots` from the tables of the same CI run
-(the sine at tt, the steps at slow_cold, the slowest corner).
+![The drawn core](doc/plots/core_layout.png)
+
+The first two plots are written by `python3 -m cenrad.plots` from the tables of the
+same CI run (the sine at tt, the steps at slow_cold, the slowest corner), the layout by
+`make layout-plot`. doc/verification.md has the runs outside CI (start-up and
+full-scale steps at the extreme corners, the false operating point, 30 samples of the
+drops bench at slow_cold and fast_hot, and the crossings of the stated ranges), and
+doc/core_layout.md the drawn core.
 
 The open rows, and every part of the specification that is not built yet, are listed in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. Among them: settling misses at the crossing ff,
+1.9 V, 85 C with res and cap high (1.547 us), three legs' drop sigma is just over the
+plan's 14 uV at slow_cold, the whole circuit runs on the core's capacitance-only
+extraction because it found no operating point with wire resistance, and CI takes
+longer than its 30-minute aim.
 
 ## Use
 
 The project needs the `signoff` command of this machine, which runs the benches at the
 corners and judges each figure against the locked limits. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
-pending list.
+pending list. The core's layout needs Magic and netgen with the sky130A kit under
+$PDK_ROOT.
 
 | command | what it does |
 |---|---|
-| `make sine` | the main job: the whole DAC plays a -1 dBFS sine of 5 cycles in 256 codes at tt, and its SFDR is printed (about 6 minutes) |
-| `make check` | the tests: pytest, then `signoff run` on every configuration in signoff/ |
+| `make sine` | the main job: the whole DAC plays a -1 dBFS sine of 5 cycles in 256 codes at tt, and its SFDR is printed (6 to 35 minutes, depending on the machine's load) |
+| `make check` | the tests: the stale checks of the generated code lists, pytest, `make layout`, then `signoff run` on every configuration in signoff/ (what CI runs) |
+| `make layout` | draws the core in Magic into build/layout/cenrad_core.gds (a few seconds) |
+| `make layout-plot` | redraws doc/plots/core_layout.png with KLayout |
 | `make bench BENCH=settle CORNER=slow_cold` | one bench at one corner while designing |
-| `make inl-full CORNER=tt` | INL and DNL through all 1024 codes, in eight parts side by side, outside CI |
-| `make stimulus` | rewrites the generated code lists in benches/stimulus/ |
+| `make inl-full CORNER=tt` | the reference .dc sweep through all 1024 codes, in eight parts side by side, outside CI (`SAMPLES=2` adds mismatch samples 1 and 2) |
+| `make stimulus` | rewrites the generated code lists in benches/stimulus/ and benches/startup_codes.inc |
+
+The configurations in long/ hold the runs that are recorded but too long for CI: the
+full sweep and its operating points (cenrad_inl.toml), the crossings of the stated
+ranges (cenrad_crossings.toml), the drops bench on 30 samples at the extreme corners
+(cenrad_mismatch.toml), and the false operating point and full-scale steps
+(cenrad_recorded.toml). They run with `signoff sim`.
 
 Python 3.9 or later with numpy, and pytest for the tests, are needed (`pip install
-".[test]"`). The files in benches/stimulus/ are generated by `python3 -m
-cenrad.stimulus` and committed; a test fails when they are stale.
+".[test]"`). The generated code lists are written by `python3 -m cenrad.stimulus` and
+`python3 -m cenrad.startup` and committed; `make check` fails when they are stale.

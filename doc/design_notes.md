@@ -35,8 +35,9 @@ through amp N's null port, so the loop broken at the amplifier input loses its g
 and near 10 to 30 kHz its phase passes through 180 degrees while |T| is still 150 to 300.
 The loop bench sweeps the amplifier loops from 10 kHz, and the margin counts the phase at
 the crossover as a lag of 0 to 360 degrees instead of referring it to the first point.
-The loop is conditionally stable in that band; a large-signal check (an overload that
-drops amp N's gain there) has not been run.
+The loop is conditionally stable in that band. Full-scale steps at slow_cold and
+fast_hot end with no sustained ringing (see "Amp N's conditional band, large signal"
+below).
 
 **INL sweep too slow for CI.** signoff runs ngspice in its HSPICE-compatible mode, in
 which a `.dc` sweep solves every point afresh as a new operating point. For the whole

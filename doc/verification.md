@@ -2,11 +2,15 @@
 
 ## What CI runs
 
-`.ci/run` installs what the checks use and runs `make check`: the pytest suite, then
-`signoff run` on every configuration in signoff/ (today only `signoff/cenrad.toml`,
-of kind models). signoff runs each bench at tt, slow_cold (ss, 1.7 V, -40 C, res and
-cap high) and fast_hot (ff, 1.9 V, 85 C, res and cap low), except the sine bench, whose
-row binds at tt alone. It ends by printing `signoff/pending`.
+`.ci/run` installs what the checks use and runs `make check`: the stale checks of the
+generated code lists, the pytest suite, `make layout` (the core drawn in Magic), then
+`signoff run` on every configuration in signoff/. `signoff/cenrad.toml` (kind models)
+holds the whole circuit, with the drawn core extracted with capacitance only, and
+`signoff/cenrad_core.toml` (kind analog) holds the drawn core alone: DRC, LVS, the R and
+C extraction, the core bench and the planted layout fault (doc/core_layout.md). signoff
+runs each bench at tt, slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_hot (ff,
+1.9 V, 85 C, res and cap low), except where a row names fewer corners or 30 samples
+(those run at tt). It ends by printing `signoff/pending`.
 
 | bench | deck | figures | rows |
 |---|---|---|---|
@@ -17,6 +21,7 @@ row binds at tt alone. It ends by printing `signoff/pending`.
 | sine | benches/sine.sp | sfdr_db, and sfdr_error_db (the circuit's own error, not judged) | function_sine |
 | inl | benches/inl.sp | inl_lsb, dnl_lsb, vg_residual_uv, rebuild_err_lsb, hold_change_lsb | inl, dnl, inl_stretch (30 samples at tt); rebuild_err (within 0.05 LSB) and inl_settled (within 0.02 LSB), the project's own, 30 samples at tt |
 | drops | benches/drops.sp | I Ron of every leg and the dummy, and its spread on each side, in uV; vgp - vgn at codes 0 and 1023; the four bias pins of cenrad_bias and their margins over the mirrors' compliance | drop_spread_p, drop_spread_n (the project's own, design review R5); bias_margin_amp_p, bias_margin_amp_n, bias_margin_servo, bias_margin_drv (the project's own, at least 0.2 V) |
+| core (signoff/cenrad_core.toml) | benches/core.sp | dnl_lsb, inl_lsb, rebuild_err_lsb of the drawn core alone, both virtual grounds held | core_dnl (30 samples at tt); core_rebuild (the project's own, within 0.02 LSB) |
 | startup | benches/startup.sp | err_lsb, t_lock_ms, vg_20ms_uv | startup; startup_vg (within 200 uV) and startup_lock (below 5 ms), the project's own |
 
 The transient benches play code lists that `python3 -m cenrad.stimulus` writes into
@@ -318,12 +323,21 @@ rows fail at tt. The fault has not yet run under `signoff run`.
 
 ## Run times
 
-`.ci/run` on a clean clone of commit a04835c with an empty HOME, on this 8-core
-machine on 2026-12-21, took 411 s of wall time, of which the pytest suite took about 1 s
-and `signoff run` 408 s. The longest bench was the sine at tt, 374 s on one core
-(a 511.5 us transient of the whole circuit). The settle, loop, noise and func benches at
-the three corners ran side by side in the first 110 s. On a 2-core machine the benches
-queue, so expect roughly three times as long. The next commit (dd8d5ff) adds the drops
-bench to the run, which then took 441 s. A run of commit 0e74549, with the same circuit
-and benches, took 644 s, of which the sine took 589 s, so the sine's time varies by half
-between runs on this machine.
+`.ci/run` on a clean clone of commit 119af20 with an empty HOME, on this 8-core machine
+on 2026-12-22 with nothing else running, took 78 minutes of wall time (4697 s in `make
+check`) and 445 minutes of CPU, and exited 0. `signoff run signoff/cenrad.toml` took
+64 minutes: 62 for the rows and 2.5 for the planted fault. The 30 samples of the inl
+bench came first, eight at a time, at 9 to 11 minutes each (05:04 to 05:42), and then
+the other benches, of which the sine at tt was the longest (24 minutes on one core,
+05:42 to 06:06) while the other cores stood idle. `signoff run
+signoff/cenrad_core.toml` took about 14 minutes: LVS 21 s, DRC 38 s, the R and C
+extraction 85 s, the rows 451 s and the fault 363 s.
+
+That is well over the 30-minute aim, because one sample of the inl bench takes about
+8 minutes of CPU instead of the planned 2 (the linearity set section above says why),
+and the sine leaves seven cores idle at the end. It is listed in signoff/pending as
+inl_ci_time. On a 2-core machine the same run would take roughly three to four times
+as long and would not fit CI's 120 minutes.
+
+The run of commit a04835c on 2026-12-21, before the core was drawn and before the inl,
+startup and core benches, took 411 s of wall time, with the sine at 374 s.
