@@ -145,7 +145,7 @@ sample N of the sweep or of inl_points and of the inl bench is the same draw on 
 netlists. `signoff sim` refuses `--samples 1` beside `--at`, so the sweep of one sample
 has to be run as `--samples 2` (samples 1 and 2 of every part).
 
-No full sweep has been compared yet. The eight parts of `make inl-full CORNER=tt
+No full sweep has been compared yet. A third try, `make inl-full CORNER=tt INL_FLAGS=--schematic` on an idle machine (commit 9873ad8, 2026-12-22), logged only 12 to 16 completed gmin-stepping solutions in each part's first 17 minutes and was stopped. The set on the same netlists beside it (`signoff sim signoff/cenrad.toml inl --corner tt --schematic --samples 0`) gave inl_lsb = 0.0130, dnl_lsb = 0.0050 and rebuild_err_lsb = 0.0063 in about 8 minutes. The eight parts of `make inl-full CORNER=tt
 INL_FLAGS=--schematic`, started at nice 19 while the machine carried about 20
 simulations, ran past their 90-minute limit with about 12 of their 30 or so CPU-minutes
 done, and a rerun of parts 0, 3, 4 and 7 was stopped for the same reason (the pending
