@@ -146,6 +146,7 @@ def compare(folder, parts):
     held = np.isin(played["codes"], codes)
     at = np.searchsorted(codes, played["codes"][held])
     played_difference, played_place = linearity.worst((played["vout"][held] - swept[at]) / lsb)
+    rebuilt_summary = linearity.summary(levels)
     figures = {
         "sweep_codes": len(codes),
         "diff_lsb": difference,
@@ -154,8 +155,8 @@ def compare(folder, parts):
         "inl_diff_code": codes[inl_place],
         "played_diff_lsb": played_difference,
         "played_diff_code": played["codes"][held][played_place],
-        "set_inl_lsb": linearity.summary(levels)["inl_lsb"],
-        "set_dnl_lsb": linearity.summary(levels)["dnl_lsb"],
+        "set_inl_lsb": rebuilt_summary["inl_lsb"],
+        "set_dnl_lsb": rebuilt_summary["dnl_lsb"],
     }
     if len(codes) == linearity.CODES:
         reference = linearity.summary(swept)

@@ -3,6 +3,8 @@ import pytest
 
 from cenrad import linearity, post, rebuild, stimulus
 
+from test_post import write_parts
+
 CODES = np.arange(1024)
 LSB = 1.0 / 1024
 SET = rebuild.set_codes()
@@ -223,25 +225,13 @@ def test_short_bench_table_fails(tmp_path, capsys):
 
 # the set against a full sweep
 
-def sweep_parts(folder, levels, parts=8):
-    size = len(levels) // parts
-    paths = []
-    for part in range(parts):
-        path = folder / f"part{part}"
-        path.mkdir()
-        lines = ["v-sweep vout"] + [f"{code:.8e} {levels[code]:.10e}" for code in range(part * size, (part + 1) * size)]
-        (path / "inl.txt").write_text("\n".join(lines) + "\n")
-        paths.append(str(path))
-    return paths
-
-
 def test_compare_finds_the_code_where_sweep_and_set_differ(tmp_path, capsys):
     levels = apart(mismatched_ladder(5), 0.0)
     (tmp_path / "set").mkdir()
     bench_table(tmp_path / "set", levels, 0.0)
     swept = levels.copy()
     swept[300] += 0.25 * LSB
-    parts = sweep_parts(tmp_path, swept)
+    parts = write_parts(tmp_path, swept)
     assert post.main(["compare", "--dir", str(tmp_path / "set")] + parts) == 0
     figures = printed(capsys)
     assert figures["diff_lsb"] == pytest.approx(0.25, abs=1e-3)
@@ -255,7 +245,7 @@ def test_compare_with_part_of_a_sweep(tmp_path, capsys):
     bench_table(tmp_path / "set", levels, 0.0)
     swept = levels.copy()
     swept[1000] -= 0.4 * LSB
-    parts = sweep_parts(tmp_path, swept)
+    parts = write_parts(tmp_path, swept)
     assert post.main(["compare", "--dir", str(tmp_path / "set")] + [parts[0], parts[3], parts[7]]) == 0
     figures = printed(capsys)
     assert figures["sweep_codes"] == 384
@@ -269,7 +259,7 @@ def test_compare_needs_the_sweep_endpoints(tmp_path, capsys):
     levels = apart(rebuild.Ladder(), 0.0)
     (tmp_path / "set").mkdir()
     bench_table(tmp_path / "set", levels, 0.0)
-    parts = sweep_parts(tmp_path, levels)
+    parts = write_parts(tmp_path, levels)
     assert post.main(["compare", "--dir", str(tmp_path / "set")] + parts[:7]) == 1
     assert "codes 0 and 1023" in capsys.readouterr().err
 
