@@ -31,10 +31,23 @@ stimulus-check:
 	$(PYTHON) -m cenrad.stimulus --check
 	$(PYTHON) -m cenrad.startup --check
 
-# every configuration in signoff/, whole
+# Every configuration in signoff/, whole and side by side: the whole circuit's sine
+# runs alone on one core for its last 20 minutes, which the core's own run fills.
+# Each run's output is printed once it ends.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff:
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rm -f build/$$name.signoff.status; \
+		( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status; \
+		  echo "signoff run $$config ended: $$(tail -1 build/$$name.signoff.log)" ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/$$name.signoff.log; \
+		[ "$$(cat build/$$name.signoff.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 # the main job: the whole DAC plays the sine at typical
 sine:
@@ -46,7 +59,8 @@ CORNER ?= tt
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Full INL and DNL through all 1024 codes, too long for CI: eight parts side by side.
+# Full INL and DNL, every code played with the clock held low as in the inl bench, too
+# long for CI: eight parts side by side, each sharing its last code with the next part.
 # SAMPLES=2 plays mismatch samples 1 and 2 (signoff takes no single sample beside
 # --at), each the same draw as that sample of the inl bench. INL_FLAGS=--schematic
 # keeps the core schematic once it is drawn.

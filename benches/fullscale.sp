@@ -34,9 +34,12 @@ set num_threads=1
 
 * A 20 ns step limit let every latch lose its 1 at fast_hot, a numerical upset that
 * 2 ns steps do not show; 5 ns as in the settle bench.
+set wr_singlescale
+set wr_vecnames
 tran 5n 201.5u 0 5n
 let vout = v(outp) - v(outn)
 let vg = v(xdac.vgp) - v(xdac.vgn)
+wrdata fullscale.txt vout vg
 
 * settling to 0.5 LSB, from the final value of each hold
 meas tran vout_high find vout at=101.49u
@@ -47,6 +50,20 @@ meas tran t_up_end when error_up=488u cross=last from=1.5u to=101.49u
 meas tran t_down_end when error_down=488u cross=last from=101.5u to=201.49u
 let t_up_us = (t_up_end - 1.5u) * 1e6
 let t_down_us = (t_down_end - 101.5u) * 1e6
+
+* error one and two periods after each step, read like a clocked sample
+meas tran vout_up_1 find vout at=3.49u
+meas tran vout_up_2 find vout at=5.49u
+meas tran vout_down_1 find vout at=103.49u
+meas tran vout_down_2 find vout at=105.49u
+let up_1p_uv = (vout_up_1 - vout_high) * 1e6
+let up_2p_uv = (vout_up_2 - vout_high) * 1e6
+let down_1p_uv = (vout_down_1 - vout_low) * 1e6
+let down_2p_uv = (vout_down_2 - vout_low) * 1e6
+echo "up_1p_uv = $&up_1p_uv"
+echo "up_2p_uv = $&up_2p_uv"
+echo "down_1p_uv = $&down_1p_uv"
+echo "down_2p_uv = $&down_2p_uv"
 
 * what still moves in the last 40 us of each hold
 meas tran vout_pp_high pp vout from=61.5u to=101.49u

@@ -2,9 +2,9 @@
 
 Run as `python3 -m cenrad.post BENCH [--dir RUN_FOLDER]`; the folder defaults to
 $SIGNOFF_DIR. Prints one `name = value` line a figure and exits non-zero when a table
-is missing or not what the deck writes. `sweep PART...` reads the full INL sweep of
-long/cenrad_inl.toml, and `compare --dir INL_RUN PART...` sets the inl bench's rebuilt
-codes against such a sweep.
+is missing or not what the deck writes. `sweep PART...` reads the full play of every
+code of long/cenrad_inl.toml, and `compare --dir INL_RUN PART...` sets the inl bench's
+rebuilt codes against it.
 """
 
 import argparse
@@ -18,31 +18,97 @@ from cenrad import linearity, loopgain, rebuild, settling, spectrum, startup, st
 from cenrad.waveform import WaveformError, read_table
 
 
+def played_part(folder):
+    """One part of the full play: its codes, and the output, vgp - vgn and the move
+    over the last SETTLE_WINDOW at the end of each code's hold."""
+    path = pathlib.Path(folder) / "inl_part.txt"
+    head = read_table(path, ["vout", "vg", "part"])
+    part = float(head["part"][0])
+    if not np.all(head["part"] == part) or part != round(part):
+        raise WaveformError(f"{path}: the part column is not one whole number")
+    codes = stimulus.sweep_part_codes(int(round(part)))
+    table = read_table(path, ["vout", "vg", "part"], last=len(codes) * stimulus.HOLD_TIME)
+    time = table["time"]
+    end = [stimulus.held_sample_time(k) for k in range(len(codes))]
+    before = [stimulus.held_sample_time(k, stimulus.SETTLE_WINDOW) for k in range(len(codes))]
+    vout = np.array([settling.value_at(time, table["vout"], when) for when in end])
+    return {
+        "part": int(round(part)),
+        "codes": np.array(codes),
+        "vout": vout,
+        "vg": np.array([settling.value_at(time, table["vg"], when) for when in end]),
+        "hold_change": vout - np.array([settling.value_at(time, table["vout"], when) for when in before]),
+    }
+
+
+def full_play(folders):
+    """Every code's output from the parts of the full play, by the inl bench's method.
+
+    vgp - vgn is taken out of each code, each part is joined to the one below at the
+    code they share, and vgp - vgn is put back from a straight-line fit against the
+    output over all codes. Fails unless every part is there exactly once.
+    """
+    parts = sorted((played_part(folder) for folder in folders), key=lambda played: played["part"])
+    numbers = [played["part"] for played in parts]
+    if numbers != list(range(stimulus.SWEEP_PARTS)):
+        missing = sorted(set(range(stimulus.SWEEP_PARTS)) - set(numbers))
+        raise WaveformError(f"the full play needs parts 0 to {stimulus.SWEEP_PARTS - 1} once each "
+                            f"(got {numbers}, missing {missing})")
+    slope = rebuild.sensitivity()
+    codes, equal, vout, vg, jumps, first_vg = [], [], [], [], [], []
+    for played in parts:
+        level = played["vout"] - slope[played["codes"]] * played["vg"]
+        first_vg.append(abs(played["vg"][0]))
+        if equal:
+            # the shared code, played last in the part below and first here
+            jumps.append(level[0] - equal[-1][-1])
+            level = level - jumps[-1]
+            level, played = level[1:], {key: value[1:] for key, value in played.items() if key != "part"}
+        codes.append(played["codes"])
+        equal.append(level)
+        vout.append(played["vout"])
+        vg.append(played["vg"])
+    codes, equal, vout, vg = (np.concatenate(values) for values in (codes, equal, vout, vg))
+    if not np.array_equal(codes, np.arange(linearity.CODES)):
+        raise WaveformError("the parts do not hold each of codes 0 to 1023 once")
+    b, a = np.polyfit(vout, vg, 1)
+    levels = (equal + slope * a) / (1.0 - slope * b)
+    lsb = (levels[-1] - levels[0]) / (linearity.CODES - 1)
+    change = np.concatenate([played["hold_change"] for played in parts])
+    return codes, levels, {
+        "join_lsb": linearity.worst(np.array(jumps) / lsb)[0],
+        "first_vg_uv": float(np.max(first_vg)) * 1e6,
+        "hold_change_lsb": linearity.worst(change / lsb)[0],
+    }
+
+
 def sweep_codes(folders):
-    """The codes and output levels of a sweep run in parts (one folder a part), or of
-    the operating points of long/cenrad_inl.toml's inl_points bench, in code order;
-    fails when two parts hold the same code."""
+    """The codes and output levels of the full play run in parts (one folder a part),
+    or of the operating points of long/cenrad_inl.toml's inl_points bench, in code
+    order; fails when two folders hold the same code."""
+    folders = [pathlib.Path(folder) for folder in folders]
+    played = [folder for folder in folders if (folder / "inl_part.txt").exists()]
+    if played:
+        if len(played) != len(folders):
+            raise WaveformError("the full play's parts cannot be mixed with operating points")
+        codes, levels, _ = full_play(played)
+        return codes, levels
     codes, levels = [], []
     for folder in folders:
-        folder = pathlib.Path(folder)
         points = sorted(folder.glob("point_*"))
-        if points and not (folder / "inl.txt").exists():
-            # operating points of the inl_points deck, one file a code
-            for path in points:
-                code = path.name.removeprefix("point_")
-                if not code.isdigit():
-                    raise WaveformError(f"{path}: not named point_CODE")
-                codes.append(np.array([int(code)]))
-                levels.append(read_table(path, ["vout", "vg"], rows=1)["vout"])
-            continue
-        table = read_table(folder / "inl.txt", ["vout"])
-        codes.append(np.rint(table["v-sweep"]).astype(int))
-        levels.append(table["vout"])
+        if not points:
+            raise WaveformError(f"{folder}: holds neither inl_part.txt nor point_CODE files")
+        for path in points:
+            code = path.name.removeprefix("point_")
+            if not code.isdigit():
+                raise WaveformError(f"{path}: not named point_CODE")
+            codes.append(np.array([int(code)]))
+            levels.append(read_table(path, ["vout", "vg"], rows=1)["vout"])
     codes, levels = np.concatenate(codes), np.concatenate(levels)
     order = np.argsort(codes, kind="stable")
     codes, levels = codes[order], levels[order]
     if np.any(np.diff(codes) == 0):
-        raise WaveformError(f"the parts hold {len(codes)} codes, not each of 0 to 1023 once (some twice)")
+        raise WaveformError(f"the points hold {len(codes)} codes, some twice")
     return codes, levels
 
 
@@ -59,14 +125,16 @@ def inl_levels(folders):
 
 
 def inl_parts(folders):
-    """INL and DNL from the tables of a sweep run in parts, one folder a part."""
-    result = linearity.summary(inl_levels(folders))
+    """INL and DNL from the tables of the full play, one folder a part."""
+    _, levels, figures = full_play(folders)
+    result = linearity.summary(levels)
     return {
         "inl_lsb": result["inl_lsb"],
         "dnl_lsb": result["dnl_lsb"],
         "inl_code": result["inl_code"],
         "dnl_code": result["dnl_code"],
         "lsb_uv": result["lsb_v"] * 1e6,
+        **figures,
     }
 
 

@@ -15,6 +15,8 @@ set CENTRE 17
 set PAD_HALF 2.845
 set HEAD_LOW 140.575
 set HEAD_HIGH 142.62
+set STRIP_END 142.68
+set STRIP_GAP 0.48
 set STUB_BOTTOM 145.8
 
 # channel of horizontal tracks above the array
@@ -204,6 +206,23 @@ foreach slot [list 0 [expr {$SLOTS - 1}]] outward {-1 1} {
     tap p [expr {$bar1 + 0.3}] -20.0 [expr {$bar2 - 0.3}] 20.0
 }
 
+# Dummy rows along both head ends: short strips on the array's own pitch, so every
+# head faces a dummy head across the same 0.48 um gap that it has to its side
+# neighbours. A metal1 plate shorts each row and meets the side tie bars, which
+# closes the ring.
+# Magic's full rules refuse the generator's shortest strip (0.5 um), so 1 um it is.
+set row_strip [device sky130_fd_pr__res_high_po_5p73 w 5.73 l 1.0 nx $STRIPS guard 0]
+set row_height 5.16
+set ring_outer [expr {[lindex [terminal_x 0 A] 0] - 4.0}]
+set ring_top [expr {$STRIP_END + $STRIP_GAP + $row_height - 0.06}]
+foreach side {1 -1} {
+    place $row_strip 0 [expr {$side * ($STRIP_END + $STRIP_GAP + $row_height / 2.0)}]
+    set y1 [expr {$side * ($STRIP_END + $STRIP_GAP + 0.06)}]
+    rect metal1 $ring_outer [expr {min($y1, $side * $ring_top)}] [expr {-$ring_outer}] [expr {max($y1, $side * $ring_top)}]
+}
+rect metal1 $ring_outer -$ring_top [expr {$ring_outer + 2.0}] $ring_top
+rect metal1 [expr {-$ring_outer - 2.0}] -$ring_top [expr {-$ring_outer}] $ring_top
+
 # channel tracks
 set track_y [dict create]
 set y $TRACK_START
@@ -375,7 +394,29 @@ foreach row_y [list $row_n $row_p] {
 rect nwell 14.0 [expr {$row_n - 21.6}] [expr {$spine2 + 1.0}] [expr {$row_n - 3.2}]
 rect nwell 14.0 [expr {$row_p - 21.6}] [expr {$spine2 + 1.0}] [expr {$row_p - 3.2}]
 label_at vdd metal1 [expr {$row_end + 5.0}] [expr {$row_n - 21.1}] $spine1 [expr {$row_n - 20.3}]
-label_at vss metal1 15.0 [expr {$row_n + 20.3}] 40.0 [expr {$row_n + 21.1}]
+
+# vss rail: metal2 from the dummy ring's top plate up through the channel to the
+# rows' substrate taps, just left of their wells
+set rail1 12.6
+set rail2 14.1
+rect metal2 $rail1 [expr {$ring_top - 1.7}] $rail2 [expr {$row_p + 21.2}]
+via via1 [expr {$rail1 + 0.2}] [expr {$ring_top - 1.5}] [expr {$rail2 - 0.2}] [expr {$ring_top - 0.2}]
+foreach row_y [list $row_n $row_p] {
+    rect metal1 $rail1 [expr {$row_y + 20.22}] 15.0 [expr {$row_y + 21.18}]
+    via via1 [expr {$rail1 + 0.2}] [expr {$row_y + 20.4}] [expr {$rail2 - 0.2}] [expr {$row_y + 21.0}]
+    # the middle tap strip is local interconnect only, so it reaches metal1 here
+    tap p [expr {$rail1 + 0.2}] [expr {$row_y + 2.75}] 14.2 [expr {$row_y + 3.05}]
+    tap p 14.2 [expr {$row_y + 2.75}] 15.0 [expr {$row_y + 3.05}] local
+    rect metal1 $rail1 [expr {$row_y + 2.6}] $rail2 [expr {$row_y + 3.2}]
+    via via1 [expr {$rail1 + 0.2}] [expr {$row_y + 2.75}] [expr {$rail2 - 0.2}] [expr {$row_y + 3.05}]
+}
+
+# the dummy PMOS gates' tap joins the vgn row's upper tap strip in metal1
+set strap1 [expr {$spine2 + 4.0}]
+set strap2 [expr {$spine2 + 5.5}]
+rect metal1 [expr {$row_end + 5.0}] [expr {$row_n + 20.22}] $strap2 [expr {$row_n + 21.18}]
+rect metal1 $strap1 [expr {$row_n + 20.22}] $strap2 [expr {$row_p - 19.0}]
+label_at vss metal2 $rail1 200.0 $rail2 210.0
 
 # channel: stubs, risers, taps and tracks
 set extra [dict create]

@@ -6,9 +6,13 @@
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=106 l=106
 
 * isolation from the virtual grounds
-* 400 um strips give about 400 kOhm, above 20 ladder units at every corner.
-xrisop vgp inp vss sky130_fd_pr__res_high_po_0p35 l=400
-xrison vgn inn vss sky130_fd_pr__res_high_po_0p35 l=400
+* Each code step's glitch on the virtual grounds charges the pair's large gates
+* through these strips, and the charge flows back through the feedback units. The
+* charge falls as 1/R and its return current as 1/R^2, so at 400 kOhm the output was
+* still 60 uV off one period after a full-scale step. 4000 um strips (about 4.4 MOhm)
+* leave 3 uV, and the servo's loop keeps 87 degrees at tt.
+xrisop vgp inp vss sky130_fd_pr__res_high_po_0p35 l=4000
+xrison vgn inn vss sky130_fd_pr__res_high_po_0p35 l=4000
 
 * bias from ib
 * ib is 1 uA. The 20:1 ratio gives about 60 nA in each branch (narrow-width effects
@@ -76,6 +80,7 @@ xcint2 null vss sky130_fd_pr__cap_mim_m3_1 w=141 l=142
 * with only the servo's trim (tens of mV) across it.
 xmtim timer ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 nA, 1/400 of xmpb
 xctim timer vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF; at 2 pF the gate opened before the servo itself had settled
+xrearm vdd vdd timer vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the timer into a falling vdd so the hold acts again; off with timer at or under vdd
 xhold_n hold timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crossover current on the slow ramp
 xhold_p hold timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhold_n
 xholdb_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhold_n

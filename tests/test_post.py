@@ -6,40 +6,76 @@ from cenrad import post, stimulus
 from test_loopgain import FREQUENCY, probes, two_pole
 
 
-def write_parts(folder, levels, parts=8):
-    size = len(levels) // parts
+def write_parts(folder, levels, vg=0.0, offsets=None):
+    """Tables of the full play in which every code holds its level; offsets maps a part
+    to a shift of all its levels, as from another operating point."""
+    offsets = offsets or {}
     paths = []
-    for part in range(parts):
+    for part in range(stimulus.SWEEP_PARTS):
         path = folder / f"part{part}"
         path.mkdir()
-        codes = range(part * size, (part + 1) * size)
-        lines = ["v-sweep vout"] + [f"{code:.8e} {levels[code]:.10e}" for code in codes]
-        (path / "inl.txt").write_text("\n".join(lines) + "\n")
+        rows = []
+        for k, code in enumerate(stimulus.sweep_part_codes(part)):
+            start, stop = stimulus.held_update_time(k), stimulus.held_update_time(k + 1)
+            level = levels[code] + offsets.get(part, 0.0)
+            rows += [(start + 1e-9, level), (stop - 1e-9, level)]
+        rows[0] = (0.0, rows[0][1])
+        lines = ["time vout vg part"] + [f"{t:.12e} {v:.12e} {vg:.6e} {part}" for t, v in rows]
+        (path / "inl_part.txt").write_text("\n".join(lines) + "\n")
         paths.append(str(path))
     return paths
 
 
-def test_inl_from_parts_finds_a_step_at_a_part_boundary(tmp_path, capsys):
+def figures(capsys):
+    return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_full_play_finds_a_step_at_a_part_boundary(tmp_path, capsys):
     levels = -0.5 + np.arange(1024) / 1024
     levels[512:] += 0.25 / 1024
     parts = write_parts(tmp_path, levels)
     # the parts may come in any order
     assert post.main(["sweep"] + parts[::-1]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["dnl_lsb"]) == pytest.approx(0.25, abs=2e-3)
-    assert int(float(printed["dnl_code"])) == 512
+    printed = figures(capsys)
+    assert printed["dnl_lsb"] == pytest.approx(0.25, abs=2e-3)
+    assert printed["dnl_code"] == 512
+    assert printed["join_lsb"] < 1e-6
 
 
-def test_inl_with_a_part_missing_fails(tmp_path, capsys):
+@pytest.mark.parametrize("shift", [0.3, -0.3])
+def test_a_part_off_its_neighbour_is_joined_and_reported(tmp_path, capsys, shift):
+    levels = -0.5 + np.arange(1024) / 1024
+    levels[700] += 0.1 / 1024
+    parts = write_parts(tmp_path, levels, offsets={5: shift / 1024})
+    assert post.main(["sweep"] + parts) == 0
+    printed = figures(capsys)
+    assert printed["join_lsb"] == pytest.approx(0.3, abs=2e-3)
+    assert printed["dnl_lsb"] == pytest.approx(0.1, abs=2e-3)
+    assert printed["dnl_code"] == 700
+    assert printed["inl_lsb"] == pytest.approx(0.1, abs=2e-3)
+
+
+def test_full_play_with_a_part_missing_fails(tmp_path, capsys):
     parts = write_parts(tmp_path, -0.5 + np.arange(1024) / 1024)
     assert post.main(["sweep"] + parts[:-1]) == 1
-    assert "missing from 896" in capsys.readouterr().err
+    assert "missing [7]" in capsys.readouterr().err
 
 
-def test_truncated_table_fails_with_a_message(tmp_path, capsys, cases):
-    (tmp_path / "inl.txt").write_text((cases / "inl_truncated.txt").read_text())
-    assert post.main(["sweep", str(tmp_path)]) == 1
-    assert "cut short" in capsys.readouterr().err
+def test_truncated_part_fails_with_a_message(tmp_path, capsys):
+    parts = write_parts(tmp_path, -0.5 + np.arange(1024) / 1024)
+    table = tmp_path / "part3" / "inl_part.txt"
+    lines = table.read_text().splitlines()
+    table.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    assert post.main(["sweep"] + parts) == 1
+    assert "ends at" in capsys.readouterr().err
+
+
+def test_part_column_not_whole_fails(tmp_path, capsys):
+    parts = write_parts(tmp_path, -0.5 + np.arange(1024) / 1024)
+    table = tmp_path / "part2" / "inl_part.txt"
+    table.write_text(table.read_text().replace(" 2\n", " 2.5\n", 1))
+    assert post.main(["sweep"] + parts) == 1
+    assert "one whole number" in capsys.readouterr().err
 
 
 def test_missing_table_fails(tmp_path, capsys):

@@ -239,28 +239,24 @@ def test_compare_finds_the_code_where_sweep_and_set_differ(tmp_path, capsys):
     assert figures["played_diff_lsb"] < 1e-3
 
 
-def test_compare_with_part_of_a_sweep(tmp_path, capsys):
+def test_compare_with_part_of_the_full_play_fails(tmp_path, capsys):
     levels = apart(mismatched_ladder(6), 0.0)
     (tmp_path / "set").mkdir()
     bench_table(tmp_path / "set", levels, 0.0)
-    swept = levels.copy()
-    swept[1000] -= 0.4 * LSB
-    parts = write_parts(tmp_path, swept)
-    assert post.main(["compare", "--dir", str(tmp_path / "set")] + [parts[0], parts[3], parts[7]]) == 0
-    figures = printed(capsys)
-    assert figures["sweep_codes"] == 384
-    assert figures["diff_lsb"] == pytest.approx(0.4, abs=1e-3)
-    assert figures["diff_code"] == 1000
-    assert figures["inl_diff_lsb"] == pytest.approx(0.4, abs=2e-3)
-    assert "sweep_inl_lsb" not in figures
+    parts = write_parts(tmp_path, levels)
+    assert post.main(["compare", "--dir", str(tmp_path / "set")] + [parts[0], parts[3], parts[7]]) == 1
+    assert "missing [1, 2, 4, 5, 6]" in capsys.readouterr().err
 
 
-def test_compare_needs_the_sweep_endpoints(tmp_path, capsys):
+def test_compare_needs_the_endpoints(tmp_path, capsys):
     levels = apart(rebuild.Ladder(), 0.0)
     (tmp_path / "set").mkdir()
     bench_table(tmp_path / "set", levels, 0.0)
-    parts = write_parts(tmp_path, levels)
-    assert post.main(["compare", "--dir", str(tmp_path / "set")] + parts[:7]) == 1
+    points = tmp_path / "points"
+    points.mkdir()
+    for code in (0, 171, 852):
+        (points / f"point_{code}").write_text(f" vdd vout vg\n 1.8 {levels[code]:.10e} 0.0\n")
+    assert post.main(["compare", "--dir", str(tmp_path / "set"), str(points)]) == 1
     assert "codes 0 and 1023" in capsys.readouterr().err
 
 

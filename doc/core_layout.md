@@ -10,14 +10,15 @@ with KLayout.
 
 The resistor array sits at the bottom, the channel of horizontal tracks above it, and
 the two switch rows at the top right (the vgn row below the vgp row). The feedback
-capacitors are at the two ends of the channel. The cell is 1031 by 526 um (0.54 mm2),
-of which the resistor array takes 869 by 285 um.
+capacitors are at the two ends of the channel. The cell is 1031 by 532 um (0.55 mm2),
+of which the resistor array with its ring of dummies takes 877 by 297 um.
 
 ## Floorplan
 
 | region | what it holds |
 |---|---|
 | resistor array | one generated res_high_po_5p73 device of 140 strips (5.73 by 281.2 um, 6.21 um pitch), cut by metal into 35 slots of four strips |
+| dummy rows | a generated row of 140 strips 1 um long on the same pitch along each head end, shorted by a metal1 plate |
 | channel | 32 metal3 tracks from 150 to 289 um, reached by metal4 stubs from the unit terminals |
 | vgn row, vgp row | one group of unit transmission gates for each leg and side, with the dummy at the end of the vgp row |
 | star taps | a metal4 bar a side near x = 0, where the star wires, the feedback unit's wire and the port meet |
@@ -33,10 +34,19 @@ metal2 for the switch buses, metal3 horizontal (tracks and star wires), metal4 v
 (stubs, risers and tap bars).
 
 The two rows' n-wells are joined to vdd by a metal2 spine at their right end, which also
-holds the dummy's NMOS gates on. The substrate taps (in the rows, beside the dummy units
-and at the end of the dummy's PMOS gate bar) reach vss only through the substrate, with the vss
-port labelled on the vgn row's upper tap strip. A vss rail in metal is still to be drawn
-before the core is placed with the other blocks.
+holds the dummy's NMOS gates on.
+
+Every substrate tap is joined to vss in metal. The dummy ring's metal1 (the two plates
+over the head-end rows and the tie bars down both long sides) carries the taps beside
+the array. A metal2 rail, 1.5 um wide at x = 12.6 um, rises from the top plate through
+the channel to the left end of both switch rows, just outside their wells. There it
+takes each row's upper tap strip and its middle tap strip, which is local interconnect
+only inside the row and reaches metal1 at the rail. The tap at the end of the dummy's
+PMOS gate bar joins the vgn row's upper tap strip through a metal1 strap right of the
+vdd spine. The vss port is labelled on the rail in the channel. A connectivity check of
+the GDS through metal, vias, local interconnect and contacts alone (no substrate, no
+poly, KLayout, 2026-12-22) puts all seven substrate tap islands on the labelled vss net,
+where the layout of commit 119af20 has seven separate nets.
 
 ## Unit order
 
@@ -64,9 +74,27 @@ units go outward.
 
 Here sk is the series unit from rung k to rung k - 1 (s9 from vref), ak is leg k's unit
 on its rung and bk its unit on the switches. Each dummy unit has its four strips
-shorted end to end and tied to a substrate tap beside the array, so LVS drops it. The
-dummies line the two long sides of the array. The head ends have no dummy row, since
-there the strips end in their contact heads and the channel's metal.
+shorted end to end and tied to a substrate tap beside the array, so LVS drops it.
+
+## Ring of dummies
+
+The dummy units line the two long sides of the array, and a dummy row lines each head
+end, so the ring is closed. A head-end row is the same generated device as the array,
+140 strips of 5.73 um on the 6.21 um pitch, only 1 um long (Magic's full rules refuse
+the generator's 0.5 um minimum). It sits 0.48 um past the strips' ends, the same gap
+that every strip has to its side neighbours. So every contact head faces a dummy head
+with the same poly, implant and contact edges across the same gap, and the RPM and PSDM
+implants run on unbroken over the heads, which keeps the head resistance (6.3 % over
+the square root of the width, the larger of the two mismatch terms of a short unit)
+the same at the centre and at the corners. A row of turned strips was not used: it
+would put one long poly edge across all the heads, and its own heads would sit at the
+corners, so the corner strips would see a different neighbour from the rest.
+
+Each row is shorted by a metal1 plate over its whole length, and the plates meet the
+tie bars of the side dummies, so every dummy strip is on vss and LVS drops it. The top
+row lies under the terminal stacks, whose metal2, via2 and metal3 pass over the plate
+as before, so the centre, the unit order, the stacks, the star and every leg wire are
+unchanged and the plates add only capacitance.
 
 ## Switch rows
 
@@ -112,21 +140,25 @@ carries the real figures, and the bench below measures what they cost.
 ## Checks
 
 `signoff run signoff/cenrad_core.toml -j 3` on the working tree on top of commit
-614db2d, 2026-12-22, ended in SIGNOFF PASS:
+5513401, 2026-12-22 (the layout with the ring closed and the vss rail), ended in
+SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | clean |
-| LVS, Magic and netgen | circuits match uniquely (415 devices after parallel and series merging) |
-| extraction | Magic, resistance and capacitance (`parasitics = "rc"`): 17,847 wire resistors and 5,556 capacitors in the simulated netlist |
-| area | 542,750 um2 |
-| core_dnl, 30 mismatch samples at tt | worst 0.261 LSB (sample 11), limit 0.5 |
+| LVS, Magic and netgen | circuits match uniquely (415 devices after parallel and series merging, the 280 head-end dummy strips dropped as shorted) |
+| extraction | Magic, resistance and capacitance (`parasitics = "rc"`), 9,988 fF of wiring |
+| area | 548,569 um2 |
+| core_dnl, 30 mismatch samples at tt | worst 0.227 LSB (sample 30), limit 0.5 |
 | core_rebuild, nominal at every corner | worst 0.0026 LSB (fast_hot), limit 0.02 |
-| planted fault | core_dnl fails at 0.744 LSB (sample 30), 16 of 30 samples above 0.5 |
+| planted fault | core_dnl fails at 0.678 LSB (sample 14), 16 of 30 samples above 0.5 |
 
-The run took 38 minutes of wall time and 74 minutes of CPU on a machine shared with
-other jobs: 21 minutes for the rows and 17 for the fault, each 30 samples of about
-50 s of ngspice after the extraction.
+The run took 24 minutes of wall time and 60 minutes of CPU: LVS 23 s, DRC 52 s, the
+extraction 105 s, the rows 820 s and the fault 632 s. The earlier run without the ring
+and rail (working tree on top of commit 614db2d) gave 0.261 LSB and a fault at 0.744 LSB.
+The 280 added dummy strips take their own mismatch draws, so a sample number no longer
+draws the same units as before and the two worst cases are not comparable one to one.
+`make layout` takes about 2.5 s.
 
 ## The core bench
 

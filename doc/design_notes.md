@@ -203,6 +203,15 @@ gmin stepping had started) and was stopped. With capacitance only it took 5 minu
 the capacitance-only extraction, and the core's own row carries the wire resistance.
 Settling on it is 1.144, 1.145 and 1.023 us at tt, slow_cold and fast_hot, so Cf stays.
 
+**Head-end dummy strips too short for Magic's rules.** The first head-end rows used
+the generator's shortest strip (0.5 um), and Magic's full rules flagged every strip
+(284 errors of P+ poly.1a, resistor width under 0.35 um); the generator's own cell
+alone gives the same error. The rows are now 1 um strips. In the same run the vss rail's
+first via sat 0.26 um from a terminal stack's metal2, under met2.3b's 0.28 um for wide
+metal, so the rail now starts 0.56 um above the stacks. After both fixes
+`signoff run signoff/cenrad_core.toml -j 3` (working tree on top of commit 5513401,
+2026-12-22) passed, with core_dnl 0.227 LSB on 30 samples.
+
 ## Start-up, bias and corners
 
 Figures in this part come from `signoff sim` of the project's benches on the whole
@@ -237,6 +246,24 @@ start that the power-on hold removes at power-up. After an upset later on, the h
 would not act (its timer rests at vdd), and the recovery would take these 10 ms. A .dc
 sweep can still accept the point, so a sweep should set null near vcm with a nodeset.
 
+**The servo's glitch recovery moved the output for tens of microseconds.** Each code
+step's glitch on vgp - vgn charged the servo pair's gates through the 400 kOhm
+isolation, and the charge flowed back through the feedback units. With vgp - vgn taken
+out, the output was 88 uV (up) and -98 uV (down) off one period after a full-scale step
+at tt. The return current falls as 1/R squared, so the strips are now 4000 um (about
+4.4 MOhm), which gives -1.5 and -3.1 uV. Noise rose from 17.12 to 17.49 uVrms and the
+servo's margin from the loop bench is 87.3 degrees at 86.6 Hz (`signoff sim
+long/cenrad_recorded.toml fullscale --corner tt --schematic`, `signoff sim
+signoff/cenrad.toml noise --corner tt` and the same for loop, core extracted, working tree on top of commit 5513401,
+2026-12-22).
+
+**The power-on hold did not act again after a supply dip.** The timer capacitor had no
+discharge path. A pfet_01v8_lvt with its gate and drain on vdd now empties it into a
+falling vdd. In benches/dip.sp (every input to 0 V for 50 us, back in 10 us) the timer
+falls to 0.28 V at tt and vgp - vgn is back within 0.1 mV 10 us after the return
+(`signoff sim long/cenrad_recorded.toml dip --corner tt`, same tree). A dip that leaves
+vdd above about 0.5 V does not empty the timer.
+
 **The driver's bias pin had no headroom for a cascode.** At slow_cold the driver's
 pfet_01v8 diode needs about 1.24 V and leaves ibdrv at 0.454 V. A cascoded sink there
 needs its source (about 0.2 V) plus its vdsat, which left less than 0.2 V of margin.
@@ -262,3 +289,17 @@ With a 2 ns step limit the latch of bit 9 held through the same edge, so we take
 upset as numerical (even at 2 ns the clock lines show a millivolt of point-to-point
 ringing, the trapezoidal method's mark). The full-scale deck now uses 5 ns, like the settle bench. The func
 deck also runs at 20 ns, but it changes the code at every clock and has shown no upset.
+
+**Amp P rang at the mid codes at fast, hot, high supply, passives high.** The settle
+bench at that crossing (ff, 1.9 V, 85 C, res and cap high, schematic core) read 1.557 us
+for the 256 to 768 step. outp overshoots by 17.4 mV and rings near 0.8 MHz, while outn
+settles without overshoot and amp P's inner nodes move only a few mV, so it is not
+slew. At the mid codes the on legs hang more capacitance on vgp, the feedback factor
+dips below the Rf Cf zero (about 1.14 MHz with the passives high), and amp P's
+crossover lands in that dip. The loop bench reads amp N at code 0 and amp P at code
+1023, so it does not see this case. A first Miller capacitor of 4.05 pF instead of
+5.0 pF in both amplifiers gave 1.359 us there, but its margins and the other corners
+were not run, so the change is not in spice/cenrad_amp.sp yet. A smaller Cf should
+deepen the dip, and was not tried (`signoff sim` of the settle bench on a scratch
+configuration with the crossings' corners, working tree on top of commit 5513401,
+2026-12-22).
