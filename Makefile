@@ -60,15 +60,19 @@ bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Full INL and DNL, every code played with the clock held low as in the inl bench, too
-# long for CI: eight parts side by side, each sharing its last code with the next part.
-# SAMPLES=2 plays mismatch samples 1 and 2 (signoff takes no single sample beside
-# --at), each the same draw as that sample of the inl bench. INL_FLAGS=--schematic
-# keeps the core schematic once it is drawn.
+# long for CI: eight parts side by side (benches/inl_sweep_0.sp to _7.sp), each sharing
+# its last code with the next part. SAMPLES=2 plays mismatch samples 1 and 2, each the
+# same draw as that sample of the inl bench. long/cenrad_inl.toml draws no layout, so
+# the core is its schematic. cenrad.post sweep prints the figures of each run.
 SAMPLES ?= 0
 INL_JOBS ?= 8
-INL_FLAGS ?=
-INL_OUT ?= build/signoff/cenrad_inl.sim.inl
+INL_OUT ?= build/signoff/cenrad_inl.sim
+INL_PARTS := $(foreach part,0 1 2 3 4 5 6 7,inl_sweep_$(part))
 inl-full:
-	signoff sim long/cenrad_inl.toml inl --corner $(CORNER) --samples $(SAMPLES) -j $(INL_JOBS) \
-		--at chunk=0,1,2,3,4,5,6,7 --out $(INL_OUT) $(INL_FLAGS)
-	$(PYTHON) -m cenrad.post sweep $(INL_OUT)/spec/inl/$(CORNER)_*chunk_*
+	signoff sim long/cenrad_inl.toml $(INL_PARTS) --corner $(CORNER) --samples $(SAMPLES) \
+		-j $(INL_JOBS) --out $(INL_OUT)
+	@runs=$$(ls $(INL_OUT)/spec/inl_sweep_0); [ -n "$$runs" ] || exit 1; \
+	for run in $$runs; do \
+		echo "== full play $$run"; \
+		$(PYTHON) -m cenrad.post sweep $(INL_OUT)/spec/inl_sweep_*/$$run || exit 1; \
+	done

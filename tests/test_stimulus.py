@@ -94,3 +94,25 @@ def test_out_of_range_code_is_refused():
 
 def test_committed_sources_are_current(tmp_path):
     stimulus.main(["--check"])
+
+
+def test_every_source_rises_in_time_through_long_lists():
+    # Two ends of an edge written to six digits once met on one time point after 1 ms.
+    texts = [stimulus.held_sources("inl", stimulus.inl_order())]
+    texts += [stimulus.sweep_deck(part) for part in range(stimulus.SWEEP_PARTS)]
+    texts += [stimulus.sources("sine", stimulus.sine_codes())]
+    for text in texts:
+        for bit in range(stimulus.BITS):
+            times, _ = pwl_points(text, bit)
+            assert np.all(np.diff(times) > 0)
+
+
+def test_each_sweep_deck_plays_its_own_part():
+    for part in range(stimulus.SWEEP_PARTS):
+        text = stimulus.sweep_deck(part)
+        codes = stimulus.sweep_part_codes(part)
+        assert f"let part = 0 * vout + {part}" in text
+        for k, code in enumerate(codes):
+            when = stimulus.held_sample_time(k)
+            bits = [np.interp(when, *pwl_points(text, bit)) for bit in range(stimulus.BITS)]
+            assert sum(int(round(level)) << bit for bit, level in enumerate(bits)) == code
