@@ -31,16 +31,23 @@ stimulus-check:
 	$(PYTHON) -m cenrad.stimulus --check
 	$(PYTHON) -m cenrad.startup --check
 
-# Every configuration in signoff/, whole and side by side: the whole circuit's sine
-# runs alone on one core for its last 20 minutes, which the core's own run fills.
-# Each run's output is printed once it ends.
+# Every configuration in signoff/, whole and side by side, with the cores shared out so
+# that no more simulations run than there are cores (two runs of eight each would put
+# sixteen on eight cores). The core's run (SIGNOFF_CORE_JOBS) is mostly serial (DRC,
+# LVS, extraction) and then a few benches; the whole circuit takes the rest. Each
+# run's output is printed once it ends.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES ?= $(shell nproc)
+SIGNOFF_CORE_JOBS ?= 2
 signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
+		jobs=$$(( $(CORES) - $(SIGNOFF_CORE_JOBS) )); \
+		[ "$$name" = cenrad_core ] && jobs=$(SIGNOFF_CORE_JOBS); \
+		[ "$$jobs" -ge 1 ] || jobs=1; \
 		rm -f build/$$name.signoff.status; \
-		( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status; \
+		( signoff run $$config -j $$jobs > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status; \
 		  echo "signoff run $$config ended: $$(tail -1 build/$$name.signoff.log)" ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \

@@ -1,17 +1,18 @@
-Cenrad supply dip: power-up, lock, vdd to 0 V for 50 us, back in 10 us, clock held at code 0
+Cenrad supply dip: power-up, lock, vdd down for 50 us (to 0 V unless dip_level says), back in 10 us, clock held at code 0
 .include ../spice/cenrad_dac.sp
 .include ../spice/cenrad_wires.sp
 .include ../spice/cenrad_taps.sp
 
 * Every bench input ramps up in 10 us like the startup bench, and falls with vdd at
-* 3 ms, since on the chip they come from the same rail.
-.param dip_start=3m
-vdd vdd 0 pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start+10u} 0 {dip_start+60u} 0 {dip_start+70u} {vdd})
-vref vref_source 0 pwl(0 0 10u 1.4 {dip_start} 1.4 {dip_start+10u} 0 {dip_start+60u} 0 {dip_start+70u} 1.4)
+* 3 ms, since on the chip they come from the same rail. dip_level is the fraction of
+* its value that each keeps through the dip (0: down to 0 V).
+.param dip_start=3m dip_level=0
+vdd vdd 0 pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start+10u} {dip_level*vdd} {dip_start+60u} {dip_level*vdd} {dip_start+70u} {vdd})
+vref vref_source 0 pwl(0 0 10u 1.4 {dip_start} 1.4 {dip_start+10u} {dip_level*1.4} {dip_start+60u} {dip_level*1.4} {dip_start+70u} 1.4)
 rref vref_source vref 10
-vcm vcm_source 0 pwl(0 0 10u 0.9 {dip_start} 0.9 {dip_start+10u} 0 {dip_start+60u} 0 {dip_start+70u} 0.9)
+vcm vcm_source 0 pwl(0 0 10u 0.9 {dip_start} 0.9 {dip_start+10u} {dip_level*0.9} {dip_start+60u} {dip_level*0.9} {dip_start+70u} 0.9)
 rcm vcm_source vcm 1k
-ibias vdd ibias pwl(0 0 10u 10u {dip_start} 10u {dip_start+10u} 0 {dip_start+60u} 0 {dip_start+70u} 10u)
+ibias vdd ibias pwl(0 0 10u 10u {dip_start} 10u {dip_start+10u} {dip_level*10u} {dip_start+60u} {dip_level*10u} {dip_start+70u} 10u)
 rbias vdd ibias 10meg
 
 xdac vdd 0 vref vcm ibias clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 outp outn cenrad_dac

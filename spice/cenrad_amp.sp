@@ -72,7 +72,9 @@ xmpo out pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=130 l=0.5 ad=37.7 as=37.7 pd=2
 xmno out nb vss vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ as xmpo
 
 * compensation
-xcm1 v1 vz sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5.0 pF, unity gain near 9 MHz with gm1
+* xcm1: 5.0 pF let amp P ring at the mid codes at ff, 1.9 V, 85 C, passives high
+* (1.557 us to settle); 4.05 pF left amp N 55.8 degrees at fast_hot.
+xcm1 v1 vz sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5 $ 4.5 pF, unity gain near 10 MHz with gm1
 xcm2p pa vz sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF, half of cm2
 xcm2n nb vz sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF, half of cm2
 xrz vz out vss sky130_fd_pr__res_high_po_5p73 l=32 $ 1.9 kOhm, zero near 15 MHz lifts the phase at the factor-1 crossover

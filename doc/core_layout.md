@@ -188,7 +188,7 @@ So the drawn wires cost 0.042 LSB of DNL and 0.030 LSB of INL at the MSB transit
 which a capacitance-only extraction would not show.
 
 The rebuild was compared once with a `.dc` through all 1024 codes of the same
-extracted netlist (ngspice run by hand on the bench's deck with the sweep widened,
+extracted netlist (ngspice run directly on the bench's deck with the sweep widened,
 nominal, tt, 2026-12-22, 31 minutes on one core). The sweep gave DNL 0.0540 LSB at 512
 and INL 0.0406 LSB at 800, and the rebuilt codes lie within 0.0023 LSB of it at every
 code. No mismatch sample has been swept in full.

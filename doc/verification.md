@@ -41,25 +41,39 @@ over the wait alone, before the clock starts.
 
 The INL and DNL rows ask for the worst of 30 mismatch samples through all 1024 codes.
 Under signoff every DC point of the whole circuit is solved as a fresh operating point
-with gmin stepping, about 14 s a code with the drivers, so one sample takes some 4 h on
-one core. In CI the inl bench rebuilds the 1024 codes from the linearity set instead
-(next section), and the full sweep stays outside CI as its reference. `make inl-full`
-runs the sweep (benches/inl_sweep.sp) at one corner as eight parts of 128 codes side by
-side, without mismatch unless SAMPLES is given.
+with gmin stepping, about 14 s a code with the drivers, so a `.dc` sweep of one sample
+takes some 4 h on one core. In CI the inl bench rebuilds the 1024 codes from the
+linearity set instead (next section), and the full play stays outside CI as its
+reference. `make inl-full` plays every code in rising order, each held 30 us with the
+clock low exactly as in the inl bench, in eight parts of 128 codes side by side
+(benches/inl_sweep_0.sp to _7.sp, written by `python3 -m cenrad.stimulus`; each part
+also plays the next part's first code, and `python3 -m cenrad.post sweep` joins the
+parts there). It runs without mismatch unless SAMPLES is given, on the schematic core
+(long/cenrad_inl.toml draws no layout).
 
-The first run, `make inl-full CORNER=tt` on 2026-12-21 (commit a04835c, schematic, no
-mismatch), took 30 minutes of wall time on eight cores. Seven of the eight parts
-finished. The part for codes 256 to 383 ran past signoff's default 30-minute limit; the
-long configuration (long/cenrad_inl.toml) now allows 90 minutes, and that part, run
-again alone, took 33 minutes. Code 200 converged to a false operating point, 83 LSB off
-the line with 34 mV between the virtual grounds, while codes 199 and 201 sat on the
-line (a sweep of codes 199 to 201 alone puts code 200 on the line too).
+The first full sweep was a `.dc` (commit a04835c, 2026-12-21). It found code 200 at a
+false operating point, 83 LSB off the line with 34 mV between the virtual grounds,
+while codes 199 and 201 sat on the line: the servo's integrator had been solved near
+0 V. Started from that solution, the circuit leaves it within 10.1 ms at tt
+(long/cenrad_recorded.toml, bench false_op), so it is no second equilibrium of the
+working circuit (doc/design_notes.md). The played parts start from an operating point
+with a nodeset of null at 0.9 V, and post sweep prints first_vg_uv, the largest vgp -
+vgn at any part's first code.
 
-`python3 -m cenrad.post sweep` (then named `inl`) over the eight parts gives inl_lsb = 82.6 and dnl_lsb =
-82.6, both at code 200. Leaving out code 200, with the same endpoint formula as
-`cenrad.linearity`, the endpoint INL over the other 1023 codes is 0.0074 LSB (code 171)
-and the DNL between neighbouring codes is 0.0026 LSB (code 576), with an endpoint LSB
-of 975.6 uV. The largest vgp - vgn over each part's good codes is 4.2 uV.
+`make inl-full CORNER=tt` on commit a2890b3 (2026-12-22) ran its eight parts side by
+side, each in about 6 minutes of wall time with up to eleven simulations on the eight
+cores; `make inl-full CORNER=tt SAMPLES=2` (samples 1 and 2, sixteen runs) took 14
+minutes:
+
+| sample | inl_lsb (code) | dnl_lsb (code) | join_lsb | first_vg_uv | hold_change_lsb |
+|---|---|---|---|---|---|
+| none | 0.0073 (171) | 0.0020 (256) | 0.00034 | 4.16 | 0.00001 |
+| 1 | 0.0265 (877) | 0.0116 (496) | 0.00036 | 9.93 | 0.00001 |
+| 2 | 0.1605 (683) | 0.0891 (960) | 0.00037 | 85.6 | 0.00001 |
+
+join_lsb is the largest jump between the two plays of a shared code, and
+hold_change_lsb the largest change over the last 10 us of any code's hold. No code of
+the three runs sits off the line as code 200 of the `.dc` did.
 
 ## Linearity set
 
@@ -145,20 +159,27 @@ sample N of the sweep or of inl_points and of the inl bench is the same draw on 
 netlists. `signoff sim` refuses `--samples 1` beside `--at`, so the sweep of one sample
 has to be run as `--samples 2` (samples 1 and 2 of every part).
 
-No full sweep has been compared yet. A third try, `make inl-full CORNER=tt INL_FLAGS=--schematic` on an idle machine (commit 9873ad8, 2026-12-22), logged only 12 to 16 completed gmin-stepping solutions in each part's first 17 minutes and was stopped. The set on the same netlists beside it (`signoff sim signoff/cenrad.toml inl --corner tt --schematic --samples 0`) gave inl_lsb = 0.0130, dnl_lsb = 0.0050 and rebuild_err_lsb = 0.0063 in about 8 minutes. The eight parts of `make inl-full CORNER=tt
-INL_FLAGS=--schematic`, started at nice 19 while the machine carried about 20
-simulations, ran past their 90-minute limit with about 12 of their 30 or so CPU-minutes
-done, and a rerun of parts 0, 3, 4 and 7 was stopped for the same reason (the pending
-list has both). The operating points stand in for now. They were made before the
-inl_points bench was added, with `signoff sim` of a scratch configuration (a copy of
-signoff/cenrad.toml) on the same tree as the set runs above, `--corner tt --schematic
---samples S`, 2026-12-22. Its deck was benches/inl_points.sp except that it named its
-tables spot_CODE and wrote the scale twice; the tables were renamed and trimmed to the
-committed form before the comparison. The committed deck itself ran once, on the
-working tree as it stood at 04:48 UTC (`signoff sim long/cenrad_inl.toml inl_points
---corner tt --samples 0 --schematic`, 474 s of CPU and wall time), and wrote the twelve
-tables that compare reads; the blocks had changed since the set run of 04:06, so that
-pair is no comparison of one netlist.
+The set and the full play of commit a2890b3, on the same schematic netlists, compared
+code by code with `python3 -m cenrad.post compare` (the set from `signoff sim
+signoff/cenrad.toml inl --corner tt --schematic --samples S`, 2026-12-22):
+
+| sample | diff_lsb (code) | inl_diff_lsb (code) | played_diff_lsb (code) | set inl / dnl | play inl / dnl |
+|---|---|---|---|---|---|
+| none | 0.0115 (85) | 0.0062 (85) | 0.0112 (171) | 0.0131 / 0.0070 | 0.0073 / 0.0020 |
+| 1 | 0.0122 (85) | 0.0065 (85) | 0.0117 (171) | 0.0295 / 0.0148 | 0.0265 / 0.0116 |
+| 2 | 0.0130 (85) | 0.0068 (85) | 0.0120 (171) | 0.1621 / 0.0875 | 0.1605 / 0.0891 |
+
+The rebuilt set lies within 0.013 LSB of the full play at every code, on each sample,
+and its INL curve within 0.007 LSB, both largest at code 85. The set's vg_residual_uv
+is 8.6 uV without mismatch, and the play's parts start at 4.16 uV or less; at 1.9 LSB
+of INL per mV (code 171) that difference would account for most of the gap, as it did
+against the operating points below.
+
+Before the full play ran, operating points stood in for it. They were made with
+`signoff sim` of a scratch configuration (a copy of signoff/cenrad.toml) on the same tree
+as the set runs above, `--corner tt --schematic --samples S`, 2026-12-22. Its deck was
+benches/inl_points.sp except that it named its tables spot_CODE and wrote the scale
+twice; the tables were renamed and trimmed to the committed form before the comparison.
 
 | sample | diff_lsb (code) | inl_diff_lsb (code) | played_diff_lsb (code) |
 |---|---|---|---|
@@ -166,15 +187,8 @@ pair is no comparison of one netlist.
 | 1 | 0.0105 (85) | 0.0056 (85) | 0.0116 (1023) |
 | 2 | 0.0101 (85) | 0.0059 (85) | 0.0097 (1023) |
 
-Both runs of a sample drew the same mismatch: the set of sample 1 against the operating
-points of sample 2 differs by 0.66 LSB in level and 0.075 LSB in INL, where each sample
-against its own points differs by 0.011 and 0.006 LSB at most. The points of samples 1
-and 2 took 1029 s of CPU together.
-
 Without mismatch the operating points hold vgp - vgn at -4.16 uV at every code, where
-the held set sits near -8 uV, and the difference of about 4 uV (1.9 LSB of INL per mV at
-code 171) is most of the gap. The operating point at code 171 has 0.0075 LSB of INL, as the first full
-sweep had there (0.0074 LSB).
+the held set sits near -8 uV.
 
 ### The sine's own error
 
@@ -316,7 +330,7 @@ again) is the first candidate.
 
 tests/faults/servo_sense_crossed.patch crosses the servo's two sense resistors, so the
 servo's loop turns positive and runs null to a rail once the hold ends. Its `[[fault]]`
-entry expects the startup_vg row to fail. Run by hand on a patched copy of the tree
+entry expects the startup_vg row to fail. Run directly on a patched copy of the tree
 (`signoff sim signoff/cenrad.toml startup --corner tt`), it gave vg_20ms_uv = -32399,
 t_lock_ms = 19.989 (never locked in the wait) and err_lsb = 58.7, so all three startup
 rows fail at tt. The fault has not yet run under `signoff run`.
