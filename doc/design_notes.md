@@ -119,6 +119,15 @@ translinear loop saturated at slow_cold, 1.7 V.
 - `.option seed=N` after signoff's header does not change the mismatch draw, since the
   header's own seed comes first. Block decks that need other seeds carry their own copy
   of the header; the project's benches take the seed from signoff.
+- The code sources wrote their times to six digits (1.14e+06n), so after 1 ms both
+  ends of a 2 ns data edge fell on one time point, and ngspice warned of
+  non-increasing PWL points in the inl bench and the full play. Times are now written
+  to the picosecond and a test holds every source's times rising. The inl bench
+  without mismatch at tt on the extracted core moved by less than 0.0003 LSB
+  (rebuild_err_lsb 0.0072 against 0.0072), taking 7681 time points instead of 6040.
+- An `.if` on the part number in one full-play deck left the kit's own parameters
+  (rrdl, cp1f and others) undefined in ngspice 45, and every part stopped at once.
+  The full play is now eight decks, one a part.
 
 ## Linearity set
 
@@ -302,4 +311,10 @@ crossover lands in that dip. The loop bench reads amp N at code 0 and amp P at c
 were not run, so the change is not in spice/cenrad_amp.sp yet. A smaller Cf should
 deepen the dip, and was not tried (`signoff sim` of the settle bench on a scratch
 configuration with the crossings' corners, working tree on top of commit 5513401,
-2026-12-22).
+2026-12-22). Its margins then ran (`signoff sim` on a scratch copy of
+commit a2890b3, 2026-12-22; the locked corners of signoff/cenrad.toml with the core
+extracted, the crossings of long/cenrad_crossings.toml with the core as schematic): amp N kept only 55.8 degrees at fast_hot
+(71.0 with 5.0 pF), against a limit of 55. With 4.5 pF amp N keeps 65.7 degrees at
+fast_hot and 72.0 at ff, 1.7 V, 85 C, and the step at the passives-high crossing
+settles in 1.466 us (1.155 us at ff, 1.7 V, 85 C), so both amplifiers now use 4.5 pF.
+The margin at that crossing is 34 ns.

@@ -87,13 +87,13 @@ rebuilds all 1024 codes (cenrad/rebuild.py) and takes endpoint INL and DNL with
 cenrad/linearity.py.
 
 The bench holds the clock low and each code for 30 us, and reads the output 2 us before
-the next code. Each step's glitch on vgp - vgn disturbs the servo's input network, whose
-recovery moves the output by tens of microvolts with a time constant near 6 us (see the
-design notes), and the rebuild weighs code 0 by up to 36 and each single bit by up to
-8. hold_change_lsb is the largest change of the output over the last 10 us before a
-reading, over every code played, and the project's row inl_settled holds it within
-0.02 LSB. For a single time constant of 6 us the error left at the reading is about a
-quarter of that change.
+the next code. Each step's glitch on vgp - vgn disturbs the servo's input network, and
+the rebuild weighs code 0 by up to 36 and each single bit by up to 8. With the servo's
+first isolation strips (400 kOhm) that recovery moved the output by tens of microvolts
+with a time constant near 6 us. The present 4.4 MOhm strips cut it to a few microvolts
+(see "Servo recovery" below and the design notes). hold_change_lsb is the largest
+change of the output over the last 10 us before a reading, over every code played, and
+the project's row inl_settled holds it within 0.02 LSB.
 
 vgp - vgn drifts by a few microvolts over the record, because the servo integrates every
 glitch. The post takes it out of each played code through the sensitivity of the ideal
@@ -266,19 +266,64 @@ xrep_p and xrep_n of the top level) and sweeps it from 10 Hz to 1 GHz at code 51
 Amp N's loop passes through 180 degrees between 10 and 30 kHz while |T| is 150 to 300,
 so an overload that lowered its gain there could start a slow oscillation. The
 full-scale steps of benches/fullscale.sp (every bit rises at once and falls 100 us
-later) were run with `signoff sim long/cenrad_recorded.toml fullscale --corner C`.
-The output settles to 0.5 LSB of its final value in each direction, and over the last
-40 us of each hold the output and vgp - vgn move by no more than the figures below, so
-nothing rings on.
+later) were run with `signoff sim long/cenrad_recorded.toml fullscale --corner
+slow_cold,fast_hot -j 2` on commit afcd2e1, core extracted with capacitance only,
+2026-12-22. The output settles to 0.5 LSB of its final value in each direction, and
+over the last 40 us of each hold the output and vgp - vgn move by no more than the
+figures below, so nothing rings on.
 
-| corner | settling up / down | output peak to peak, last 40 us | vgp - vgn peak to peak, last 40 us | wall / CPU time |
+| corner | settling up / down | output peak to peak, last 40 us | vgp - vgn peak to peak, last 40 us |
+|---|---|---|---|
+| slow_cold | 1.04 / 1.17 us | 4.3 uV | 1.9 uV |
+| fast_hot | 0.73 / 1.07 us | 7.1 uV | 2.9 uV |
+
+The same runs with the schematic core and 5.0 pF Miller capacitors (commit 5513401)
+gave 1.2 and 2.7 uV of output and 0.65 and 1.2 uV of vgp - vgn. In the startup bench at
+both corners, vgp - vgn falls into the 0.1 mV band by 0.5 ms and stays there for the
+rest of the 20 ms wait, and the codes after it (the step from 0 to 1023 first) settle
+on the line (table above).
+
+### Servo recovery
+
+Each code step kicks the virtual grounds, and the servo's isolation strips pass part of
+that glitch to the servo pair's large gates. With 400 kOhm strips the output was still
+88 uV (up) and -98 uV (down) off one period after a full-scale step, once vgp - vgn was
+taken out. With 4000 um strips (about 4.4 MOhm) the same reading is -1.5 and -3.1 uV on
+the schematic core. The raw output one and two periods after each step, against the
+hold's final value, from the fullscale bench (`signoff sim long/cenrad_recorded.toml
+fullscale`, core extracted with capacitance only, 2026-12-22):
+
+| corner | Miller capacitor | up, 1 / 2 periods | down, 1 / 2 periods |
+|---|---|---|---|
+| tt | 5.0 pF (commit a2890b3) | -16.4 / -17.5 uV | -5.0 / 4.4 uV |
+| slow_cold | 4.5 pF (commit afcd2e1) | -13.1 / -12.1 uV | 8.0 / 2.9 uV |
+| fast_hot | 4.5 pF (commit afcd2e1) | -20.5 / -20.5 uV | 5.8 / 5.1 uV |
+
+What remains is the 87 Hz servo trimming the step's change of vgp - vgn (about 7 uV at
+tt) over milliseconds, at most 0.021 LSB. The tt run has not been repeated with 4.5 pF.
+
+### Supply dips
+
+benches/dip.sp powers the circuit up, lets the servo lock, and at 3 ms takes vdd, vref,
+vcm and the bias current down for 50 us, to dip_level of their values, then back up in
+10 us, at code 0 with the clock held. A p-channel device (gate and drain on vdd) empties
+the power-on hold's timer into a falling vdd, so a dip to 0 V re-arms the hold. A dip to
+half the supply leaves the timer near 1 V, so the hold does not act, and the servo
+relocks on its own loop. `signoff sim long/cenrad_recorded.toml dip`, 2026-12-22, core
+extracted with capacitance only (tt and the full dip at slow_cold on commit a2890b3's
+blocks, the half dips at slow_cold and fast_hot on afcd2e1):
+
+| corner | dip_level | timer at the end of the dip | vgp - vgn back within 0.1 mV, after the return | vgp - vgn at 11 ms |
 |---|---|---|---|---|
-| slow_cold | 1.05 / 1.16 us | 1.2 uV | 0.65 uV | 1829 s / 3463 s for both corners side by side |
-| fast_hot | 0.73 / 1.05 us | 2.7 uV | 1.2 uV | (with slow_cold) |
+| tt | 0 | 0.28 V (schematic core, commit c9b3c9d) | 0.01 ms | -4.1 uV |
+| slow_cold | 0 | 0.45 V | 0.49 ms | 10.1 uV |
+| tt | 0.5 | 1.04 V | 3.91 ms | 6.2 uV |
+| slow_cold | 0.5 | 1.03 V | 6.14 ms | 45.6 uV |
+| fast_hot | 0.5 | 0.97 V | 4.17 ms | -15.8 uV |
 
-In the startup bench at both corners, vgp - vgn falls into the 0.1 mV band by 0.5 ms
-and stays there for the rest of the 20 ms wait, and the codes after it (the step from 0
-to 1023 first) settle on the line (table above).
+No row of the specification covers a dip. At slow_cold the half dip takes 6.1 ms to
+relock, longer than the 5 ms that the project's startup_lock row asks of a power-up,
+and this is listed in signoff/pending.
 
 ### Mismatch at the extremes
 
@@ -301,30 +346,25 @@ uncertain by about 13 %, and those legs' unit gates are the core's to size.
 
 ### Crossings
 
-`signoff sim long/cenrad_crossings.toml drops startup -j 1` and `... settle loop -j 1`
-ran each block's shortest whole-circuit bench at four crossings of the stated ranges.
-The rows there repeat the locked limits and the project's own.
+`signoff sim long/cenrad_crossings.toml drops loop settle startup -j 5` ran each
+block's shortest whole-circuit bench at four crossings of the stated ranges, on commit
+afcd2e1 (both amplifiers' first Miller capacitor at 4.5 pF), schematic core,
+2026-12-22. The rows there repeat the locked limits and the project's own, and all of
+them are met.
 
-| crossing | process, supply, temperature, passives | drop spread p / n | least bias margin | startup err_lsb, t_lock_ms, vg_20ms_uv | t_settle_us |
-|---|---|---|---|---|---|
-| slow_cold_high | ss, 1.9 V, -40 C, nominal | 0.03 / 0.07 uV | 0.591 V (drv) | 0.031, 0.056, -1.2 | 0.79 |
-| fast_hot_low | ff, 1.7 V, 85 C, nominal | 1.05 / 2.39 uV | 0.591 V (drv) | 0.136, 0.076, -14.5 | 1.22 |
-| slow_passives_low | ss, 1.7 V, -40 C, res and cap low | 1.41 / 2.00 uV | 0.393 V (drv) | 0.010, 0.455, 4.3 | 0.71 |
-| fast_passives_high | ff, 1.9 V, 85 C, res and cap high | 0.64 / 1.83 uV | 0.790 V (drv) | 0.074, 0.051, -18.7 | 1.55, over the 1.5 us limit |
+| crossing | process, supply, temperature, passives | drop spread p / n | least bias margin | startup err_lsb, t_lock_ms, vg_20ms_uv | t_settle_us | pm_deg |
+|---|---|---|---|---|---|---|
+| slow_cold_high | ss, 1.9 V, -40 C, nominal | 0.03 / 0.07 uV | 0.591 V (drv) | 0.018, 0.019, -1.2 | 0.76 | 79.3 (replicas) |
+| fast_hot_low | ff, 1.7 V, 85 C, nominal | 1.05 / 2.39 uV | 0.591 V (drv) | 0.087, 0.104, -14.5 | 1.16 | 72.0 (amp N) |
+| slow_passives_low | ss, 1.7 V, -40 C, res and cap low | 1.41 / 2.00 uV | 0.393 V (drv) | 0.012, 0.474, 4.3 | 0.69 | 61.7 (amp N) |
+| fast_passives_high | ff, 1.9 V, 85 C, res and cap high | 0.64 / 1.83 uV | 0.790 V (drv) | 0.063, 0.017, -18.7 | 1.47 | 82.3 (amp N) |
 
-The loop bench gives pm_deg = 79.3 at slow_cold_high (the tail replicas, amp N 85.0),
-77.0 at fast_hot_low, 71.9 at slow_passives_low and 85.3 at fast_passives_high (amp N
-at the last three), so every loop keeps 55 degrees at the crossings. The drops and
-startup runs took 16 minutes of wall time (15 minutes of CPU) one after another, and
-the settle and loop runs 42 minutes (37 minutes of CPU).
-
-At fast_passives_high the rising step (256 to 768) overshoots by 11.6 mV and takes
-1.547 us, and the falling one 1.156 us with 7.2 mV. At fast_hot_low the overshoots are
-10.1 and 8.8 mV (1.22 us), against 4.3 to 7.8 mV at the slow crossings, so the fast
-process rings more, and with Rf and Cf at their high values (Rf Cf near 140 ns) the
-tail is slow as well. This crossing is unmet and is listed in signoff/pending. No fix
-was tried; design review V4's remedy (a smaller Cf, with amp N's margin at code 0 run
-again) is the first candidate.
+With the earlier 5.0 pF (commit 5513401) the step from 256 to 768 at
+fast_passives_high took 1.547 us, over the 1.5 us limit. Amp P rang near 0.8 MHz at
+the mid codes, which the loop bench (amp N at code 0, amp P at 1023) does not measure
+(doc/design_notes.md). 4.05 pF settled there in 1.359 us but left amp N 55.8 degrees
+at fast_hot, so 4.5 pF was taken, which leaves 34 ns of margin at that crossing and
+65.7 degrees at fast_hot.
 
 ### Planted circuit fault
 
