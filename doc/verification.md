@@ -370,10 +370,13 @@ at fast_hot, so 4.5 pF was taken, which leaves 34 ns of margin at that crossing 
 
 tests/faults/servo_sense_crossed.patch crosses the servo's two sense resistors, so the
 servo's loop turns positive and runs null to a rail once the hold ends. Its `[[fault]]`
-entry expects the startup_vg row to fail. Run directly on a patched copy of the tree
-(`signoff sim signoff/cenrad.toml startup --corner tt`), it gave vg_20ms_uv = -32399,
-t_lock_ms = 19.989 (never locked in the wait) and err_lsb = 58.7, so all three startup
-rows fail at tt. The fault has not yet run under `signoff run`.
+entry expects the startup_vg row to fail. The patch names the lines it changes, so it
+must follow spice/cenrad_servo.sp. A CI run of commit c9b3c9d stopped at the fault
+check, because that commit had lengthened the isolation strips and the patch no longer
+applied. Rebased on the present servo and run directly on a patched copy of commit
+afcd2e1 (`signoff sim signoff/cenrad.toml startup --corner tt`, core extracted,
+2026-12-22), it gave vg_20ms_uv = -31384, t_lock_ms = 19.989 (never locked in the
+wait) and err_lsb = 56.8, so all three startup rows fail at tt.
 
 ## Run times
 
