@@ -24,6 +24,7 @@ set TRACK_START 150.0
 set TRACK_GAP 1.2
 
 # switch rows
+set NSWITCH_W 17.5
 set UNIT_PITCH 1.6
 set ROW_HALF 21.6
 set ROW_GAP 4.0
@@ -158,7 +159,8 @@ snap internal
 load cenrad_core -quiet
 
 set resistor [device sky130_fd_pr__res_high_po_5p73 w 5.73 l 281.2 nx $STRIPS guard 0]
-set nswitch [device sky130_fd_pr__nfet_01v8_lvt w 15 l 0.5 nf 1 guard 0 topc 1 botc 0]
+# 17.5 um holds every leg's drop sigma under 14 uV at slow_cold
+set nswitch [device sky130_fd_pr__nfet_01v8_lvt w $NSWITCH_W l 0.5 nf 1 guard 0 topc 1 botc 0]
 set pswitch [device sky130_fd_pr__pfet_01v8 w 15 l 0.15 nf 1 guard 0 topc 0 botc 1]
 set capacitor [device sky130_fd_pr__cap_mim_m3_1 w 29.5 l 29.5 nx 2 ny 2]
 
@@ -232,9 +234,12 @@ foreach {net width} $tracks {
 }
 set channel_top $y
 
-# switch rows above the channel
+# Switch rows above the channel. ROW_HALF is the PMOS half below a row's centre; the
+# NMOS half above it follows the NMOS width, with its columns ending at n_top.
+set n_top [expr {3.745 + $NSWITCH_W}]
+set row_top [expr {$n_top + 2.855}]
 set row_n [expr {$channel_top + $ROW_GAP + $ROW_HALF}]
-set row_p [expr {$row_n + 2 * $ROW_HALF + $ROW_GAP}]
+set row_p [expr {$row_n + $row_top + $ROW_HALF + $ROW_GAP}]
 
 # Group placement: legs 9 and 8 straight above their B units, the rest over an A
 # terminal (whose stub ends low in the channel) so that no riser meets another
@@ -270,12 +275,12 @@ set row_end [expr {$previous + 3.0}]
 
 # one switch group: units, columns, buses, gate bars
 proc group {leg units arrangement row_y side} {
-    global nswitch pswitch UNIT_PITCH group_x riser_x star_levels
+    global nswitch pswitch NSWITCH_W UNIT_PITCH group_x riser_x star_levels n_top
     lassign [dict get $group_x $leg] start end
 
     for {set i 0} {$i < $units} {incr i} {
         set x [expr {$start + $i * $UNIT_PITCH}]
-        place $nswitch $x [expr {$row_y + 11.4}]
+        place $nswitch $x [expr {$row_y + 3.9 + $NSWITCH_W / 2.0}]
         place $pswitch [expr {$x + 0.175}] [expr {$row_y - 11.4}]
     }
 
@@ -286,7 +291,7 @@ proc group {leg units arrangement row_y side} {
         set n2 [expr {$c < $units ? $x - 0.28 : $x - $UNIT_PITCH + 0.51}]
         set p1 [expr {$c > 0 ? $x - $UNIT_PITCH + 0.28 : $x - 0.16}]
         set p2 [expr {$c < $units ? $x + 0.07 : $x - $UNIT_PITCH + 0.51}]
-        rect metal1 $n1 [expr {$row_y + 3.745}] $n2 [expr {$row_y + 18.745}]
+        rect metal1 $n1 [expr {$row_y + 3.745}] $n2 [expr {$row_y + $n_top}]
         rect metal1 $p1 [expr {$row_y - 18.72}] $p2 [expr {$row_y - 3.72}]
         # the end columns widen outward between the rows to hold their vias
         set g1 [expr {$c > 0 ? min($n1, $p1) : $x - 1.0}]
@@ -310,7 +315,7 @@ proc group {leg units arrangement row_y side} {
     set right [expr {$end + 0.51}]
     rect metal2 $left [expr {$row_y + 0.5}] $right [expr {$row_y + 3.0}]
     lassign [dict get $riser_x $leg] r1 r2
-    rect metal4 [expr {min($left, $r1)}] [expr {$row_y - 21.0}] [expr {max($right, $r2)}] [expr {$row_y + 21.0}]
+    rect metal4 [expr {min($left, $r1)}] [expr {$row_y - 21.0}] [expr {max($right, $r2)}] [expr {$row_y + $n_top + 2.255}]
     set middle [expr {($left + $right) / 2.0}]
     rect metal3 $left [expr {$row_y + 0.5}] $right [expr {$row_y + 3.0}]
     via via2 [expr {$left + 0.2}] [expr {$row_y + 0.8}] [expr {$middle - 0.3}] [expr {$row_y + 2.7}]
@@ -339,10 +344,12 @@ proc group {leg units arrangement row_y side} {
     # gate bars
     set gate_n [expr {$side eq "n" ? "gn$leg" : "gp$leg"}]
     set gate_p [expr {$side eq "n" ? "gnb$leg" : "gpb$leg"}]
-    rect metal1 [expr {$start - 0.23}] [expr {$row_y + 18.905}] [expr {$end + 0.23}] [expr {$row_y + 19.5}]
+    set bar1 [expr {$row_y + $n_top + 0.16}]
+    set bar2 [expr {$row_y + $n_top + 0.755}]
+    rect metal1 [expr {$start - 0.23}] $bar1 [expr {$end + 0.23}] $bar2
     rect metal1 [expr {$start + 0.03}] [expr {$row_y - 19.5}] [expr {$end + 0.32}] [expr {$row_y - 18.925}]
     if {$leg ne "t"} {
-        label_at $gate_n metal1 $start [expr {$row_y + 18.905}] $end [expr {$row_y + 19.5}]
+        label_at $gate_n metal1 $start $bar1 $end $bar2
         label_at $gate_p metal1 [expr {$start + 0.03}] [expr {$row_y - 19.5}] [expr {$end + 0.32}] [expr {$row_y - 18.925}]
     }
     return [list $star1 $star2 $star_end]
@@ -359,7 +366,7 @@ foreach row {n p} row_y [list $row_n $row_p] tap [list $tap_n $tap_p] {
     }
     rect nwell 14.0 [expr {$row_y - 21.6}] [expr {$row_end + 6.0}] [expr {$row_y + 1.5}]
     tap n 15.0 [expr {$row_y - 21.1}] [expr {$row_end + 5.0}] [expr {$row_y - 20.3}]
-    tap p 15.0 [expr {$row_y + 20.3}] [expr {$row_end + 5.0}] [expr {$row_y + 21.1}]
+    tap p 15.0 [expr {$row_y + $n_top + 1.555}] [expr {$row_end + 5.0}] [expr {$row_y + $n_top + 2.355}]
     # A second pair of tap strips between the NMOS and PMOS rows keeps every
     # diffusion within the latch-up distance of a tap; they are tied through the
     # substrate and the well.
@@ -380,13 +387,13 @@ foreach row {n p} row_y [list $row_n $row_p] tap [list $tap_n $tap_p] {
 lassign [dict get $group_x t] start end
 set spine1 [expr {$row_end + 8.0}]
 set spine2 [expr {$row_end + 10.0}]
-rect metal1 $end [expr {$row_p + 18.905}] [expr {$spine2 + 0.2}] [expr {$row_p + 19.5}]
-via via1 [expr {$spine1 + 0.2}] [expr {$row_p + 18.95}] [expr {$spine2 - 0.2}] [expr {$row_p + 19.45}]
+rect metal1 $end [expr {$row_p + $n_top + 0.16}] [expr {$spine2 + 0.2}] [expr {$row_p + $n_top + 0.755}]
+via via1 [expr {$spine1 + 0.2}] [expr {$row_p + $n_top + 0.205}] [expr {$spine2 - 0.2}] [expr {$row_p + $n_top + 0.705}]
 rect metal1 $end [expr {$row_p - 19.5}] [expr {$spine2 + 6.0}] [expr {$row_p - 18.925}]
 tap p [expr {$spine2 + 4.0}] [expr {$row_p - 19.4}] [expr {$spine2 + 5.5}] [expr {$row_p - 19.0}]
 
 # vdd spine joining both wells' taps and the dummy NMOS gates
-rect metal2 $spine1 [expr {$row_n - 21.1}] $spine2 [expr {$row_p + 19.6}]
+rect metal2 $spine1 [expr {$row_n - 21.1}] $spine2 [expr {$row_p + $n_top + 0.855}]
 foreach row_y [list $row_n $row_p] {
     rect metal1 [expr {$row_end + 5.0}] [expr {$row_y - 21.1}] [expr {$spine2 + 0.2}] [expr {$row_y - 20.3}]
     via via1 [expr {$spine1 + 0.2}] [expr {$row_y - 21.0}] [expr {$spine2 - 0.2}] [expr {$row_y - 20.4}]
@@ -399,11 +406,11 @@ label_at vdd metal1 [expr {$row_end + 5.0}] [expr {$row_n - 21.1}] $spine1 [expr
 # rows' substrate taps, just left of their wells
 set rail1 12.6
 set rail2 14.1
-rect metal2 $rail1 [expr {$ring_top - 1.7}] $rail2 [expr {$row_p + 21.2}]
+rect metal2 $rail1 [expr {$ring_top - 1.7}] $rail2 [expr {$row_p + $n_top + 2.455}]
 via via1 [expr {$rail1 + 0.2}] [expr {$ring_top - 1.5}] [expr {$rail2 - 0.2}] [expr {$ring_top - 0.2}]
 foreach row_y [list $row_n $row_p] {
-    rect metal1 $rail1 [expr {$row_y + 20.22}] 15.0 [expr {$row_y + 21.18}]
-    via via1 [expr {$rail1 + 0.2}] [expr {$row_y + 20.4}] [expr {$rail2 - 0.2}] [expr {$row_y + 21.0}]
+    rect metal1 $rail1 [expr {$row_y + $n_top + 1.475}] 15.0 [expr {$row_y + $n_top + 2.435}]
+    via via1 [expr {$rail1 + 0.2}] [expr {$row_y + $n_top + 1.655}] [expr {$rail2 - 0.2}] [expr {$row_y + $n_top + 2.255}]
     # the middle tap strip is local interconnect only, so it reaches metal1 here
     tap p [expr {$rail1 + 0.2}] [expr {$row_y + 2.75}] 14.2 [expr {$row_y + 3.05}]
     tap p 14.2 [expr {$row_y + 2.75}] 15.0 [expr {$row_y + 3.05}] local
@@ -414,8 +421,8 @@ foreach row_y [list $row_n $row_p] {
 # the dummy PMOS gates' tap joins the vgn row's upper tap strip in metal1
 set strap1 [expr {$spine2 + 4.0}]
 set strap2 [expr {$spine2 + 5.5}]
-rect metal1 [expr {$row_end + 5.0}] [expr {$row_n + 20.22}] $strap2 [expr {$row_n + 21.18}]
-rect metal1 $strap1 [expr {$row_n + 20.22}] $strap2 [expr {$row_p - 19.0}]
+rect metal1 [expr {$row_end + 5.0}] [expr {$row_n + $n_top + 1.475}] $strap2 [expr {$row_n + $n_top + 2.435}]
+rect metal1 $strap1 [expr {$row_n + $n_top + 1.475}] $strap2 [expr {$row_p - 19.0}]
 label_at vss metal2 $rail1 200.0 $rail2 210.0
 
 # channel: stubs, risers, taps and tracks
@@ -433,7 +440,7 @@ dict for {net ranges} $terminals {
         lassign $range x1 x2
         if {[string match leg* $net] && ![dict exists $extra $net]} {
             # legs 9 and 8 rise straight to both rows
-            rect metal4 $x1 $STUB_BOTTOM $x2 [expr {$row_p + 21.0}]
+            rect metal4 $x1 $STUB_BOTTOM $x2 [expr {$row_p + $n_top + 2.255}]
         } elseif {$net eq "outp" || $net eq "outn"} {
             rect metal4 $x1 143.4 $x2 148.0
         } else {
@@ -462,7 +469,7 @@ dict for {net span} $track_y {
     }
     if {[dict exists $extra $net]} {
         lassign [dict get $extra $net] r1 r2
-        set riser_top [expr {($net eq "vgn" ? $row_n : $row_p) + 21.0}]
+        set riser_top [expr {($net eq "vgn" ? $row_n : $row_p) + $n_top + 2.255}]
         rect metal4 $r1 $y1 $r2 $riser_top
     }
 }

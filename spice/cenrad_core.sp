@@ -12,11 +12,14 @@ xr4 mid b vss sky130_fd_pr__res_high_po_5p73 l=281.2
 
 * unit transmission gate
 .subckt cenrad_core_tg a b on onb vdd vss
-* 7.5 um2 of gate keeps the threshold sigma near 2 mV. About 1.08 kOhm at slow_cold
-* with the source at 0.9 V, where only 0.15 V of overdrive is left.
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* The PMOS barely conducts at 0.9 V. Its width matches the NMOS so that the
-* gate overlap feedthrough of the pair cancels, and its length is minimum.
+* About 0.93 kOhm at slow_cold with the source at 0.9 V, where only 0.15 V of
+* overdrive is left. There the threshold mismatch sets each leg's drop sigma, which
+* goes as W^-1.5. At 15 um the worst leg had 15.6 uV, and 17.5 um (8.75 um2 of gate)
+* brings it to 12.4 uV, under the 14 uV allowed.
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=17.5 l=0.5 ad=5.075 as=5.075 pd=35.58 ps=35.58
+* The PMOS barely conducts at 0.9 V, and its length is minimum. It keeps the 15 um
+* that matched the earlier NMOS, so the pair's gate overlap feedthrough no longer
+* cancels exactly.
 xp a onb b vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 .ends cenrad_core_tg
 

@@ -106,6 +106,16 @@ translinear loop saturated at slow_cold, 1.7 V.
 - Legs switched up to 0.9 ns apart, because the latch's hold inverter fought rising data
   as the latch opened. Longer hold devices (L = 0.5) and stronger latch outputs fixed it.
 - Leg 5 as a single unit gate had 24 uV of drop sigma at slow_cold. It is two by two.
+- Legs 4, 6 and 7 had 14.3 to 15.6 uV of drop sigma at slow_cold on 30 samples, over
+  R5's 14 uV. With 0.15 V of overdrive the NMOS threshold mismatch sets the drop, whose
+  sigma goes as W^-1.5 at a fixed length. The unit NMOS is now 17.5 um wide instead of
+  15, which lowers the drops by 14 % at slow_cold (946 to 810 uV) and the sigmas by 8
+  to 22 %. On 2026-12-22 `signoff sim long/cenrad_mismatch.toml drops --corner C` gave
+  a worst leg of 12.4 uV at slow_cold (leg 4, code 1023) and 5.5 uV at fast_hot (leg 0,
+  code 1023). The NMOS halves of the switch rows grew by 2.5 um, so the core is 1031 by
+  537 um. DRC and LVS are clean, the settle bench on the drawn core gives 1.10 us at
+  slow_cold (1.11 us before), and the worst core_dnl of 30 samples at tt is 0.223 LSB
+  (0.227 before).
 - The first driver transient took over 18 minutes because a 0.05 ns print step capped
   the time step. The benches give a maximum step instead (5 ns in settle).
 
