@@ -10,7 +10,7 @@ with KLayout.
 
 The resistor array sits at the bottom, the channel of horizontal tracks above it, and
 the two switch rows at the top right (the vgn row below the vgp row). The feedback
-capacitors are at the two ends of the channel. The cell is 1031 by 532 um (0.55 mm2),
+capacitors are at the two ends of the channel. The cell is 1031 by 537 um (0.55 mm2),
 of which the resistor array with its ring of dummies takes 877 by 297 um.
 
 ## Floorplan
@@ -98,7 +98,7 @@ unchanged and the plates add only capacitance.
 
 ## Switch rows
 
-Every switch is the unit transmission gate of the schematic (nfet_01v8_lvt 15/0.5 over
+Every switch is the unit transmission gate of the schematic (nfet_01v8_lvt 17.5/0.5 over
 pfet_01v8 15/0.15). A group is a row of units at a 1.6 um pitch whose facing source
 and drain strips are joined by a metal1 column, NMOS and PMOS alike. A series stack
 uses only its two end columns. A parallel group ties the even columns to the leg bus and

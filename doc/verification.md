@@ -327,22 +327,24 @@ and this is listed in signoff/pending.
 
 ### Mismatch at the extremes
 
-`signoff sim long/cenrad_mismatch.toml drops --samples 30 --corner C` runs the drops
-bench on 30 mismatch samples. It prints vgp - vgn at the operating points of codes 0
-and 1023 (the servo's residual, design review R4) and every leg's switch drop (R5,
-14 uV of sigma or less on each leg). The sigmas come from the 30 run logs.
+`signoff sim long/cenrad_mismatch.toml drops --corner C` runs the drops bench on 30
+mismatch samples. It prints vgp - vgn at the operating points of codes 0 and 1023 (the
+servo's residual, design review R4) and every leg's switch drop (R5, 14 uV of sigma or
+less on each leg). The sigmas come from the 30 run logs. The runs below are of the unit
+switch with a 17.5 um NMOS (commit f4c26fa's core, 2026-12-22), schematic core.
 
-| corner | residual, code 0 | residual sigma | drop sigma by leg, code 0 (legs 0 to 9, dummy) | drop sigma by leg, code 1023 (legs 0 to 9) | drop spread, worst sample (code 0 / 1023) | wall / CPU time |
-|---|---|---|---|---|---|---|
-| slow_cold | -136.5 to 119.1 uV | 71.4 uV | 6.9 7.7 10.8 9.6 14.9 13.1 15.0 14.3 10.0 8.2, 7.3 | 11.6 8.5 10.6 11.4 15.6 10.2 13.2 11.7 6.4 9.5 | 48.8 / 52.1 uV | 2246 s / 2174 s |
-| fast_hot | -183.0 to 89.8 uV | 75.3 uV | 0.4 0.6 0.7 1.1 1.3 1.1 1.8 1.2 0.8 0.5, 0.5 | 6.0 2.0 0.8 1.0 1.6 1.2 1.4 1.2 0.8 0.6 | 6.1 / 16.1 uV | 4120 s / 3760 s |
+| corner | residual, code 0 | drop sigma by leg, code 0 (legs 0 to 9, dummy) | drop sigma by leg, code 1023 (legs 0 to 9) |
+|---|---|---|---|
+| slow_cold | -137.2 to 119.1 uV | 5.9 6.5 9.0 8.0 12.1 10.6 11.9 11.6 8.2 6.8, 6.2 | 10.6 7.2 8.8 9.4 12.5 8.2 10.5 9.5 5.3 7.9 |
+| fast_hot | -183.0 to 89.8 uV | 0.3 0.5 0.6 0.8 1.1 0.9 1.4 1.0 0.7 0.4, 0.4 | 5.5 1.8 0.7 0.8 1.3 0.9 1.1 1.0 0.6 0.5 |
 
 At code 1023 the residual is the same as at code 0 to within 14 nV on every sample.
 The residual holds R4's 0.2 mV on every sample, though at fast_hot the worst sample
 (sample 7, -183.0 uV) leaves only 17 uV, because the nominal residual there is already
--25.7 uV. At slow_cold legs 4, 6 and 7 come out at 14.3 to 15.6 uV of drop sigma, just
-over R5's 14 uV. A sigma from 30 samples is itself
-uncertain by about 13 %, and those legs' unit gates are the core's to size.
+-25.7 uV. With the earlier 15 um NMOS, legs 4, 6 and 7 came out at 14.3 to 15.6 uV of
+drop sigma at slow_cold, just over R5's 14 uV (2246 s of wall time for the 30 samples).
+The wider NMOS lowers the mean drop at slow_cold from 946 to 810 uV and the worst leg
+to 12.5 uV. A sigma from 30 samples is itself uncertain by about 13 %.
 
 ### Crossings
 
