@@ -63,51 +63,54 @@ since every block but the core is one. The core's own rows come from its R and C
 extraction. Nothing here comes from the error model, which is still to come.
 
 Unless a row says otherwise, the figures come from `.ci/run` (that is, `make check`) on
-a clean clone of commit 119af20 with an empty HOME on 2026-12-22, the run that CI
+a clean clone of commit 0672e88 with an empty HOME on 2026-12-22, the run that CI
 makes. Rows with 30 samples are judged at tt on 30 fixed-seed mismatch samples, and the
 figure is the worst of them.
 
 | row | limit | tt | slow_cold | fast_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| inl: endpoint INL, all 1024 codes rebuilt from the linearity set | 1 LSB | 0.292 (worst of 30) | 0.012 (nominal) | 0.051 (nominal) | whole circuit, core extracted (C) | met |
-| dnl | 0.5 LSB | 0.253 (worst of 30) | 0.004 (nominal) | 0.016 (nominal) | whole circuit, core extracted (C) | met |
-| core_dnl: drawn core alone, virtual grounds held | 0.5 LSB | 0.261 (worst of 30) | | | core, R and C extraction | met |
-| settling, 256 to 768 and back, to 0.5 LSB | 1.5 us | 1.144 | 1.145 | 1.023 | whole circuit, core extracted (C) | met |
-| phase margin, lowest of amp N at code 0, amp P at code 1023, the servo and both tail replica loops | 55 deg | 78.2 | 86.7 | 71.3 | whole circuit, core extracted (C) | met |
-| output noise, 100 Hz to 100 kHz, code 512 (from .noise, an estimate for a clocked circuit) | 40 uVrms | 17.1 | 14.5 | 19.6 | whole circuit, core extracted (C) | met |
+| inl: endpoint INL, all 1024 codes rebuilt from the linearity set | 1 LSB | 0.225 (worst of 30) | 0.012 (nominal) | 0.051 (nominal) | whole circuit, core extracted (C) | met |
+| dnl | 0.5 LSB | 0.174 (worst of 30) | 0.004 (nominal) | 0.016 (nominal) | whole circuit, core extracted (C) | met |
+| core_dnl: drawn core alone, virtual grounds held | 0.5 LSB | 0.223 (worst of 30) | | | core, R and C extraction | met |
+| settling, 256 to 768 and back, to 0.5 LSB | 1.5 us | 1.116 | 1.101 | 0.999 | whole circuit, core extracted (C) | met |
+| phase margin, lowest of amp N at code 0, amp P at code 1023, the servo and both tail replica loops | 55 deg | 75.8 | 83.1 | 65.9 | whole circuit, core extracted (C) | met |
+| output noise, 100 Hz to 100 kHz, code 512 (from .noise, an estimate for a clocked circuit) | 40 uVrms | 17.5 | 14.7 | 20.1 | whole circuit, core extracted (C) | met |
 | supply power (vdd and the reference input) | 2.6 mW (tt) | 2.04 | | | whole circuit, core extracted (C) | met |
-| function: carry sequence, largest settled error from the endpoint line | 1 LSB | 0.024 | 0.027 | 0.030 | whole circuit, core extracted (C) | met |
-| function_sine: whole-circuit sine, SFDR of the settled samples | 60 dB (tt) | 67.18 | | | whole circuit, core extracted (C) | met |
-| startup: power-up from 0 V, settled error 20 ms later | 1 LSB | 0.073 | 0.139 | 0.070 | whole circuit, core extracted (C) | met |
-| inl_stretch | 0.5 LSB | 0.292 (worst of 30) | | | whole circuit, core extracted (C) | met (stretch) |
+| function: carry sequence, largest settled error from the endpoint line | 1 LSB | 0.006 | 0.007 | 0.059 | whole circuit, core extracted (C) | met |
+| function_sine: whole-circuit sine, SFDR of the settled samples | 60 dB (tt) | 67.19 | | | whole circuit, core extracted (C) | met |
+| startup: power-up from 0 V, settled error 20 ms later | 1 LSB | 0.022 | 0.123 | 0.047 | whole circuit, core extracted (C) | met |
+| inl_stretch | 0.5 LSB | 0.225 (worst of 30) | | | whole circuit, core extracted (C) | met (stretch) |
 | sfdr and sfdr_stretch (error model) | 60 and 66 dB | | | | | open, no model yet |
 | model agreement, logic bench, slack and routing | | | | | | open, not built yet |
 
 The slow_cold and fast_hot figures of inl and dnl are not judged by the rows (30
 samples run at tt alone). They come from `signoff sim signoff/cenrad.toml inl --corner
 C --schematic --samples 0` on 2026-12-22, with the core as a schematic and the other
-blocks of commit 614db2d (doc/verification.md, "Runs of the set").
+blocks of commit 614db2d (doc/verification.md, "Runs of the set"). The blocks have
+changed since (the servo's isolation, the Miller capacitors, the switch width), and
+these two corners have not been run again.
 
 The project's own rows in the same CI run:
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| rebuild_err: check codes 171, 511, 512, 852, 1023 against the rebuild | 0.05 LSB | 0.0073 (worst of 30) | | |
-| inl_settled: change over the last 10 us of a code's hold | 0.02 LSB | 0.00088 (worst of 30) | | |
+| rebuild_err: check codes 171, 511, 512, 852, 1023 against the rebuild | 0.05 LSB | 0.0088 (worst of 30) | | |
+| inl_settled: change over the last 10 us of a code's hold | 0.02 LSB | 0.0024 (worst of 30) | | |
 | startup_vg: vgp - vgn 20 ms after power-up | 200 uV | -4.2 | 7.8 | -25.7 |
-| startup_lock: time from which vgp - vgn stays within 0.1 mV | 5 ms | 0.066 | 0.466 | 0.053 |
-| drop_spread_p and drop_spread_n: I Ron spread on each side | 20 uV | 0.04 / 0.37 | 0.78 / 1.78 | 0.63 / 2.62 |
+| startup_lock: time from which vgp - vgn stays within 0.1 mV | 5 ms | 0.084 | 0.500 | 0.016 |
+| drop_spread_p and drop_spread_n: I Ron spread on each side | 20 uV | 0.03 / 0.34 | 0.57 / 1.52 | 0.87 / 2.70 |
 | bias margins, least of the four pins (ibdrv) | 0.2 V | 0.594 | 0.394 | 0.788 |
-| core_rebuild (drawn core) | 0.02 LSB | 0.0020 to 0.0026 over the three corners | | |
+| core_rebuild (drawn core) | 0.02 LSB | 0.0021 to 0.0026 over the three corners | | |
 
 In that run `signoff run signoff/cenrad.toml` ended SIGNOFF OPEN, with only the six
 rows of the error model and the logic failing, all of them on the pending list, and
-its planted fault (the servo's sense resistors crossed) failed startup_vg as it must.
-`signoff run signoff/cenrad_core.toml` ended SIGNOFF PASS: DRC and LVS clean, and its
-planted fault (the MSB leg's riser at minimum width) failed core_dnl. The sine's own
-error, the settled samples less the ideal codes on a least-squares line, has its
-largest spur 115.4 dB under the fundamental (sfdr_error_db), so the 67.18 dB of the
-row is the rounding of the codes.
+its planted fault (the servo's sense resistors crossed) failed startup_vg as it must
+(-35512 uV at fast_hot). `signoff run signoff/cenrad_core.toml` ended SIGNOFF PASS:
+DRC and LVS clean, and its planted fault (the MSB leg's riser at minimum width) failed
+core_dnl (0.707 LSB). The sine's own error, the settled samples less the ideal codes
+on a least-squares line, has its largest spur 118.0 dB under the fundamental
+(sfdr_error_db), so the 67.19 dB of the row is the rounding of the codes. The run took
+38 minutes of wall time on eight cores.
 
 ![Spectrum of the settled sine samples](doc/plots/sine_tt.png)
 
@@ -123,36 +126,8 @@ drops bench at slow_cold and fast_hot, and the crossings of the stated ranges), 
 doc/core_layout.md the drawn core.
 
 The open rows, and every part of the specification that is not built yet, are listed in
-`signoff/pending`, which CI prints. Among them: settling misses at the crossing ff,
-1.9 V, 85 C with res and cap high (1.547 us), three legs' drop sigma is just over the
-plan's 14 uV at slow_cold, the whole circuit runs on the core's capacitance-only
-extraction because it found no operating point with wire resistance, and CI takes
-longer than its 30-minute aim.
-
-## Use
-
-The project needs the `signoff` command of this machine, which runs the benches at the
-corners and judges each figure against the locked limits. Only a last line of
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
-pending list. The core's layout needs Magic and netgen with the sky130A kit under
-$PDK_ROOT.
-
-| command | what it does |
-|---|---|
-| `make sine` | the main job: the whole DAC plays a -1 dBFS sine of 5 cycles in 256 codes at tt, and its SFDR is printed (6 to 35 minutes, depending on the machine's load) |
-| `make check` | the tests: the stale checks of the generated code lists, pytest, `make layout`, then `signoff run` on every configuration in signoff/ (what CI runs) |
-| `make layout` | draws the core in Magic into build/layout/cenrad_core.gds (a few seconds) |
-| `make layout-plot` | redraws doc/plots/core_layout.png with KLayout |
-| `make bench BENCH=settle CORNER=slow_cold` | one bench at one corner while designing |
-| `make inl-full CORNER=tt` | the reference .dc sweep through all 1024 codes, in eight parts side by side, outside CI (`SAMPLES=2` adds mismatch samples 1 and 2) |
-| `make stimulus` | rewrites the generated code lists in benches/stimulus/ and benches/startup_codes.inc |
-
-The configurations in long/ hold the runs that are recorded but too long for CI: the
-full sweep and its operating points (cenrad_inl.toml), the crossings of the stated
-ranges (cenrad_crossings.toml), the drops bench on 30 samples at the extreme corners
-(cenrad_mismatch.toml), and the false operating point and full-scale steps
-(cenrad_recorded.toml). They run with `signoff sim`.
-
-Python 3.9 or later with numpy, and pytest for the tests, are needed (`pip install
-".[test]"`). The generated code lists are written by `python3 -m cenrad.stimulus` and
-`python3 -m cenrad.startup` and committed; `make check` fails when they are stale.
+`signoff/pending`, which CI prints. Among them: the whole circuit runs on the core's
+capacitance-only extraction because it found no operating point with wire resistance,
+the core bench plays the linearity set rather than every code, a supply dip to half
+of vdd takes 6.1 ms to relock at slow_cold, and CI takes 38 minutes against its
+30-minute aim.

@@ -141,7 +141,9 @@ same bench on the working tree as it stood at 04:06 UTC, with the uncommitted ch
 of the other parts to the servo (its power-on hold), amplifiers, bias, core and top
 level, gave at tt without mismatch 0.0130 LSB of INL, 0.0050 LSB of DNL, rebuild_err_lsb
 = 0.0063 and hold_change_lsb = 0.00065, in 473 s of CPU and 478 s of wall time with
-about 10 simulations on the machine. Thirty samples therefore take about 4 CPU-hours.
+about 10 simulations on the machine. Thirty samples at that rate take about 4 CPU-hours.
+In the CI run of commit 0672e88 a sample took 224 to 290 s with eight simulations on
+the eight cores (see "Run times").
 
 ### Against the full sweep
 
@@ -382,21 +384,24 @@ wait) and err_lsb = 56.8, so all three startup rows fail at tt.
 
 ## Run times
 
-`.ci/run` on a clean clone of commit 119af20 with an empty HOME, on this 8-core machine
-on 2026-12-22 with nothing else running, took 78 minutes of wall time (4697 s in `make
-check`) and 445 minutes of CPU, and exited 0. `signoff run signoff/cenrad.toml` took
-64 minutes: 62 for the rows and 2.5 for the planted fault. The 30 samples of the inl
-bench came first, eight at a time, at 9 to 11 minutes each (05:04 to 05:42), and then
-the other benches, of which the sine at tt was the longest (24 minutes on one core,
-05:42 to 06:06) while the other cores stood idle. `signoff run
-signoff/cenrad_core.toml` took about 14 minutes: LVS 21 s, DRC 38 s, the R and C
-extraction 85 s, the rows 451 s and the fault 363 s.
+`.ci/run` on a clean clone of commit 0672e88 with an empty HOME, on this 8-core machine
+on 2026-12-22 with nothing else running, took 38 minutes of wall time (2304 s in `make
+check`) and exited 0. `make check` runs the two configurations side by side, the whole
+circuit with six cores and the core with two. `signoff run signoff/cenrad_core.toml`
+took 14 minutes: LVS 18 s, DRC 39 s, the R and C extraction 79 s, the rows 445 s and
+the fault 365 s. `signoff run signoff/cenrad.toml` took 38 minutes. The 30 samples of
+the inl bench came first, six at a time, at 224 to 290 s each (18:51 to 19:13 UTC),
+then the other benches at the three corners (one to four minutes each), and last the
+sine at tt, the longest single bench at 12.6 minutes on one core (19:15 to 19:28)
+while the other cores stood idle, and the planted fault in 78 s.
 
-That is well over the 30-minute aim, because one sample of the inl bench takes about
-8 minutes of CPU instead of the planned 2 (the linearity set section above says why),
-and the sine leaves seven cores idle at the end. It is listed in signoff/pending as
-inl_ci_time. On a 2-core machine the same run would take roughly three to four times
-as long and would not fit CI's 120 minutes.
+That is over the 30-minute aim, and it is listed in signoff/pending as inl_ci_time.
+The earlier CI runs of commit 119af20 (78 minutes, two runs of eight simulations one
+after the other) and of commit c9b3c9d (88 minutes, both configurations side by side
+with eight simulations each, sixteen on eight cores) put 9 to 11 minutes on an inl
+sample, where a sample now takes about 4 minutes. A sine bench with a 200 ns step limit
+in place of 50 ns took 11 minutes and gave the same sfdr_db (67.25 dB), but its
+sfdr_error_db fell from 118.0 to 90.6 dB, so the step limit stays at 50 ns.
 
 The run of commit a04835c on 2026-12-21, before the core was drawn and before the inl,
 startup and core benches, took 411 s of wall time, with the sine at 374 s.
