@@ -69,7 +69,8 @@ says so, and the item stands in ``signoff/pending``.
        project's rows ``drop_spread_p`` and ``drop_spread_n`` hold the spread on each side
        within 20 uV. The 30-sample drop run at slow_cold and fast_hot
        (``long/cenrad_mismatch.toml``, outside CI) gave 14.3 to 15.6 uV of sigma on
-       legs 4, 6 and 7 at slow_cold, just over 14 uV; listed in ``signoff/pending``.
+       legs 4, 6 and 7 at slow_cold with a 15 um NMOS. At 17.5 um the worst leg is
+       12.5 uV at slow_cold and 5.5 uV at fast_hot.
    * - R6
      - The DNL allocation summed to 0.53 LSB with a median, not a bound, for the
        ladder. With 3500 um2 units the fixed 30 seeds fail the row with a 15 % chance.
@@ -119,10 +120,9 @@ says so, and the item stands in ``signoff/pending``.
        sensitivity and put back from a straight-line fit against the output. Codes
        171, 511, 512, 852 and 1023 are played as checks, and code 0 comes last.
      - ``inl`` bench on 30 samples at tt in CI, with the project's rows
-       ``rebuild_err`` (0.05 LSB) and ``inl_settled`` (0.02 LSB). The code-by-code
-       comparison with a full sweep has not finished (pending rows
-       ``inl_sweep_compare`` and ``inl_mismatch_compare``); operating points at 12
-       codes agree with the set within 0.011 LSB on two samples.
+       ``rebuild_err`` (0.05 LSB) and ``inl_settled`` (0.02 LSB). The full play of
+       every code (``make inl-full``, outside CI) agrees with the rebuilt set within
+       0.013 LSB at every code, without mismatch and on samples 1 and 2.
    * - V2
      - A start-up row on codes 0, 1023, 511 and 512 passes with the servo 5 mV off,
        and the servo starting from 0 V took 8.6 to 11.8 ms to lock.
@@ -145,13 +145,15 @@ says so, and the item stands in ``signoff/pending``.
      - Cut Rf Cf if the extracted core comes within 0.2 us of the limit.
      - ``settle`` bench on the extracted core at every corner in CI (1.02 to 1.15 us
        before the CI run), so Cf stays at 7 pF. At the crossing ff, 1.9 V, 85 C with
-       res and cap high the step takes 1.547 us (``long/cenrad_crossings.toml``,
-       outside CI); listed in ``signoff/pending`` as ``corner_crossings``.
+       res and cap high the step took 1.547 us (``long/cenrad_crossings.toml``,
+       outside CI), from amp P ringing at the mid codes. With the first Miller
+       capacitor at 4.5 pF it takes 1.466 us there, and 0.999 to 1.116 us at the
+       three corners in CI.
    * - V5
      - Mirrored legs push the series units to the leftover slots, and a 550 um
        series link in 1 um metal1 costs 0.55 LSB of DNL.
      - breaks DNL in ordinary metal
      - Each series unit sits next to its rung between the mirrored legs, and every
        link is sized with the leg above it.
-     - ``core_dnl`` on the R and C extraction, 30 samples (worst 0.261 LSB), and the
-       layout fault of a narrowed MSB riser.
+     - ``core_dnl`` on the R and C extraction, 30 samples (worst 0.223 LSB in the CI
+       run of commit 0672e88), and the layout fault of a narrowed MSB riser.
