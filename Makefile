@@ -74,7 +74,7 @@ bench:
 SAMPLES ?= 0
 INL_JOBS ?= 8
 INL_OUT ?= build/signoff/cenrad_inl.sim
-INL_PARTS := $(foreach part,0 1 2 3 4 5 6 7,inl_sweep_$(part))
+INL_PARTS := $(sort $(basename $(notdir $(wildcard benches/inl_sweep_*.sp))))
 inl-full:
 	signoff sim long/cenrad_inl.toml $(INL_PARTS) --corner $(CORNER) --samples $(SAMPLES) \
 		-j $(INL_JOBS) --out $(INL_OUT)

@@ -238,6 +238,11 @@ set channel_top $y
 # NMOS half above it follows the NMOS width, with its columns ending at n_top.
 set n_top [expr {3.745 + $NSWITCH_W}]
 set row_top [expr {$n_top + 2.855}]
+set bar_low [expr {$n_top + 0.16}]
+set bar_high [expr {$n_top + 0.755}]
+set upper_tap_low [expr {$n_top + 1.475}]
+set upper_tap_high [expr {$n_top + 2.435}]
+set metal4_top [expr {$n_top + 2.255}]
 set row_n [expr {$channel_top + $ROW_GAP + $ROW_HALF}]
 set row_p [expr {$row_n + $row_top + $ROW_HALF + $ROW_GAP}]
 
@@ -275,7 +280,7 @@ set row_end [expr {$previous + 3.0}]
 
 # one switch group: units, columns, buses, gate bars
 proc group {leg units arrangement row_y side} {
-    global nswitch pswitch NSWITCH_W UNIT_PITCH group_x riser_x star_levels n_top
+    global nswitch pswitch NSWITCH_W UNIT_PITCH group_x riser_x star_levels n_top bar_low bar_high metal4_top
     lassign [dict get $group_x $leg] start end
 
     for {set i 0} {$i < $units} {incr i} {
@@ -315,7 +320,7 @@ proc group {leg units arrangement row_y side} {
     set right [expr {$end + 0.51}]
     rect metal2 $left [expr {$row_y + 0.5}] $right [expr {$row_y + 3.0}]
     lassign [dict get $riser_x $leg] r1 r2
-    rect metal4 [expr {min($left, $r1)}] [expr {$row_y - 21.0}] [expr {max($right, $r2)}] [expr {$row_y + $n_top + 2.255}]
+    rect metal4 [expr {min($left, $r1)}] [expr {$row_y - 21.0}] [expr {max($right, $r2)}] [expr {$row_y + $metal4_top}]
     set middle [expr {($left + $right) / 2.0}]
     rect metal3 $left [expr {$row_y + 0.5}] $right [expr {$row_y + 3.0}]
     via via2 [expr {$left + 0.2}] [expr {$row_y + 0.8}] [expr {$middle - 0.3}] [expr {$row_y + 2.7}]
@@ -344,8 +349,8 @@ proc group {leg units arrangement row_y side} {
     # gate bars
     set gate_n [expr {$side eq "n" ? "gn$leg" : "gp$leg"}]
     set gate_p [expr {$side eq "n" ? "gnb$leg" : "gpb$leg"}]
-    set bar1 [expr {$row_y + $n_top + 0.16}]
-    set bar2 [expr {$row_y + $n_top + 0.755}]
+    set bar1 [expr {$row_y + $bar_low}]
+    set bar2 [expr {$row_y + $bar_high}]
     rect metal1 [expr {$start - 0.23}] $bar1 [expr {$end + 0.23}] $bar2
     rect metal1 [expr {$start + 0.03}] [expr {$row_y - 19.5}] [expr {$end + 0.32}] [expr {$row_y - 18.925}]
     if {$leg ne "t"} {
@@ -387,7 +392,7 @@ foreach row {n p} row_y [list $row_n $row_p] tap [list $tap_n $tap_p] {
 lassign [dict get $group_x t] start end
 set spine1 [expr {$row_end + 8.0}]
 set spine2 [expr {$row_end + 10.0}]
-rect metal1 $end [expr {$row_p + $n_top + 0.16}] [expr {$spine2 + 0.2}] [expr {$row_p + $n_top + 0.755}]
+rect metal1 $end [expr {$row_p + $bar_low}] [expr {$spine2 + 0.2}] [expr {$row_p + $bar_high}]
 via via1 [expr {$spine1 + 0.2}] [expr {$row_p + $n_top + 0.205}] [expr {$spine2 - 0.2}] [expr {$row_p + $n_top + 0.705}]
 rect metal1 $end [expr {$row_p - 19.5}] [expr {$spine2 + 6.0}] [expr {$row_p - 18.925}]
 tap p [expr {$spine2 + 4.0}] [expr {$row_p - 19.4}] [expr {$spine2 + 5.5}] [expr {$row_p - 19.0}]
@@ -409,7 +414,7 @@ set rail2 14.1
 rect metal2 $rail1 [expr {$ring_top - 1.7}] $rail2 [expr {$row_p + $n_top + 2.455}]
 via via1 [expr {$rail1 + 0.2}] [expr {$ring_top - 1.5}] [expr {$rail2 - 0.2}] [expr {$ring_top - 0.2}]
 foreach row_y [list $row_n $row_p] {
-    rect metal1 $rail1 [expr {$row_y + $n_top + 1.475}] 15.0 [expr {$row_y + $n_top + 2.435}]
+    rect metal1 $rail1 [expr {$row_y + $upper_tap_low}] 15.0 [expr {$row_y + $upper_tap_high}]
     via via1 [expr {$rail1 + 0.2}] [expr {$row_y + $n_top + 1.655}] [expr {$rail2 - 0.2}] [expr {$row_y + $n_top + 2.255}]
     # the middle tap strip is local interconnect only, so it reaches metal1 here
     tap p [expr {$rail1 + 0.2}] [expr {$row_y + 2.75}] 14.2 [expr {$row_y + 3.05}]
@@ -421,8 +426,8 @@ foreach row_y [list $row_n $row_p] {
 # the dummy PMOS gates' tap joins the vgn row's upper tap strip in metal1
 set strap1 [expr {$spine2 + 4.0}]
 set strap2 [expr {$spine2 + 5.5}]
-rect metal1 [expr {$row_end + 5.0}] [expr {$row_n + $n_top + 1.475}] $strap2 [expr {$row_n + $n_top + 2.435}]
-rect metal1 $strap1 [expr {$row_n + $n_top + 1.475}] $strap2 [expr {$row_p - 19.0}]
+rect metal1 [expr {$row_end + 5.0}] [expr {$row_n + $upper_tap_low}] $strap2 [expr {$row_n + $upper_tap_high}]
+rect metal1 $strap1 [expr {$row_n + $upper_tap_low}] $strap2 [expr {$row_p - 19.0}]
 label_at vss metal2 $rail1 200.0 $rail2 210.0
 
 # channel: stubs, risers, taps and tracks
@@ -440,7 +445,7 @@ dict for {net ranges} $terminals {
         lassign $range x1 x2
         if {[string match leg* $net] && ![dict exists $extra $net]} {
             # legs 9 and 8 rise straight to both rows
-            rect metal4 $x1 $STUB_BOTTOM $x2 [expr {$row_p + $n_top + 2.255}]
+            rect metal4 $x1 $STUB_BOTTOM $x2 [expr {$row_p + $metal4_top}]
         } elseif {$net eq "outp" || $net eq "outn"} {
             rect metal4 $x1 143.4 $x2 148.0
         } else {
@@ -469,7 +474,7 @@ dict for {net span} $track_y {
     }
     if {[dict exists $extra $net]} {
         lassign [dict get $extra $net] r1 r2
-        set riser_top [expr {($net eq "vgn" ? $row_n : $row_p) + $n_top + 2.255}]
+        set riser_top [expr {($net eq "vgn" ? $row_n : $row_p) + $metal4_top}]
         rect metal4 $r1 $y1 $r2 $riser_top
     }
 }
