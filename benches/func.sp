@@ -1,11 +1,44 @@
-Cenrad carry sequence through the whole circuit, with supply power
+Cenrad carry sequence through the whole circuit, played by cenrad_ctrl, with supply power
 .include environment.inc
 .include ../spice/cenrad_taps.sp
-.include stimulus/func.inc
+.include stimulus/func_logic.inc
 .save v(outp) v(outn) v(vdd) i(vdd) v(vref_source) i(vref)
+
+* cenrad_ctrl in Icarus, between bridges
+abridge [clk rst_n_source mode_source code9_source code8_source code7_source code6_source
++ code5_source code4_source code3_source code2_source code1_source code0_source
++ fcw15_source fcw14_source fcw13_source fcw12_source fcw11_source fcw10_source fcw9_source
++ fcw8_source fcw7_source fcw6_source fcw5_source fcw4_source fcw3_source fcw2_source
++ fcw1_source fcw0_source]
++ [clk_logic rst_n_logic mode_logic code9 code8 code7 code6 code5 code4 code3 code2 code1
++ code0 fcw15 fcw14 fcw13 fcw12 fcw11 fcw10 fcw9 fcw8 fcw7 fcw6 fcw5 fcw4 fcw3 fcw2 fcw1
++ fcw0] logic_in
+actrl [clk_logic rst_n_logic mode_logic code9 code8 code7 code6 code5 code4 code3 code2 code1
++ code0 fcw15 fcw14 fcw13 fcw12 fcw11 fcw10 fcw9 fcw8 fcw7 fcw6 fcw5 fcw4 fcw3 fcw2 fcw1
++ fcw0] [d9_logic d8_logic d7_logic d6_logic d5_logic d4_logic d3_logic d2_logic d1_logic
++ d0_logic] cenrad_ctrl
+adrive [d9_logic d8_logic d7_logic d6_logic d5_logic d4_logic d3_logic d2_logic d1_logic
++ d0_logic] [d9_source d8_source d7_source d6_source d5_source d4_source d3_source d2_source
++ d1_source d0_source] logic_out
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model cenrad_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cenrad_ctrl.vvp"]
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
+rd0 d0_source d0 50
+rd1 d1_source d1 50
+rd2 d2_source d2 50
+rd3 d3_source d3 50
+rd4 d4_source d4 50
+rd5 d5_source d5 50
+rd6 d6_source d6 50
+rd7 d7_source d7 50
+rd8 d8_source d8 50
+rd9 d9_source d9 50
 
 .control
 set num_threads=1
+* XSPICE devices cut trtol to 1, which doubled the func bench's run time; 7 is
+* ngspice's default and what the benches ran with before the logic drove them.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran 5n $&tstop 0 20n

@@ -272,12 +272,14 @@ def settle(folder):
 
 
 def func(folder):
-    codes = stimulus.CARRY_SEQUENCE
-    table = transient(folder, "func", ["vout", "vsupply", "isupply", "vreference", "ireference"], len(codes))
+    # The logic's reset codes come first.
+    played = stimulus.func_logic_codes()
+    codes = played[stimulus.RESET_SLOTS:]
+    table = transient(folder, "func", ["vout", "vsupply", "isupply", "vreference", "ireference"], len(played))
     time = table["time"]
-    samples = settling.settled_samples(time, table["vout"], len(codes))
+    samples = settling.settled_samples(time, table["vout"], len(played))[stimulus.RESET_SLOTS:]
     error, code = settling.endpoint_error(codes, samples)
-    start, stop = stimulus.update_time(1), stimulus.stop_time(len(codes))
+    start, stop = stimulus.update_time(stimulus.RESET_SLOTS), stimulus.stop_time(len(played))
     supply = settling.average_power(time, table["vsupply"], table["isupply"], start, stop)
     reference = settling.average_power(time, table["vreference"], table["ireference"], start, stop)
     return {
@@ -290,15 +292,15 @@ def func(folder):
 
 
 def sine_samples(folder):
-    """The settled output of each code of the sine record."""
-    codes = stimulus.sine_codes()
-    table = transient(folder, "sine", ["vout"], len(codes))
-    return settling.settled_samples(table["time"], table["vout"], len(codes))
+    """The settled output of each NCO code of the sine record, after the reset codes."""
+    played = stimulus.sine_logic_codes()
+    table = transient(folder, "sine", ["vout"], len(played))
+    return settling.settled_samples(table["time"], table["vout"], len(played))[stimulus.RESET_SLOTS:]
 
 
 def sine(folder):
     samples = sine_samples(folder)
-    codes = stimulus.sine_codes()
+    codes = stimulus.sine_logic_codes()[stimulus.RESET_SLOTS:]
     return {
         "sfdr_db": spectrum.sfdr_db(samples, stimulus.SINE_CYCLES),
         "spur_bin": spectrum.worst_spur_bin(samples, stimulus.SINE_CYCLES),

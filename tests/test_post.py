@@ -83,18 +83,37 @@ def test_missing_table_fails(tmp_path, capsys):
     assert "no such file" in capsys.readouterr().err
 
 
-def test_sine_bench_from_ideal_samples(tmp_path, capsys):
-    codes = stimulus.sine_codes()
+def write_played(path, columns, codes, extra=""):
+    """A table in which the output steps to each code of a list at its update time."""
     time = np.arange(0, stimulus.stop_time(len(codes)) + 1e-12, 5e-9)
     time[-1] = stimulus.stop_time(len(codes))
     changes = np.array([stimulus.update_time(k) for k in range(len(codes))])
     index = np.searchsorted(changes, time, side="right") - 1
     vout = (np.array(codes)[index] - 511.5) / 1024
-    lines = ["time vout"] + [f"{t:.12e} {v:.10e}" for t, v in zip(time, vout)]
-    (tmp_path / "sine.txt").write_text("\n".join(lines) + "\n")
+    lines = [columns] + [f"{t:.12e} {v:.10e}{extra}" for t, v in zip(time, vout)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_sine_bench_from_ideal_samples(tmp_path, capsys):
+    write_played(tmp_path / "sine.txt", "time vout", stimulus.sine_logic_codes())
     assert post.main(["sine", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert 67 < float(printed["sfdr_db"]) < 72
+    # the NCO's own codes reach 69.3 dB; the error of ideal samples is far below
+    assert 69 < float(printed["sfdr_db"]) < 69.6
+    assert float(printed["sfdr_error_db"]) > 150
+
+
+@pytest.mark.parametrize("slot, shift", [(3, 0.4), (30, -0.7)])
+def test_func_bench_reads_each_code_after_the_reset(tmp_path, capsys, slot, shift):
+    codes = np.array(stimulus.func_logic_codes(), dtype=float)
+    codes[slot] += shift
+    write_played(tmp_path / "func.txt", "time vout vsupply isupply vreference ireference", codes,
+                 " 1.8 -1.0e-3 1.4 -1.0e-5")
+    assert post.main(["func", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["err_lsb"]) == pytest.approx(abs(shift), abs=0.02)
+    assert int(float(printed["err_code"])) == stimulus.func_logic_codes()[slot]
+    assert float(printed["p_mw"]) == pytest.approx(1.8 + 0.014, rel=1e-3)
 
 
 def write_loop(folder, name, second_pole):

@@ -116,3 +116,45 @@ def test_each_sweep_deck_plays_its_own_part():
             when = stimulus.held_sample_time(k)
             bits = [np.interp(when, *pwl_points(text, bit)) for bit in range(stimulus.BITS)]
             assert sum(int(round(level)) << bit for bit, level in enumerate(bits)) == code
+
+
+def source_points(text, name):
+    """(time, level 0 or 1) of a PWL or constant source in a generated file."""
+    for line in text.splitlines():
+        parts = line.split(None, 3)
+        if parts and parts[0] == name:
+            if not parts[3].startswith("pwl("):
+                return [(0.0, 1 if parts[3] == "{vdd}" else 0)]
+            items = parts[3][4:-1].split()
+            return [(float(t[:-1]) * 1e-9, 1 if v == "{vdd}" else 0) for t, v in zip(items[::2], items[1::2])]
+    raise AssertionError(f"no source {name}")
+
+
+def test_register_sees_each_code_at_its_falling_edge():
+    codes = stimulus.func_logic_codes()
+    text = stimulus.logic_sources("func_logic", codes, 0, 0)
+    reset = source_points(text, "vrst")
+    first = stimulus.RESET_SLOTS
+    for k in range(first, len(codes)):
+        edge = stimulus.update_time(k)
+        bits = [level_at(source_points(text, f"vcode{bit}"), edge) for bit in range(stimulus.BITS)]
+        assert sum(int(round(level)) << bit for bit, level in enumerate(bits)) == codes[k]
+        assert level_at(reset, edge) == 1
+    # the synchronous reset holds from the operating point through the first falling edge
+    assert level_at(reset, 0.0) == 0 and level_at(reset, stimulus.update_time(1)) == 0
+    assert codes[:first] == [512] * first and codes[first:] == stimulus.CARRY_SEQUENCE
+
+
+def test_sine_bench_sets_the_word_and_the_mode():
+    text = stimulus.logic_sources("sine_logic", stimulus.sine_logic_codes(), 1, stimulus.SINE_FCW)
+    word = sum(level_at(source_points(text, f"vfcw{bit}"), 0.0) * (1 << bit) for bit in range(16))
+    assert word == 1280
+    assert level_at(source_points(text, "vmode"), 0.0) == 1
+    first = stimulus.RESET_SLOTS
+    assert stimulus.sine_logic_codes()[first:first + 2] == [517, 573]
+
+
+@pytest.mark.parametrize("codes, mode, fcw", [([512, 1024], 0, 0), ([512], 2, 0), ([512], 1, 1 << 16)])
+def test_bad_logic_inputs_fail(codes, mode, fcw):
+    with pytest.raises(ValueError):
+        stimulus.logic_sources("bad", codes, mode, fcw)
