@@ -1,0 +1,18 @@
+Cenrad model agreement: the carry sequence through the whole circuit
+
+* The func bench's code list through the same circuit, corner and sample as the
+* model's block benches; cenrad.model agree reads the settled output of each code.
+.include ../environment.inc
+.include ../../spice/cenrad_taps.sp
+.include ../stimulus/func.inc
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5n $&tstop 0 20n
+let vout = v(outp) - v(outn)
+wrdata agree.txt vout
+.endc
+.end
