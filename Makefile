@@ -2,10 +2,10 @@
 PYTHON ?= python3
 CONFIG := signoff/cenrad.toml
 
-.PHONY: check test stimulus stimulus-check signoff sine bench inl-full layout layout-plot
+.PHONY: check test stimulus stimulus-check signoff sine bench inl-full layout layout-plot datasheet plots rtl logic flow model-mc
 
 # what CI runs
-check: stimulus-check test layout signoff
+check: stimulus-check test layout rtl signoff
 
 # the drawn core, from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -19,15 +19,43 @@ layout:
 layout-plot: layout
 	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py build/layout/cenrad_core.gds doc/plots/core_layout.png
 
+# The datasheet's generated tables and its plots, from the folders of the two signoff
+# runs, e.g. make datasheet plots WHOLE=../ci/build/signoff/cenrad CORE=../ci/build/signoff/cenrad_core.
+# The commit is read from git in the run folder unless COMMIT is given, the date from
+# report.json unless DATE is.
+WHOLE ?= build/signoff/cenrad
+CORE ?= build/signoff/cenrad_core
+datasheet:
+	$(PYTHON) -m cenrad.datasheet --doc doc/datasheet.md \
+		--run signoff/cenrad.toml $(WHOLE) --run signoff/cenrad_core.toml $(CORE) \
+		$(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date $(DATE))
+
+plots: layout-plot
+	$(PYTHON) -m cenrad.plots all doc/plots $(WHOLE)
+
+# cenrad_ctrl compiled for d_cosim in the func and sine benches
+rtl: build/rtl/cenrad_ctrl.vvp
+build/rtl/cenrad_ctrl.vvp: rtl/cenrad_ctrl.sv rtl/cenrad_sine_table.svh
+	@mkdir -p build/rtl
+	iverilog -g2012 -I rtl -o $@ rtl/cenrad_ctrl.sv
+
+# the logic's Icarus benches and its stock OpenROAD flow, as signoff runs them
+logic:
+	$(PYTHON) rtl/tb/run.py
+flow:
+	flow/run_flow.sh
+
 test:
 	$(PYTHON) -m pytest -q
 
 # the code lists that the transient benches play
 stimulus:
+	$(PYTHON) -m cenrad.nco
 	$(PYTHON) -m cenrad.stimulus
 	$(PYTHON) -m cenrad.startup
 
 stimulus-check:
+	$(PYTHON) -m cenrad.nco --check
 	$(PYTHON) -m cenrad.stimulus --check
 	$(PYTHON) -m cenrad.startup --check
 
@@ -83,3 +111,13 @@ inl-full:
 		echo "== full play $$run"; \
 		$(PYTHON) -m cenrad.post sweep $(INL_OUT)/spec/inl_sweep_*/$$run || exit 1; \
 	done
+
+# Monte Carlo of the error model's ladder: the spread of the units and switches comes
+# from model runs on MC_SAMPLES mismatch samples at tt, then 2000 sets of 30 ladders
+# are drawn from it with a fixed seed (design review R6).
+MC_SAMPLES ?= 30
+MC_JOBS ?= 3
+MC_OUT ?= build/signoff/model_mc
+model-mc:
+	signoff sim $(CONFIG) model --corner tt --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC_OUT)
+	$(PYTHON) -m cenrad.model mc --seed 1 $(MC_OUT)/spec/model/tt_sample_*

@@ -56,6 +56,11 @@ lists that the transient benches play) is Python with pytest tests in tests/.
 
 ## Results
 
+The [datasheet](doc/datasheet.md) gives the ports, operating conditions, every row
+with its least, typical and greatest value over the corners or mismatch samples, and
+the curves. `make datasheet plots` rewrites its table and plots from the folders of the
+two sign-off runs.
+
 The whole-circuit figures come from the drawn core, extracted by Magic with
 capacitance only, together with the other blocks as schematic transistors (junction
 areas and estimated wire loads). signoff's table labels them "met on the schematic",

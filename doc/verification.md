@@ -23,11 +23,16 @@ runs each bench at tt, slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_h
 | drops | benches/drops.sp | I Ron of every leg and the dummy, and its spread on each side, in uV; vgp - vgn at codes 0 and 1023; the four bias pins of cenrad_bias and their margins over the mirrors' compliance | drop_spread_p, drop_spread_n (the project's own, design review R5); bias_margin_amp_p, bias_margin_amp_n, bias_margin_servo, bias_margin_drv (the project's own, at least 0.2 V) |
 | core (signoff/cenrad_core.toml) | benches/core.sp | dnl_lsb, inl_lsb, rebuild_err_lsb of the drawn core alone, both virtual grounds held | core_dnl (30 samples at tt); core_rebuild (the project's own, within 0.02 LSB) |
 | startup | benches/startup.sp | err_lsb, t_lock_ms, vg_20ms_uv | startup; startup_vg (within 200 uV) and startup_lock (below 5 ms), the project's own |
+| model | `python3 -m cenrad.model bench` (command) with benches/model/core.sp, converters.sp and amp_noise.sp | sfdr_db, inl_lsb, dnl_lsb, t_settle_us, vn_uvrms, core_check_lsb from the error model (see "Error model" below) | sfdr (30 samples at tt), sfdr_stretch |
+| agree | `python3 -m cenrad.model agree` (command), the model's blocks and benches/model/agree.sp | err_lsb, err_line_lsb | model_agreement |
+| logic | rtl/tb/run.py (command, no corners) | failures, checks, unknown_outputs | logic_bench |
+| flow | flow/run_flow.sh (command, no corners) | setup_slack_ns, hold_slack_ns, route_violations, slew_violations | logic_setup, logic_hold, logic_route |
 
 The transient benches play code lists that `python3 -m cenrad.stimulus` writes into
 benches/stimulus/. The data lines change 100 ns after each rising clock edge, the latch
 passes the new code at the falling edge, and each code is sampled 10 ns before the next
-falling edge. The inl bench is the exception: it holds the clock low, so the latches
+falling edge. In the func and sine benches cenrad_ctrl drives the data lines (see
+"Logic" below). The inl bench is the exception: it holds the clock low, so the latches
 pass the data lines straight through, and holds each code for 30 us (see below).
 
 The startup bench starts every node at 0 V and ramps the supply, vref, vcm and the bias
@@ -381,6 +386,231 @@ applied. Rebased on the present servo and run directly on a patched copy of comm
 afcd2e1 (`signoff sim signoff/cenrad.toml startup --corner tt`, core extracted,
 2026-12-22), it gave vg_20ms_uv = -31384, t_lock_ms = 19.989 (never locked in the
 wait) and err_lsb = 56.8, so all three startup rows fail at tt.
+
+## Error model
+
+The model (cenrad/model.py) predicts what the transistor benches cannot afford to
+play: every code, and a long sine. It takes its parameters from three block benches
+that `cenrad.blocks` runs at the command bench's own corner and mismatch sample, with
+signoff's header and netlist. The core comes first in every deck, as it does in
+cenrad_dac, so that sample 7 of the model should see the same draw of the core as
+sample 7 of the transistor benches.
+
+| block bench | deck | what the model takes from it |
+|---|---|---|
+| core alone | benches/model/core.sp | the current into each virtual ground over the linearity set, once with both grounds at 0.9 V and once with vgn 1 mV higher, four check codes, and each feedback unit |
+| converters and servo | benches/model/converters.sp | the whole circuit at codes 256 and 768: amp P's offset, vgp - vgn left by the servo, the reference at the core, the drop on each feedback wire, and each converter's closed-loop response to an AC current into its virtual ground |
+| one amplifier | benches/model/amp_noise.sp | input noise density from 100 Hz to 100 kHz and the slew rate of a 0.25 V step, as a follower into the stated load |
+
+The core bench reads only the core's ports, since a layout that
+fails LVS keeps no inner net names. The 30 resistances of the nodal ladder (nine series
+units, each leg's path to either side with its switch, and the terminating leg) are
+fitted to those currents by Gauss-Newton, and the check codes that the fit did not see
+are printed as core_check_lsb.
+
+The static part solves the ladder at every code with vgp at vcm plus amp P's offset and
+vgn at vgp less the servo's residual. Both move with their output through the
+amplifier's DC gain, which the two operating points give. Each output is its virtual
+ground less the feedback unit and its wire times the ladder's current. INL and DNL come
+from `cenrad.linearity`. Each converter settles as the two poles fitted to its
+closed-loop response down to -10 dB, at the nearer of codes 256 and 768, delayed where
+the step would need more than the amplifier's slew rate. The SFDR plays 4096 codes of
+the product's NCO (fcw 1280, 80 cycles at 500 kS/s, -1 dBFS), each sampled 10 ns before
+the next code from the one before it through both converters. The record repeats every
+256 codes and the model has no noise, so its spectrum is that of one period of 5
+cycles, which `cenrad.spectrum` reads. The noise at code 512 adds the thermal noise of
+the ladder and switches (from the ladder's short-circuit admittance at both virtual
+grounds), of both feedback units, and each amplifier's input noise times its noise
+gain. The servo, bias and reference are left out.
+
+### Model runs
+
+Each row comes from `signoff sim signoff/cenrad.toml model --corner C --samples 0 -j 1`
+on the working tree of 2026-12-22 on top of commit 5cce59e, with the core extracted
+(capacitance only). The transistor figures are those of README.md, from the CI run of
+commit 0672e88 (inl and dnl at tt are the worst of 30 samples there, so they are not
+comparable with the model's nominal run).
+
+| figure | tt model | tt transistors | slow_cold model | slow_cold transistors | fast_hot model | fast_hot transistors |
+|---|---|---|---|---|---|---|
+| sfdr_db | 69.24 | | 69.24 | | 69.19 | |
+| inl_lsb | 0.019 | 0.225 (worst of 30) | 0.019 | 0.012 | 0.062 | 0.051 |
+| dnl_lsb | 0.019 | 0.174 (worst of 30) | 0.017 | 0.004 | 0.048 | 0.016 |
+| t_settle_us | 0.786 | 1.116 | 0.970 | 1.101 | 0.681 | 0.999 |
+| vn_uvrms | 16.9 | 17.5 | 14.3 | 14.7 | 19.2 | 20.1 |
+| core_check_lsb | 0.0019 | | 0.0047 | | 0.0046 | |
+
+The model's settling is 0.13 to 0.33 us short of the transistors'. The two-pole fit
+leaves out the driver's delay, the glitch of each code change and the amplifiers'
+higher poles. The largest rate of the amplifier alone on a 0.25 V step (about 9 V/us
+at tt and fast_hot, 11.5 V/us at slow_cold) is far above what the fitted poles ask on
+these steps, so the slew limit never acts. The settled figures do not depend on the
+settling model, since every code has 1.99 us to settle. The slow_cold and fast_hot INL
+and DNL on transistors are from commit 614db2d with the core as a schematic, so they
+compare only roughly.
+
+One model run takes 104 s of CPU (106 s of wall time) at tt, 57 s at slow_cold and
+90 s at fast_hot. About 82 s of the tt run go into the four operating points of the
+whole circuit in the converters bench, each solved afresh with gmin stepping.
+
+### Mismatch samples and the Monte Carlo
+
+`make model-mc` (2026-12-22, same tree) ran the model bench on the 30 samples of the
+sfdr row at tt, three at a time, in 16.7 minutes of wall time (2798 s of CPU). The
+worst sample gave sfdr_db 69.09 (sample 14, best 69.37), so sfdr and sfdr_stretch
+hold. The model's worst INL over the 30 samples is 0.221 LSB and its worst DNL 0.172
+LSB, against 0.225 and 0.174 from the inl bench on transistors in the CI run of commit
+0672e88. t_settle_us spans 0.73 to 0.82 and vn_uvrms 16.5 to 17.1.
+
+The target then draws 2000 sets of 30 ladders (`python3 -m cenrad.model mc --seed 1`,
+43 s) from the spread of the 30 fitted ladders: each series unit with its own sigma
+(0.026 % on average), and each leg with a part common to its two paths (its units,
+0.017 % of the leg) and a part of each side's own (its switch, 0.021 % of the leg).
+The ladders are solved at equal virtual grounds, so the servo's residual and the
+amplifiers are left out.
+
+| figure | value |
+|---|---|
+| worst-of-30 INL, 90th percentile | 0.156 LSB |
+| worst-of-30 DNL, 90th percentile | 0.294 LSB |
+| samples over 1 LSB of INL or 0.5 LSB of DNL | none of 60000 |
+| sets of 30 in which a sample fails | none of 2000 |
+
+No drawn sample fails, so the chance that 30 fixed seeds pass a design whose samples
+fail is not measurable at this spread (under 1 in 20000 a sample at 95 % confidence).
+The fitted spread carries the fit's own noise as well as the mismatch, so it errs on
+the high side.
+
+### Agreement with the transistors
+
+The agree bench runs the same block benches and then the carry sequence of the func
+bench (benches/model/agree.sp, which plays benches/stimulus/func.inc on the whole
+circuit). It reads each code's settled output as the func bench does and prints the
+largest difference from the model's settled output in LSB (err_lsb), and the same after
+each record is set on its own endpoint line (err_line_lsb). The runs are `signoff sim
+signoff/cenrad.toml agree --corner C --samples 0 -j 1` on the same tree and day.
+
+| corner | err_lsb | at code | err_line_lsb | at code | CPU |
+|---|---|---|---|---|---|
+| tt | 0.012 | 0 | 0.016 | 896 | 202 s |
+| slow_cold | 0.014 | 1023 | 0.018 | 63 | 154 s |
+| fast_hot | 0.049 | 16 | 0.080 | 1008 | 206 s |
+
+The row judges the nominal run only. To see that a sample of the model is the same draw
+as that sample on transistors, the agree bench was also run on mismatch samples 1 and
+2 at tt, through a copy of the configuration outside the tree with a 30-sample row on
+agree.err_lsb (`signoff sim ... agree --corner tt --samples 2`, same day). Both gave
+0.012 LSB, where the model puts the INL of these samples near 0.1 LSB, so a different
+draw would show.
+
+An ideal DAC on the NCO's codes gives 69.27 dB (tests/test_model.py), so the model's
+SFDR of 69.2 dB at every corner is the rounding of the codes, as it is in the
+whole-circuit sine bench.
+
+### Planted fault
+
+tests/faults/core_leg5_link.patch stops the bottom link of leg 5's second unit one
+strip short in layout/cenrad_core.tcl, so that unit draws 1.5 R and leg 5 2.5 R. On a
+patched copy of the tree (`make layout`, then `signoff sim signoff/cenrad.toml model
+--corner tt --samples 0`, 2026-12-22) the model gave sfdr_db 49.56 (INL 4.53 LSB, DNL
+6.70 LSB at code 96), against 69.24 dB unpatched, so the sfdr row fails. The fault
+was not run through `signoff run`.
+
+## Logic
+
+cenrad_ctrl (rtl/cenrad_ctrl.sv) drives d0 to d9 in the func and sine benches. In
+register mode (mode 0) it registers code_in. In sine mode a 16-bit phase advances by
+fcw each code clock, and its top eight bits address a 64-entry quarter-wave table at
+-1 dBFS. Each entry is taken half a table step into its interval, so the four quarters
+mirror exactly about mid-scale, with codes 512 + m on the positive half and 511 - m on
+the negative half (56 to 967). `python3 -m cenrad.nco` writes the table
+(rtl/cenrad_sine_table.svh) and gives the reference `nco_codes(fcw, samples)`, and a
+test fails when the committed table is stale. While rst_n is low d is 512 at once. The
+registers clear at the falling edges, so a reset must span at least one.
+
+Every register changes on the falling edge of clk, when the drivers' latches open, so d
+is stable for 1 us on either side of the rising edge at which they close. Launched on
+the rising edge, d would move one clock-to-output delay after the latches close.
+
+### Icarus benches
+
+The logic bench (rtl/tb/run.py) compiles two benches with the design, runs them in
+Icarus and adds up their failures. A compile or run error, a bench that stops before
+its end, or a missing count exits non-zero.
+
+| bench | what it checks |
+|---|---|
+| rtl/tb/cenrad_ctrl_tb.sv | d after every edge and every change of rst_n, against the bench's own accumulator and a sine from `$sin` rounded to the nearest code (not the generated table); register mode with the end codes and 106 random codes; fcw 1280 for 300 codes through several phase wraps, with its first four codes as fixed values; every table address once (fcw 256) with its extremes 56 and 967; fcw 1, 65535, 65280, 32768, 40000, 0, 257 and four random words without a reset; mode changes, which restart the sine at phase 0; resets in the middle of a cycle in both modes |
+| rtl/tb/cenrad_ctrl_reset_tb.sv | rst_n low with every other input unknown, first with no clock and then for three cycles; any x or z on d after that, through 320 cycles in both modes and a second reset from a running sine |
+
+### In the transient benches
+
+d_cosim runs build/rtl/cenrad_ctrl.vvp (`make rtl`, which `make check` builds before
+signoff runs). An adc_bridge with one threshold at vdd/2 and 100 ps delays reads clk
+after its 50 Ohm source, and the bench's rst_n, mode, code_in and fcw sources. A single
+threshold matters, because a bridge input between two thresholds reads as x, and x
+between 1 and 0 is two falling edges in Verilog. A dac_bridge with 2 ns edges drives
+the 50 Ohm sources of d0 to d9. rst_n is held low from the operating point through the
+first falling edge and rises 100 ns after the second rising edge, so the first two
+slots of each list hold the reset code and the codes proper start at the second falling
+edge, with the same timing as before. ngspice solves the operating point before the
+logic's first output reaches the dac_bridge, so the DAC starts from code 0 and moves to
+512 in the first nanoseconds. Neither reset slot is read. The func bench puts the carry
+sequence on code_in (benches/stimulus/func_logic.inc), and the sine bench sets mode 1
+and fcw 1280 (benches/stimulus/sine_logic.inc). benches/stimulus/func.inc, the code
+list on the data lines, stays for the model's agree bench.
+
+The sine now plays the NCO's codes, which differ from the old list (a sine from phase
+0, rounded) in 240 of the 256 codes. The codes alone give an SFDR of 69.27 dB, against
+67.19 dB for the old list, so sfdr_db moves up by about 2 dB without any change in the
+circuit.
+
+XSPICE devices make ngspice cut trtol from 7 to 1. With that, the func bench took 4 min
+29 s instead of 2 min 8 s, so both decks `set xtrtol=7`, the value of the benches
+without logic.
+
+### Flow
+
+flow/run_flow.sh runs the stock OpenROAD flow (`make -f $FLOW_HOME/Makefile`) with
+flow/config.mk and flow/constraint.sdc in build/flow, or in the run's own folder under
+signoff, and flow/figures.py takes the figures from the flow's own reports (6_report.json,
+5_2_route.json and the router's last count in 5_2_route.log, which must agree). A
+missing report or figure exits non-zero.
+
+| setting | value |
+|---|---|
+| platform, front end | sky130hd, read_slang, SYNTH_ARGS = -noabc |
+| corners | slow: ss_n40C_1v60, fast: ff_n40C_1v95 (bracketing 1.7 to 1.9 V and -40 to 85 C) |
+| clock | 2000 ns (500 kHz), 0.25 ns uncertainty, 0.5 ns transition |
+| inputs, outputs | 100 ns after the rising edge, 0.5 ns transition; 100 ns output delay, 20 fF load |
+| derate | set_timing_derate -early 0.95, -late 1.05 |
+| repair | HOLD_SLACK_MARGIN = 0.1 ns, CORE_UTILIZATION = 40, PLACE_DENSITY = 0.65 |
+
+No tighter clock is needed, since the table and the accumulator settle within a few ns.
+The routed block has about 500 cells besides taps and fillers (26 flip-flops), with a
+buffer on every port and one hold delay cell that the flow added.
+
+### Results
+
+| figure | value | run |
+|---|---|---|
+| logic failures | 0 in 4114 checks, no unknown output | `signoff sim signoff/cenrad.toml logic --corner tt --out build/signoff/logic_bench`, 2026-12-22 |
+| logic failures, planted fault | 1398 | the same on a patched copy of the tree |
+| setup slack | 895.26 ns | `signoff sim signoff/cenrad.toml flow --corner tt --out build/signoff/logic_flow`, 2026-12-22, 5 min 49 s of wall time with one thread, the default (4 min 20 s and 4 min 54 s with FLOW_CORES=2 on the same RTL) |
+| hold slack | 0.132 ns | same run |
+| routing violations | 0 (and no slew violation) | same run |
+| func err_lsb, p_mw | 0.0056 LSB, 2.038 mW (before the logic: 0.0059 LSB, 2.038 mW) | `signoff sim signoff/cenrad.toml func --corner tt`, whole circuit, core extracted (C), 2026-12-22, 2 min 59 s with the sine running beside it (before the logic: 2 min 8 s) |
+| sine sfdr_db, sfdr_error_db | 69.27 dB (the codes' own SFDR), 104.7 dB (bin 1) (before the logic: 67.19 dB and 118.0 dB in the CI run of 0672e88) | `signoff sim signoff/cenrad.toml sine --corner tt`, whole circuit, core extracted (C), 2026-12-22, 12 min 44 s on one core (12.6 min in that CI run) |
+
+The sine's own error now peaks at bin 1, because the error drifts by about 0.006 LSB
+over the record (a mean of -0.0062 LSB over the first 32 codes and +0.0009 LSB over
+the last 32). This is most likely the servo still recovering from the step from code 0
+at the operating point to the reset code, which the old list, starting at 512, did not
+have. It has not been tried with a longer reset.
+
+The planted fault (tests/faults/ctrl_phase_wrap.patch) reads the falling quarters
+through the negated index (64 - i) instead of the inverted one (63 - i). The func bench
+at slow_cold and fast_hot has not been run with the logic.
 
 ## Run times
 
