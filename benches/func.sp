@@ -41,7 +41,9 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 5n $&tstop 0 20n
+* With a 20 ns step limit the latches of bits 3 to 9 lost their state at one rising
+* edge at fast_hot (code 1015 read as 7), where 5 ns and 2 ns both hold them.
+tran 5n $&tstop 0 5n
 let vout = v(outp) - v(outn)
 let vsupply = v(vdd)
 let isupply = i(vdd)

@@ -11,7 +11,8 @@ Cenrad model agreement: the carry sequence through the whole circuit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n $&tstop 0 20n
+* 5 ns, as in the func bench, whose latches lost their state at 20 ns at fast_hot
+tran 5n $&tstop 0 5n
 let vout = v(outp) - v(outn)
 wrdata agree.txt vout
 .endc

@@ -307,7 +307,14 @@ the end of the hold. The same deck with the bias block of commit 614db2d did the
 With a 2 ns step limit the latch of bit 9 held through the same edge, so we take the
 upset as numerical (even at 2 ns the clock lines show a millivolt of point-to-point
 ringing, the trapezoidal method's mark). The full-scale deck now uses 5 ns, like the settle bench. The func
-deck also runs at 20 ns, but it changes the code at every clock and has shown no upset.
+deck kept 20 ns, since it changes the code at every clock and had shown no upset. Once
+cenrad_ctrl drove it, the CI run of commit 5aa1695 read code 1015 as 7 at fast_hot
+(err_lsb 1008): the latches of bits 3 to 9, high for many clocks, fell at the rising
+edge at 62.5 us while their data lines stayed high. The same deck with a 5 ns limit
+gave err_lsb 0.034, and a 2 ns limit the same (`signoff sim signoff/cenrad.toml func --corner fast_hot`,
+2026-12-22), so the func and agree decks now use 5 ns as well. Only the step limit
+decides it, so we take it as numerical too. The latch's own margin against an upset
+at the closing edge has not been measured.
 
 **Amp P rang at the mid codes at fast, hot, high supply, passives high.** The settle
 bench at that crossing (ff, 1.9 V, 85 C, res and cap high, schematic core) read 1.557 us
@@ -328,3 +335,54 @@ extracted, the crossings of long/cenrad_crossings.toml with the core as schemati
 fast_hot and 72.0 at ff, 1.7 V, 85 C, and the step at the passives-high crossing
 settles in 1.466 us (1.155 us at ff, 1.7 V, 85 C), so both amplifiers now use 4.5 pF.
 The margin at that crossing is 34 ns.
+
+## Logic
+
+**The sine sat at full scale after reset.** The first sine run read -12 dB of SFDR.
+cenrad_ctrl's reset is synchronous to the falling edge, and the bench released rst_n
+before the first falling edge, so the phase register was never cleared and d stayed
+unknown. The bench now holds rst_n through two code slots, and the module's header
+says that a reset must span a falling edge (`signoff sim signoff/cenrad.toml sine
+--corner tt`, 2026-12-22).
+
+**The logic doubled the func bench's run time.** Any XSPICE device makes ngspice cut
+trtol to 1, so func took 4 min 29 s against 2 min 08 s. Both logic decks now `set
+xtrtol=7`, ngspice's default, and func took 2 min 59 s with the sine running beside it
+(`signoff sim signoff/cenrad.toml func --corner tt`, 2026-12-22).
+
+**Hold buffers and slew violations at the slow corner.** The first SDC had 1 ns of
+clock uncertainty and 2 ns input transitions, so the flow filled the paths with hold
+buffers and missed slew at the slow library. The inputs come through on-chip buffers,
+so the SDC now gives 0.25 ns of uncertainty and 0.5 ns transitions.
+
+**The logic's runner removed signoff's own log.** rtl/tb/run.py cleaned `*.log` in
+its run folder, which took signoff's command.log with it. It now writes and cleans
+only its own logic_*.log files.
+
+Note that ngspice solves the operating point before the logic's first output reaches
+the dac_bridge, so every logic bench starts from code 0 and reaches the reset code a
+few ns later. The servo then settles from that step during the sine record, which moved
+the sine's own error (sfdr_error_db) from 118.0 to 104.7 dB. A d_cosim deck also runs
+one analysis only (an `op` before the `tran` stops with "VVP simulation has already
+run").
+
+## Error model
+
+**The two-pole fit found a pole in the right half plane.** The far end of the loop
+response is set by higher poles. The fit now stops at -10 dB, and the AC current is fed
+into the virtual grounds, since a code step never passes through the ladder's delay from
+vref.
+
+**The core block's check was 1 LSB off, then 0.1 LSB.** With vgn stepped, the bench's
+vgn source also carries the feedback unit's current, so step/Rf is added back. The
+model then used the whole circuit's vref, which sits 0.1 mV lower than the core bench's,
+so the check now uses the core bench's own vref.
+
+**The model bench failed under the layout fault** ("no such vector xcore.rung0"). The
+inner net names of the extraction come from LVS matching, and a faulty layout loses
+them. The core block now reads only the core's ports and fits the ladder's 30
+resistances to them by Gauss-Newton.
+
+**The first Monte Carlo drew negative switch resistances.** It split each fitted leg
+into its unit and its switch by subtraction. It now splits each leg's spread into a
+part common to both paths and a part for each side, from their covariance.
