@@ -79,7 +79,12 @@ says so, and the item stands in ``signoff/pending``.
        area of at least 6000 um2.
      - ``inl`` bench (the linearity set) on 30 mismatch samples at tt in CI, and the
        core's own ``core_dnl`` row on 30 samples of the extracted core. The model's
-       Monte Carlo (2000 sets of 30) comes with the error model.
+       Monte Carlo (``make model-mc``, outside CI: the unit and switch sigmas of 30
+       model runs at tt, then 2000 sets of 30 ladders with seed 1, working tree on top
+       of commit 5cce59e, 2026-12-22) puts the 90th-percentile worst-of-30 INL at
+       0.156 LSB and DNL at 0.294 LSB. None of its 60000 drawn ladders misses either
+       row, so the chance that the 30 seeds hide a failing design is too small for
+       that run to measure (below about 1 in 20000 a sample).
    * - R7
      - In the Monticelli loop at slow_cold two stacked PMOS diodes and a cascoded sink
        need 1.75 V against a 1.7 V supply, so the quiescent current collapses.

@@ -207,6 +207,8 @@ that error (DC and the fundamental's bin left out) set against the samples'
 fundamental. `signoff sim signoff/cenrad.toml sine --corner tt --schematic`, on the same
 tree as the set runs, 2026-12-22, gave sfdr_db = 67.18 and sfdr_error_db = 115.5 dB (the
 second harmonic) in 1560 s of CPU and 1611 s of wall time on the loaded machine.
+That run played the old code list. The sine bench now plays the codes of cenrad_ctrl's
+NCO, which alone give 69.27 dB (see "Logic" below).
 
 ## Start-up, stability and bias
 
