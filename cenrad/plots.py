@@ -15,10 +15,8 @@ import sys
 
 import numpy as np
 
-from cenrad import datasheet, linearity, post, spectrum, stimulus
+from cenrad import blocks, datasheet, linearity, model, post, spectrum, stimulus
 from cenrad.waveform import WaveformError, read_table
-
-MODEL_SPECTRUM = "model_spectrum.txt"
 
 
 def figure(title, label):
@@ -62,18 +60,22 @@ def plot_rebuilt(out, folder, label):
     plot_linearity(out, levels, label)
 
 
-def plot_sine(out, folder, label):
-    samples = post.sine_samples(pathlib.Path(folder))
+def plot_spectrum(out, samples, cycles, title, label):
     power = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
-    level = 10 * np.log10(np.maximum(power / power[stimulus.SINE_CYCLES], 1e-15))
+    level = 10 * np.log10(np.maximum(power / power[cycles], 1e-15))
     frequency = np.arange(len(power)) / (len(samples) * stimulus.PERIOD) / 1e3
-    sfdr = spectrum.sfdr_db(samples, stimulus.SINE_CYCLES)
-    fig, axes = figure(f"Sine of 9.77 kHz at -1 dBFS, SFDR {sfdr:.1f} dB", label)
+    sfdr = spectrum.sfdr_db(samples, cycles)
+    fig, axes = figure(f"{title}, SFDR {sfdr:.1f} dB", label)
     axes.plot(frequency[1:], level[1:], marker=".", lw=0.6)
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("dBc")
     axes.set_ylim(-110, 5)
     save(fig, out)
+
+
+def plot_sine(out, folder, label):
+    samples = post.sine_samples(pathlib.Path(folder))
+    plot_spectrum(out, samples, stimulus.SINE_CYCLES, "Sine of 9.77 kHz at -1 dBFS", label)
 
 
 def plot_settle(out, folder, label):
@@ -100,13 +102,14 @@ def plot_noise(out, folder, label):
 
 
 def plot_model(out, folder, label):
-    table = read_table(pathlib.Path(folder) / MODEL_SPECTRUM, ["dbc"])
-    fig, axes = figure("Model, long sine at -1 dBFS", label)
-    axes.plot(table["frequency"] / 1e3, table["dbc"], lw=0.6)
-    axes.set_xlabel("frequency (kHz)")
-    axes.set_ylabel("dBc")
-    axes.set_ylim(max(np.min(table["dbc"]), -160) - 5, 5)
-    save(fig, out)
+    """The model's settled sine, solved again from the block results that the model
+    bench left in its run folder (blocks.txt)."""
+    results = blocks.read_results(pathlib.Path(folder) / "blocks.txt")
+    settled = model.Model(results).settled_samples(model.sine_codes())
+    # the first period has no code before its first sample, as in the model's figure
+    samples = settled[model.SINE_PERIOD:2 * model.SINE_PERIOD]
+    cycles = model.SINE_CYCLES * model.SINE_PERIOD // model.SINE_SAMPLES
+    plot_spectrum(out, samples, cycles, "Model, sine of 9.77 kHz at -1 dBFS", label)
 
 
 def worst_run(folder, bench, row, largest=True):

@@ -173,10 +173,10 @@ def test_worst_sample_without_its_folder_fails(tmp_path):
         plots.worst_run(folder, "inl", "inl")
 
 
-def test_model_spectrum_missing_fails(tmp_path):
+def test_model_spectrum_without_block_results_fails(tmp_path):
     from cenrad import plots
 
-    with pytest.raises(ValueError, match="model_spectrum.txt: no such file"):
+    with pytest.raises(ValueError, match="blocks.txt: no block results"):
         plots.plot_model(tmp_path / "model.png", tmp_path, "tt")
 
 
