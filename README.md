@@ -48,11 +48,19 @@ its operating point and locks within a millisecond.
 | cenrad_servo | spice/cenrad_servo.sp | 400 kOhm isolation, 270/20 um nfet_01v8 pair, cascoded single-stage integrator on 80 pF, 22 pF vcm decoupling, power-on hold of null at vcm (5 nA into a 6 pF timer) |
 | cenrad_bias | spice/cenrad_bias.sp | cascoded NMOS mirrors that sink 10 uA for each amplifier and 1 uA for the servo, and a plain mirror that sinks 5 uA for the drivers (for headroom at slow_cold) |
 | cenrad_dac | spice/cenrad_dac.sp | the top level with its star taps; spice/cenrad_wires.sp and spice/cenrad_taps.sp carry the estimated wire loads |
+| cenrad_ctrl | rtl/cenrad_ctrl.sv | SystemVerilog code register and sine NCO (16-bit phase accumulator, 64-entry quarter-wave table at -1 dBFS), reset to code 512; its registers change on the falling edge of clk, half a period away from the edge at which the drivers' latches close |
 
-The benches in benches/ are plain ngspice decks. The measurement code in cenrad/ (the
-table reader, endpoint INL and DNL, the rebuild of all 1024 codes from the linearity
-set, SFDR, settling, loop gain by double injection, the start-up figures, and the code
-lists that the transient benches play) is Python with pytest tests in tests/.
+The benches in benches/ are plain ngspice decks. In the func and sine benches
+cenrad_ctrl runs in Icarus through ngspice's d_cosim and drives d0 to d9 through
+bridges and 50 Ohm sources with 2 ns edges. The measurement code in cenrad/ (the table
+reader, endpoint INL and DNL, the rebuild of all 1024 codes from the linearity set,
+SFDR, settling, loop gain by double injection, the start-up figures, and the code lists
+that the transient benches play) is Python with pytest tests in tests/. So is the error
+model (cenrad/model.py), which takes the ladder's resistances, each converter's offset,
+gain and poles, the servo's residual and the amplifier's noise from block benches of the
+same corner and mismatch sample (benches/model/), and predicts INL, DNL, settling, noise
+and the SFDR of the NCO's sine. rtl/tb/ holds the logic's self-checking Icarus bench
+and reset test, and flow/ the script that takes it through the stock OpenROAD flow.
 
 ## Results
 
@@ -65,35 +73,32 @@ The whole-circuit figures come from the drawn core, extracted by Magic with
 capacitance only, together with the other blocks as schematic transistors (junction
 areas and estimated wire loads). signoff's table labels them "met on the schematic",
 since every block but the core is one. The core's own rows come from its R and C
-extraction. Nothing here comes from the error model, which is still to come.
+extraction. The sfdr rows come from the error model, fed by block benches of the same
+netlist, corner and sample.
 
 Unless a row says otherwise, the figures come from `.ci/run` (that is, `make check`) on
-a clean clone of commit 0672e88 with an empty HOME on 2026-12-22, the run that CI
+a clean clone of commit 6a9450d with an empty HOME on 2026-12-22, the run that CI
 makes. Rows with 30 samples are judged at tt on 30 fixed-seed mismatch samples, and the
 figure is the worst of them.
 
-| row | limit | tt | slow_cold | fast_hot | netlist | status |
+| row | limit | tt | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
-| inl: endpoint INL, all 1024 codes rebuilt from the linearity set | 1 LSB | 0.225 (worst of 30) | 0.012 (nominal) | 0.051 (nominal) | whole circuit, core extracted (C) | met |
-| dnl | 0.5 LSB | 0.174 (worst of 30) | 0.004 (nominal) | 0.016 (nominal) | whole circuit, core extracted (C) | met |
+| inl: endpoint INL, all 1024 codes rebuilt from the linearity set | 1 LSB | 0.225 (worst of 30) | | | whole circuit, core extracted (C) | met |
+| dnl | 0.5 LSB | 0.174 (worst of 30) | | | whole circuit, core extracted (C) | met |
 | core_dnl: drawn core alone, virtual grounds held | 0.5 LSB | 0.223 (worst of 30) | | | core, R and C extraction | met |
 | settling, 256 to 768 and back, to 0.5 LSB | 1.5 us | 1.116 | 1.101 | 0.999 | whole circuit, core extracted (C) | met |
 | phase margin, lowest of amp N at code 0, amp P at code 1023, the servo and both tail replica loops | 55 deg | 75.8 | 83.1 | 65.9 | whole circuit, core extracted (C) | met |
 | output noise, 100 Hz to 100 kHz, code 512 (from .noise, an estimate for a clocked circuit) | 40 uVrms | 17.5 | 14.7 | 20.1 | whole circuit, core extracted (C) | met |
+| sfdr: 9.77 kHz sine at -1 dBFS, 4096 codes of the NCO | 60 dB | 69.09 (worst of 30) | | | error model | met |
 | supply power (vdd and the reference input) | 2.6 mW (tt) | 2.04 | | | whole circuit, core extracted (C) | met |
-| function: carry sequence, largest settled error from the endpoint line | 1 LSB | 0.006 | 0.007 | 0.059 | whole circuit, core extracted (C) | met |
-| function_sine: whole-circuit sine, SFDR of the settled samples | 60 dB (tt) | 67.19 | | | whole circuit, core extracted (C) | met |
+| function: carry sequence through cenrad_ctrl, largest settled error from the endpoint line | 1 LSB | 0.006 | 0.007 | 0.034 | whole circuit, core extracted (C) | met |
+| function_sine: cenrad_ctrl's NCO through the whole circuit, SFDR of the settled samples | 60 dB (tt) | 69.27 | | | whole circuit, core extracted (C) | met |
 | startup: power-up from 0 V, settled error 20 ms later | 1 LSB | 0.022 | 0.123 | 0.047 | whole circuit, core extracted (C) | met |
-| inl_stretch | 0.5 LSB | 0.225 (worst of 30) | | | whole circuit, core extracted (C) | met (stretch) |
-| sfdr and sfdr_stretch (error model) | 60 and 66 dB | | | | | open, no model yet |
-| model agreement, logic bench, slack and routing | | | | | | open, not built yet |
-
-The slow_cold and fast_hot figures of inl and dnl are not judged by the rows (30
-samples run at tt alone). They come from `signoff sim signoff/cenrad.toml inl --corner
-C --schematic --samples 0` on 2026-12-22, with the core as a schematic and the other
-blocks of commit 614db2d (doc/verification.md, "Runs of the set"). The blocks have
-changed since (the servo's isolation, the Miller capacitors, the switch width), and
-these two corners have not been run again.
+| model_agreement: model against transistors on the carry sequence | 0.25 LSB | 0.012 | 0.014 | 0.049 | error model and whole circuit | met |
+| logic_bench: failed checks and unknown outputs after reset | 0 | 0 (of 4114 checks) | | | RTL in Icarus | met |
+| logic_setup and logic_hold: worst slack at the slow and fast libraries, 5 % derate | 0 ns | 895.3 setup, 0.132 hold | | | routed logic, stock OpenROAD flow | met |
+| logic_route: routing violations | 0 | 0 | | | routed logic | met |
+| inl_stretch and sfdr_stretch | 0.5 LSB and 66 dB | 0.225 and 69.09 (worst of 30) | | | as above | met (stretch) |
 
 The project's own rows in the same CI run:
 
@@ -107,15 +112,34 @@ The project's own rows in the same CI run:
 | bias margins, least of the four pins (ibdrv) | 0.2 V | 0.594 | 0.394 | 0.788 |
 | core_rebuild (drawn core) | 0.02 LSB | 0.0021 to 0.0026 over the three corners | | |
 
-In that run `signoff run signoff/cenrad.toml` ended SIGNOFF OPEN, with only the six
-rows of the error model and the logic failing, all of them on the pending list, and
-its planted fault (the servo's sense resistors crossed) failed startup_vg as it must
-(-35512 uV at fast_hot). `signoff run signoff/cenrad_core.toml` ended SIGNOFF PASS:
-DRC and LVS clean, and its planted fault (the MSB leg's riser at minimum width) failed
-core_dnl (0.707 LSB). The sine's own error, the settled samples less the ideal codes
-on a least-squares line, has its largest spur 118.0 dB under the fundamental
-(sfdr_error_db), so the 67.19 dB of the row is the rounding of the codes. The run took
-38 minutes of wall time on eight cores.
+The error model beside the transistors, over the same 30 samples at tt (the model's
+figures are printed by the model bench of each sample, those of the transistors by the
+inl, settle and noise benches):
+
+| figure | model | transistors |
+|---|---|---|
+| INL, worst of 30 | 0.221 | 0.225 |
+| DNL, worst of 30 | 0.172 | 0.174 |
+| half-scale settling | 0.73 to 0.82 us | 1.116 us (nominal) |
+| output noise | 16.5 to 17.1 uVrms | 17.5 uVrms (nominal) |
+
+The model's settling is short of the transistors' because it has no driver delay,
+no glitch and no poles above its two-pole fit, and its noise leaves out the servo, the
+bias and the reference (both are listed in signoff/pending). Its Monte Carlo (`make
+model-mc`, outside CI) puts the 90th percentile of the worst-of-30 INL at 0.156 LSB and
+DNL at 0.294 LSB, and none of its 60000 drawn ladders misses a row (doc/verification.md,
+"Error model").
+
+In that run both configurations ended SIGNOFF PASS. `signoff run signoff/cenrad.toml`
+caught its three planted faults: the servo's sense resistors crossed failed
+startup_vg (-35512 uV at fast_hot), an open strip in leg 5's second unit failed sfdr
+(49.52 dB on every sample), and cenrad_ctrl's falling quarters read one table entry late
+failed logic_bench (1398 failures). `signoff run signoff/cenrad_core.toml` found DRC and
+LVS clean, and its planted fault (the MSB leg's riser at minimum width) failed core_dnl (0.707 LSB).
+The sine plays cenrad_ctrl's codes, which alone give 69.27 dB, so the row's figure is
+the rounding of the codes. The settled samples less the ideal codes on a least-squares
+line have their largest spur 104.7 dB under the fundamental (sfdr_error_db). The run
+took 64 minutes of wall time on eight cores (doc/verification.md, "Run times").
 
 ![Spectrum of the settled sine samples](doc/plots/sine_tt.png)
 
@@ -123,16 +147,49 @@ on a least-squares line, has its largest spur 118.0 dB under the fundamental
 
 ![The drawn core](doc/plots/core_layout.png)
 
-The first two plots are written by `python3 -m cenrad.plots` from the tables of the
-same CI run (the sine at tt, the steps at slow_cold, the slowest corner), the layout by
-`make layout-plot`. doc/verification.md has the runs outside CI (start-up and
-full-scale steps at the extreme corners, the false operating point, 30 samples of the
-drops bench at slow_cold and fast_hot, and the crossings of the stated ranges), and
-doc/core_layout.md the drawn core.
+The first two plots are written by `make plots` from the tables of the same CI run (the
+sine at tt, the steps at slow_cold, the slowest corner), the layout by `make
+layout-plot`. The datasheet has the others. doc/verification.md has the runs outside CI
+(start-up and full-scale steps at the extreme corners, the false operating point, 30
+samples of the drops bench at slow_cold and fast_hot, the crossings of the stated
+ranges, the error model's runs and the logic's), and doc/core_layout.md the drawn core.
 
-The open rows, and every part of the specification that is not built yet, are listed in
-`signoff/pending`, which CI prints. Among them: the whole circuit runs on the core's
+The open items are listed in `signoff/pending`, which CI prints. No row of the
+specification is open. Among the items: the whole circuit runs on the core's
 capacitance-only extraction because it found no operating point with wire resistance,
-the core bench plays the linearity set rather than every code, a supply dip to half
-of vdd takes 6.1 ms to relock at slow_cold, and CI takes 38 minutes against its
-30-minute aim.
+the core bench plays the linearity set rather than every code, a supply dip to half of
+vdd takes 6.1 ms to relock at slow_cold, the model's settling and noise leave parts
+out, and CI takes 64 minutes against its 30-minute aim.
+
+## Use
+
+The project needs the `signoff` command of this machine, which runs the benches at the
+corners and judges each figure against the locked limits. Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
+pending list. The core's layout needs Magic and netgen with the sky130A kit under
+$PDK_ROOT. The logic needs Icarus Verilog (with ngspice's d_cosim library ivlng), Yosys
+and OpenROAD, and the stock OpenROAD flow under $FLOW_HOME.
+
+| command | what it does |
+|---|---|
+| `make sine` | the main job: cenrad_ctrl's NCO plays a -1 dBFS sine of 5 cycles in 256 codes through the whole DAC at tt, and its SFDR is printed (about 13 minutes on one core) |
+| `make check` | the tests: the stale checks of the generated files, pytest, `make layout`, `make rtl`, then `signoff run` on every configuration in signoff/ (what CI runs) |
+| `make layout` | draws the core in Magic into build/layout/cenrad_core.gds (a few seconds) |
+| `make rtl` | compiles cenrad_ctrl for d_cosim into build/rtl/cenrad_ctrl.vvp |
+| `make logic`, `make flow` | the logic's Icarus benches, and the stock OpenROAD flow on it (about 6 minutes), as signoff runs them |
+| `make bench BENCH=settle CORNER=slow_cold` | one bench at one corner while designing |
+| `make model-mc` | the error model on 30 mismatch samples at tt, then its Monte Carlo of 2000 sets of 30 ladders (about 17 minutes on three cores) |
+| `make inl-full CORNER=tt` | the reference .dc sweep through all 1024 codes, in eight parts side by side, outside CI (`SAMPLES=2` adds mismatch samples 1 and 2) |
+| `make datasheet plots` | rewrites the datasheet's generated tables and its plots from the folders of the two sign-off runs (`WHOLE=` and `CORE=` name them) |
+| `make layout-plot` | redraws doc/plots/core_layout.png with KLayout |
+| `make stimulus` | rewrites the generated code lists in benches/stimulus/, benches/startup_codes.inc and the NCO's table in rtl/ |
+
+The configurations in long/ hold the runs that are recorded but too long for CI: the
+full sweep and its operating points (cenrad_inl.toml), the crossings of the stated
+ranges (cenrad_crossings.toml), the drops bench on 30 samples at the extreme corners
+(cenrad_mismatch.toml), and the false operating point, full-scale steps and supply dips
+(cenrad_recorded.toml). They run with `signoff sim`.
+
+Python 3.11 or later (for tomllib) with numpy, and pytest for the tests, are needed (`pip install
+".[test]"`); the plots also need matplotlib. The generated files are written by `make
+stimulus` and committed, and `make check` fails when they are stale.

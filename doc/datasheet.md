@@ -83,19 +83,19 @@ edited by hand.
 | Settling, half-scale step to 0.5 LSB | tt, slow_cold, fast_hot (typ: tt) | 0.9989 | 1.116 | 1.116 | us | at most 1.5 | schematic, cenrad_core extracted (C) | met |
 | Phase margin, lowest loop | tt, slow_cold, fast_hot (typ: tt) | 65.92 | 75.82 | 83.08 | deg | at least 55 | schematic, cenrad_core extracted (C) | met |
 | Output noise, 100 Hz to 100 kHz, code 512 (.noise) | tt, slow_cold, fast_hot (typ: tt) | 14.73 | 17.49 | 20.1 | uVrms | at most 40 | schematic, cenrad_core extracted (C) | met |
-| SFDR, 10 kHz sine at -1 dBFS | not run | not measured | not measured | not measured | dB | at least 60 | model | not measured: the error model is not built yet, so there is no model bench |
+| SFDR, 10 kHz sine at -1 dBFS | tt, 30 samples (typ: median) | 69.09 | 69.24 | 69.37 | dB | at least 60 | model | met |
 | Supply power (vdd and vref) | tt only | 2.038 | 2.038 | 2.038 | mW | at most 2.6 | schematic, cenrad_core extracted (C) | met |
 | Integral nonlinearity (stretch) | tt, 30 samples (typ: median) | 0.05498 | 0.1127 | 0.2251 | LSB | at most 0.5 | schematic, cenrad_core extracted (C) | met (stretch) |
-| SFDR (stretch) | not run | not measured | not measured | not measured | dB | at least 66 | model | not measured: the error model is not built yet, so there is no model bench |
-| Carry sequence, settled error | tt, slow_cold, fast_hot (typ: tt) | 0.005878 | 0.005878 | 0.05913 | LSB | at most 1 | schematic, cenrad_core extracted (C) | met |
-| Sine of 9.77 kHz, SFDR of the settled samples | tt only | 67.19 | 67.19 | 67.19 | dB | at least 60 | schematic, cenrad_core extracted (C) | met |
+| SFDR (stretch) | tt, 30 samples (typ: median) | 69.09 | 69.24 | 69.37 | dB | at least 66 | model | met (stretch) |
+| Carry sequence, settled error | tt, slow_cold, fast_hot (typ: tt) | 0.005645 | 0.005645 | 0.03441 | LSB | at most 1 | schematic, cenrad_core extracted (C) | met |
+| Sine of 9.77 kHz, SFDR of the settled samples | tt only | 69.27 | 69.27 | 69.27 | dB | at least 60 | schematic, cenrad_core extracted (C) | met |
 | Power-up, settled error 20 ms later | tt, slow_cold, fast_hot (typ: tt) | 0.02214 | 0.02214 | 0.1232 | LSB | at most 1 | schematic, cenrad_core extracted (C) | met |
-| Model against transistors, carry sequence | not run | not measured | not measured | not measured | LSB | at most 0.25 | model against schematic | not measured: the error model is not built yet, so there is no agree bench |
-| Logic bench failures | not run | not measured | not measured | not measured | count | at most 0 | RTL (Icarus) | not measured: cenrad_ctrl (code register, sine NCO) and its self-checking Icarus bench are not built yet |
-| Logic setup slack | not run | not measured | not measured | not measured | ns | at least 0 | routed logic (OpenROAD) | not measured: cenrad_ctrl and its stock OpenROAD flow are not built yet |
-| Logic hold slack | not run | not measured | not measured | not measured | ns | at least 0 | routed logic (OpenROAD) | not measured: cenrad_ctrl and its stock OpenROAD flow are not built yet |
-| Logic routing violations | not run | not measured | not measured | not measured | count | at most 0 | routed logic (OpenROAD) | not measured: cenrad_ctrl and its stock OpenROAD flow are not built yet |
-| Core alone, differential nonlinearity | tt, 30 samples (typ: median) | 0.01892 | 0.1139 | 0.223 | LSB | at most 0.5 | cenrad_core extracted (R and C) | met |
+| Model against transistors, carry sequence | tt, slow_cold, fast_hot (typ: tt) | 0.01246 | 0.01246 | 0.04855 | LSB | at most 0.25 | model against schematic | met |
+| Logic bench failures | tt only | 0 | 0 | 0 | count | at most 0 | RTL (Icarus) | met |
+| Logic setup slack | tt only | 895.3 | 895.3 | 895.3 | ns | at least 0 | routed logic (OpenROAD) | met |
+| Logic hold slack | tt only | 0.1323 | 0.1323 | 0.1323 | ns | at least 0 | routed logic (OpenROAD) | met |
+| Logic routing violations | tt only | 0 | 0 | 0 | count | at most 0 | routed logic (OpenROAD) | met |
+| Core alone, differential nonlinearity | tt, 30 samples (typ: median) | 0.01891 | 0.1139 | 0.2231 | LSB | at most 0.5 | cenrad_core extracted (R and C) | met |
 
 The project's own design checks, from the same runs:
 
@@ -111,10 +111,10 @@ The project's own design checks, from the same runs:
 | Bias margin, ibdrv | tt, slow_cold, fast_hot (typ: tt) | 0.3945 | 0.594 | 0.7879 | V | at least 0.2 | schematic, cenrad_core extracted (C) | met |
 | Rebuild error at the check codes | tt, 30 samples (typ: median) | 0.004588 | 0.006303 | 0.008773 | LSB | at most 0.05 | schematic, cenrad_core extracted (C) | met |
 | Output change over a code's last 10 us | tt, 30 samples (typ: median) | 0.001315 | 0.001745 | 0.002374 | LSB | at most 0.02 | schematic, cenrad_core extracted (C) | met |
-| Core alone, rebuild error at the check codes | tt, slow_cold, fast_hot (typ: tt) | 0.002065 | 0.002311 | 0.002623 | LSB | at most 0.02 | cenrad_core extracted (R and C) | met |
+| Core alone, rebuild error at the check codes | tt, slow_cold, fast_hot (typ: tt) | 0.002063 | 0.002319 | 0.002621 | LSB | at most 0.02 | cenrad_core extracted (R and C) | met |
 
-The rows of signoff/cenrad.toml come from `signoff run signoff/cenrad.toml` on 0672e88, 2026-12-22 (verdict OPEN).
-The rows of signoff/cenrad_core.toml come from `signoff run signoff/cenrad_core.toml` on 0672e88, 2026-12-22 (verdict PASS).
+The rows of signoff/cenrad.toml come from `signoff run signoff/cenrad.toml` on 6a9450d, 2026-12-22 (verdict PASS).
+The rows of signoff/cenrad_core.toml come from `signoff run signoff/cenrad_core.toml` on 6a9450d, 2026-12-22 (verdict PASS).
 <!-- end characteristics -->
 
 Some figures are not rows of the sign-off:
@@ -127,10 +127,16 @@ Some figures are not rows of the sign-off:
   signoff/cenrad.toml inl --corner C --schematic --samples 0`, commit 614db2d,
   schematic core, 2026-12-22). The blocks have changed since, and these two corners
   have not been run again.
-- The sine's own error. The 67.19 dB of the sine row is the rounding of the 256 codes of
-  the record. The settled samples less the ideal codes on a least-squares line have
-  their largest spur 118.0 dB under the fundamental (sfdr_error_db of the sine bench, CI
-  run of commit 0672e88, tt, 2026-12-22).
+- The sine's own error. The sine row's SFDR is that of the 256 codes that cenrad_ctrl's
+  NCO plays (69.27 dB for the ideal codes alone). The settled samples less the ideal
+  codes on a least-squares line have their largest spur 104.7 dB under the
+  fundamental (sfdr_error_db of the sine bench, CI run of commit 6a9450d, 2026-12-22, tt).
+- The error model's own predictions over the 30 samples of the sfdr row at tt (model
+  bench, same CI run): worst INL 0.221 LSB and worst DNL 0.172 LSB, against 0.225 and
+  0.174 LSB from the inl bench on transistors; half-scale settling 0.73 to 0.82 us,
+  against 1.116 us on transistors at tt; output noise 16.5 to 17.1 uVrms, against
+  17.5 uVrms. The model's settling leaves out the driver delay, the glitch and the
+  poles above its two-pole fit, and its noise the servo, the bias and the reference.
 - Full INL and DNL with every code played. `make inl-full` gave 0.0073 and 0.0020 LSB
   for the nominal circuit and 0.1605 and 0.0891 LSB for mismatch sample 2, schematic
   core, commit a2890b3, tt, 2026-12-22 (doc/verification.md).
@@ -151,21 +157,21 @@ Half-scale steps from 256 to 768 and back at slow_cold, the slowest corner:
 ![Half-scale steps at slow_cold](plots/settle_slow_cold.png)
 
 Differential output noise density at code 512 from .noise. This is an estimate for a
-clocked circuit, since ngspice has no periodic noise analysis. The CI run of commit
-0672e88 predates the density's table, so this curve comes from `signoff sim
-signoff/cenrad.toml noise --corner tt` on the working tree of commit 5cce59e
-(2026-12-22), which gave the same 17.49 uVrms as that CI run:
+clocked circuit, since ngspice has no periodic noise analysis:
 
 ![Output noise density at code 512](plots/noise_tt.png)
 
-Spectrum of the settled samples of the whole-circuit sine at tt. Its title has no run,
-since it was written before the plots named one; it comes from the CI run of commit
-0672e88 (2026-12-22):
+Spectrum of the settled samples of the whole-circuit sine at tt, with cenrad_ctrl's NCO
+playing the codes:
 
 ![Spectrum of the settled sine samples](plots/sine_tt.png)
 
-The error model's long-sine spectrum is not plotted yet, because the model bench has
-not run in a sign-off (see the open rows).
+The error model's spectrum of the same sine for the worst of the 30 mismatch samples of
+the sfdr row. The plot solves the model again from the block results that the model
+bench left in that sample's run folder. The NCO's record repeats every 256 codes, so
+one period of 5 cycles holds every line of the 4096-code record:
+
+![The model's sine spectrum](plots/model_spectrum.png)
 
 The drawn core, 1031 by 537 um:
 
@@ -191,10 +197,14 @@ Every bench feeds the DAC through a real source impedance and loads it as in use
 | settle | 256 to 768 and back, from the operating point | t_settle_us |
 | loop | loop gain of amp N at code 0, amp P at code 1023, the servo and both tail replica loops | pm_deg |
 | noise | .noise at code 512, differential, 100 Hz to 100 kHz | vn_uvrms |
-| func | the 32-code carry sequence | err_lsb, p_mw |
-| sine | 256 codes, 5 cycles, -1 dBFS, settled samples | sfdr_db |
+| func | the 32-code carry sequence through cenrad_ctrl's code register | err_lsb, p_mw |
+| sine | cenrad_ctrl's NCO after a reset, fcw 1280, 256 codes (5 cycles), -1 dBFS, settled samples | sfdr_db |
 | startup | power-up from 0 V with the clock held, then codes 0, 1023, 171 and 852 after 20 ms | err_lsb, t_lock_ms, vg_20ms_uv |
 | drops | switch drops of every leg, and the bias pins against their mirrors | drop_spread_p_uv, drop_spread_n_uv, margin_*_v |
+| model | the error model, from block benches of the core, the converters with the servo, and one amplifier at the run's corner and sample | sfdr_db, inl_lsb, dnl_lsb, t_settle_us, vn_uvrms |
+| agree | the model against a transistor run of the carry sequence at the same corner | err_lsb |
+| logic | cenrad_ctrl's self-checking Icarus bench and its reset test | failures |
+| flow | the stock OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
 
 doc/verification.md describes each bench and the runs made outside CI.
 
@@ -205,19 +215,10 @@ These rows of signoff/pending are not met or not built yet. CI prints the same l
 <!-- begin open rows: generated by make datasheet WHOLE=RUN_FOLDER CORE=RUN_FOLDER (cenrad/datasheet.py), do not edit -->
 | key | reason |
 |---|---|
-| cenrad:spec:sfdr | the error model is not built yet, so there is no model bench |
-| cenrad:spec:model_agreement | the error model is not built yet, so there is no agree bench |
-| cenrad:spec:logic_bench | cenrad_ctrl (code register, sine NCO) and its self-checking Icarus bench are not built yet |
-| cenrad:spec:logic_setup | cenrad_ctrl and its stock OpenROAD flow are not built yet |
-| cenrad:spec:logic_hold | cenrad_ctrl and its stock OpenROAD flow are not built yet |
-| cenrad:spec:logic_route | cenrad_ctrl and its stock OpenROAD flow are not built yet |
-| error_model | the Python model of errors and noise (unit mismatch, switch resistance, amplifier gain, bandwidth, slew and noise from the same corner's block benches) is not built yet |
-| logic | cenrad_ctrl in SystemVerilog, its d_cosim hook-up in ngspice, the reset test and the OpenROAD flow script are not built yet; the benches drive d0 to d9 from code lists |
 | wire_resistance | the whole-circuit benches of signoff/cenrad.toml simulate the drawn core extracted with capacitance only: with R and C the settle bench at tt was still in its operating point after 26 minutes (dynamic gmin stepping failed after 21); wire resistance is carried by the core's own row in signoff/cenrad_core.toml, where R and C against C only moves the nominal DNL at tt by 0.042 LSB and the INL by 0.030 LSB |
 | core_bench_set | the core bench plays the 56-code linearity set and 5 check codes and rebuilds the other codes, not a .dc through all 1024 codes: each .dc point of the R and C extracted core is solved afresh, about 1 s a point with KLU and node shunts, so 1024 codes on 30 samples do not fit (one nominal sweep of all 1024 codes at tt took 31 minutes); the checks sit within 0.0026 LSB of the rebuild (core_rebuild row), and that nominal sweep gave DNL 0.0540 and INL 0.0406 LSB against 0.0563 and 0.0424 rebuilt, within 0.0023 LSB at every code; no mismatch sample has been swept in full |
-| fault_model | no planted circuit fault that moves a figure of the model yet; the model is not built |
-| fault_logic | no planted logic fault yet; the logic is not built |
-| datasheet | the datasheet is not written yet; README.md carries the first results and doc/plots/ the first curves |
-| inl_ci_time | CI took 38 minutes of wall time on 8 cores (clean clone of 0672e88, 2026-12-22), against an aim of 30: the 30 inl samples took 22 minutes six at a time (224 to 290 s each) while the core ran on the other two cores, and then the sine at tt ran 12.6 minutes alone at the end; a 200 ns step limit in the sine bench took 11 minutes but moved sfdr_error_db from 118.0 to 90.6 dB, so it was not taken; the sine cannot start before the sampled rows, which signoff runs first |
+| inl_ci_time | CI took 64 minutes of wall time on 8 cores (3831 s, clean clone of 6a9450d, 2026-12-22), against an aim of 30: the 30 inl samples took 16 minutes six at a time while the core's configuration ran on the other two cores, the 30 samples of the model bench, the agree, flow and other benches followed, the sine at tt ran 12 minutes nearly alone, and then the planted faults took 23 minutes, of which the open strip on leg 5 reran the sfdr row's 30 model samples about two at a time for 21 minutes; a 200 ns step limit in the sine bench moved sfdr_error_db from 118.0 to 90.6 dB, so it was not taken; the sine cannot start before the sampled rows, which signoff runs first |
 | servo_hold_rearm | the power-on hold re-arms only in a dip deep enough to empty its timer: in benches/dip.sp (long/cenrad_recorded.toml, core extracted, 2026-12-22) a 50 us dip of every input to 0 V relocks vgp - vgn within 0.1 mV 0.49 ms after the return at slow_cold (0.01 ms at tt), but a dip to half the supply leaves the timer near 1 V, and the servo then relocks on its own loop in 3.91 ms at tt, 4.17 ms at fast_hot and 6.14 ms at slow_cold, over the 5 ms that startup_lock asks of a power-up; no row of the specification covers a dip, and no fix has been tried |
+| model_settling | the error model predicts the half-scale step 0.13 to 0.33 us faster than the transistors (0.786 against 1.116 us at tt, 0.970 against 1.101 at slow_cold, 0.681 against 0.999 at fast_hot, nominal model runs of 2026-12-22 against the CI run of 0672e88), because it has no driver delay, no glitch and no poles above its two-pole fit, and its slew term never acts, since the slew figure is read from a follower step that bandwidth may limit; no row judges the model's settling, and no fix has been tried |
+| model_noise | the error model's noise leaves out the servo, the bias and the reference, and reads 16.9 against 17.5 uVrms at tt (nominal model run of 2026-12-22 against the CI run of 0672e88); no fix has been tried |
 <!-- end open rows -->

@@ -616,6 +616,21 @@ at slow_cold and fast_hot has not been run with the logic.
 
 ## Run times
 
+`.ci/run` on a clean clone of commit 6a9450d with an empty HOME, on this 8-core machine
+on 2026-12-22 with nothing else running, took 64 minutes of wall time (3829 s in `make
+check`) and exited 0, with both configurations at SIGNOFF PASS.
+`signoff run signoff/cenrad_core.toml` took about 15 minutes (LVS 17 s, DRC 48 s, the R
+and C extraction 85 s, the rows 427 s, the fault 324 s). `signoff run
+signoff/cenrad.toml` took 64 minutes: its rows 2449 s and its three faults 1367 s. The
+30 inl samples ran first, six at a time (23:21 to 23:37 UTC), then the 30 samples of
+the model bench (about 100 s of CPU each when run alone), the other benches at the
+three corners (run alone, agree takes 3 to 4 minutes and the flow 6), and the sine at tt
+(23:50 to 00:02) with few other runs beside it. The faults came last. The crossed
+servo sense and the logic's table slip took 2 minutes together, while the open strip
+on leg 5 reran the sfdr row's 30 model samples, about two at a time, for 21 minutes
+(00:04 to 00:25). The first CI run of these benches (commit 5aa1695, 58 minutes)
+failed the function row at fast_hot, as doc/design_notes.md tells.
+
 `.ci/run` on a clean clone of commit 0672e88 with an empty HOME, on this 8-core machine
 on 2026-12-22 with nothing else running, took 38 minutes of wall time (2304 s in `make
 check`) and exited 0. `make check` runs the two configurations side by side, the whole
