@@ -77,7 +77,7 @@ extraction. The sfdr rows come from the error model, fed by block benches of the
 netlist, corner and sample.
 
 Unless a row says otherwise, the figures come from `.ci/run` (that is, `make check`) on
-a clean clone of commit 6a9450d with an empty HOME on 2026-12-22, the run that CI
+a clean clone of commit 6a9450d with an empty HOME (2026-12-22 23:21 to 2026-12-23 00:28 UTC), the run that CI
 makes. Rows with 30 samples are judged at tt on 30 fixed-seed mismatch samples, and the
 figure is the worst of them.
 

@@ -113,7 +113,7 @@ The project's own design checks, from the same runs:
 | Output change over a code's last 10 us | tt, 30 samples (typ: median) | 0.001315 | 0.001745 | 0.002374 | LSB | at most 0.02 | schematic, cenrad_core extracted (C) | met |
 | Core alone, rebuild error at the check codes | tt, slow_cold, fast_hot (typ: tt) | 0.002063 | 0.002319 | 0.002621 | LSB | at most 0.02 | cenrad_core extracted (R and C) | met |
 
-The rows of signoff/cenrad.toml come from `signoff run signoff/cenrad.toml` on 6a9450d, 2026-12-22 (verdict PASS).
+The rows of signoff/cenrad.toml come from `signoff run signoff/cenrad.toml` on 6a9450d, 2026-12-23 (verdict PASS).
 The rows of signoff/cenrad_core.toml come from `signoff run signoff/cenrad_core.toml` on 6a9450d, 2026-12-22 (verdict PASS).
 <!-- end characteristics -->
 

@@ -617,7 +617,7 @@ at slow_cold and fast_hot has not been run with the logic.
 ## Run times
 
 `.ci/run` on a clean clone of commit 6a9450d with an empty HOME, on this 8-core machine
-on 2026-12-22 with nothing else running, took 64 minutes of wall time (3829 s in `make
+from 23:21 UTC on 2026-12-22 with nothing else running, took 64 minutes of wall time (3829 s in `make
 check`) and exited 0, with both configurations at SIGNOFF PASS.
 `signoff run signoff/cenrad_core.toml` took about 15 minutes (LVS 17 s, DRC 48 s, the R
 and C extraction 85 s, the rows 427 s, the fault 324 s). `signoff run
