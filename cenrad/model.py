@@ -6,6 +6,7 @@ the ladder from the sigmas of several model runs).
 """
 
 import argparse
+import copy
 import math
 import os
 import pathlib
@@ -47,8 +48,9 @@ def side_currents(ladder, codes, vgp, vgn):
     set to 1 Ohm and the other to zero that difference yields each current alone.
     """
     def with_feedback(feedback):
-        return rebuild.Ladder(ladder.series, ladder.legs, ladder.termination, ladder.switch_p, ladder.switch_n,
-                              ladder.dummy, feedback, ladder.vref)
+        changed = copy.copy(ladder)
+        changed.feedback = feedback
+        return changed
 
     current_p = vgp - vgn - with_feedback((1.0, 0.0)).output(codes, vgp, vgn)
     current_n = with_feedback((0.0, 1.0)).output(codes, vgp, vgn) - vgp + vgn
@@ -240,9 +242,8 @@ class Model:
         worst = 0.0
         lsb_current = settling.LSB_V / self.results["feedback_p_ohm"]
         # the core bench's own reference, not the whole circuit's
-        ladder = rebuild.Ladder(self.ladder.series, self.ladder.legs, self.ladder.termination, self.ladder.switch_p,
-                                self.ladder.switch_n, self.ladder.dummy, self.ladder.feedback,
-                                self.results["vref_core_v"])
+        ladder = copy.copy(self.ladder)
+        ladder.vref = self.results["vref_core_v"]
         for index in blocks.CORE_CHECKS:
             code = int(self.results[f"check{index}_code"])
             step = self.results[f"check{index}_vgn_step_v"]
@@ -343,10 +344,11 @@ def monte_carlo(spread, sets=2000, samples=30, seed=1, limits=(1.0, 0.5)):
     inl = np.empty(count)
     dnl = np.empty(count)
     series_mean, series_sigma = spread["series"]
-    for index in range(count):
-        def normal(size=BITS):
-            return generator.standard_normal(size)
 
+    def normal(size=BITS):
+        return generator.standard_normal(size)
+
+    for index in range(count):
         shared = spread["common"] * normal()
         values = np.concatenate([
             series_mean * (1 + series_sigma * normal(BITS - 1)),
