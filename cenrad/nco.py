@@ -1,10 +1,16 @@
 """The sine NCO of cenrad_ctrl: its quarter-wave table and the codes it plays.
 
-The 16-bit phase advances by fcw each code clock. Its top two bits pick the quarter
-and the next six address a 64-entry table of magnitudes m, read forwards in the rising
-quarters and backwards in the falling ones. Each entry is taken half a table step into
-its interval, so the four quarters mirror each other exactly about mid-scale: the code
-is 512 + m on the positive half and 511 - m on the negative half.
+The 24-bit phase advances by fcw each code clock, and the 8-bit offset is added to its
+top before the look-up. The top two bits of that phase pick the quarter. In the rising
+quarters the 22 bits below them are the distance into the quarter, and in the falling
+quarters that distance is taken from the quarter's end (2^22 less the bits, so the
+peak itself is reached exactly). The distance's top six bits address a 64-entry table
+of magnitudes, and its low 16 bits interpolate linearly towards the next entry, which
+for the last entry is the quarter's end point (the peak), not entry 0. The magnitudes
+carry ENTRY_FRACTION_BITS below the LSB, and the sum is rounded once, to the code
+512 + m on the positive half and 511 - m on the negative half (m the floor of the
+magnitude). That is the sine about 511.5 rounded to the nearest code, and the two
+halves mirror each other exactly about mid-scale.
 """
 
 import argparse
@@ -13,64 +19,113 @@ import pathlib
 
 BITS = 10
 CODES = 1 << BITS
-PHASE_BITS = 16
-ADDRESS_BITS = 8
-TABLE_BITS = ADDRESS_BITS - 2
+PHASE_BITS = 24
+OFFSET_BITS = 8
+TABLE_BITS = 6
 TABLE_SIZE = 1 << TABLE_BITS
-MAGNITUDE_BITS = 9
+QUARTER_BITS = PHASE_BITS - 2
+FRACTION_BITS = QUARTER_BITS - TABLE_BITS
+ENTRY_FRACTION_BITS = 8
 DBFS = -1.0
 AMPLITUDE = (CODES - 1) / 2 * 10 ** (DBFS / 20)
 RESET_CODE = CODES // 2
 TABLE_PATH = pathlib.Path("rtl/cenrad_sine_table.svh")
 
+# Code slots that still hold RESET_CODE once rst_n has risen, before the first code:
+# the release passes two flops on the falling edge.
+RELEASE_SLOTS = 2
+
+
+def entry(index, amplitude=AMPLITUDE):
+    """Magnitude of table point `index` (0 to 64) in units of 2^-ENTRY_FRACTION_BITS LSB."""
+    return round(amplitude * math.sin(math.pi / 2 * index / TABLE_SIZE) * (1 << ENTRY_FRACTION_BITS))
+
 
 def quarter_table(amplitude=AMPLITUDE):
-    """Magnitudes m of the first quarter, entry i at phase (i + 1/2) / 256 of a cycle."""
-    steps = 4 * TABLE_SIZE
-    return [math.floor(amplitude * math.sin(2 * math.pi * (i + 0.5) / steps)) for i in range(TABLE_SIZE)]
+    """The 64 table entries; the quarter's end point is entry(TABLE_SIZE)."""
+    return [entry(index, amplitude) for index in range(TABLE_SIZE)]
 
 
-def code_at(phase, table=None):
-    """The code that the NCO plays at a 16-bit phase."""
-    if not 0 <= phase < 1 << PHASE_BITS:
-        raise ValueError(f"phase {phase} is outside 0 to {(1 << PHASE_BITS) - 1}")
-    table = table or quarter_table()
-    address = phase >> (PHASE_BITS - ADDRESS_BITS)
-    quarter = address >> TABLE_BITS
-    index = address & (TABLE_SIZE - 1)
+PEAK = entry(TABLE_SIZE)
+ENTRY_WIDTH = PEAK.bit_length()
+
+
+def check_int(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name} must be an integer, not {value!r}")
+    if not low <= value <= high:
+        raise ValueError(f"{name} {value} is outside {low} to {high}")
+
+
+def points(amplitude=AMPLITUDE):
+    """The table with its end point appended, as interpolation reads it."""
+    return quarter_table(amplitude) + [entry(TABLE_SIZE, amplitude)]
+
+
+def magnitude_at(distance, table_points):
+    """Floor of the interpolated magnitude at a distance of 0 to 2^22 into a quarter."""
+    address = distance >> FRACTION_BITS
+    if address == TABLE_SIZE:
+        return table_points[TABLE_SIZE] >> ENTRY_FRACTION_BITS
+    fraction = distance & ((1 << FRACTION_BITS) - 1)
+    low, high = table_points[address], table_points[address + 1]
+    total = (low << FRACTION_BITS) + (high - low) * fraction
+    return total >> (FRACTION_BITS + ENTRY_FRACTION_BITS)
+
+
+def sine_code(phase, table_points):
+    quarter = phase >> QUARTER_BITS
+    distance = phase & ((1 << QUARTER_BITS) - 1)
     if quarter & 1:
-        index = TABLE_SIZE - 1 - index
-    magnitude = table[index]
+        distance = (1 << QUARTER_BITS) - distance
+    magnitude = magnitude_at(distance, table_points)
     return RESET_CODE + magnitude if quarter < 2 else RESET_CODE - 1 - magnitude
 
 
-def nco_codes(fcw, samples, phase=0):
-    """The codes played from `phase` on, one a code clock, for a frequency word fcw.
+def code_at(phase):
+    """The code that the NCO plays at a 24-bit phase (the offset already added)."""
+    check_int("phase", phase, 0, (1 << PHASE_BITS) - 1)
+    return sine_code(phase, points())
 
-    After a reset the NCO puts out RESET_CODE for one clock and then these codes from
-    phase 0.
+
+def nco_codes(fcw, samples, phase=0, offset=0):
+    """The codes played from accumulator value `phase` on, one a code clock.
+
+    After a reset the accumulator starts from 0 and the NCO puts out RESET_CODE for
+    RELEASE_SLOTS slots after the release, then these codes.
     """
-    if not 0 <= fcw < 1 << PHASE_BITS:
-        raise ValueError(f"fcw {fcw} is outside 0 to {(1 << PHASE_BITS) - 1}")
-    if samples < 0:
-        raise ValueError(f"samples must not be negative, not {samples}")
-    table = quarter_table()
+    check_int("fcw", fcw, 0, (1 << PHASE_BITS) - 1)
+    check_int("samples", samples, 0, 1 << 30)
+    check_int("phase", phase, 0, (1 << PHASE_BITS) - 1)
+    check_int("offset", offset, 0, (1 << OFFSET_BITS) - 1)
+    table_points = points()
     mask = (1 << PHASE_BITS) - 1
-    return [code_at((phase + n * fcw) & mask, table) for n in range(samples)]
+    start = phase + (offset << (PHASE_BITS - OFFSET_BITS))
+    return [sine_code((start + n * fcw) & mask, table_points) for n in range(samples)]
+
+
+def period(fcw):
+    """Codes before the phase repeats: 2^(24 - t) for a word with t trailing zero bits."""
+    check_int("fcw", fcw, 1, (1 << PHASE_BITS) - 1)
+    return (1 << PHASE_BITS) // (fcw & -fcw)
 
 
 def table_text():
-    """The SystemVerilog include with the table, as a case on the six index bits."""
+    """The SystemVerilog include with the table and its end point."""
+    width = ENTRY_WIDTH
     lines = [
         "// Generated by python3 -m cenrad.nco; edit cenrad/nco.py instead.",
-        f"// Quarter-wave magnitudes at {DBFS:g} dBFS, entry i at phase (i + 1/2) / {4 * TABLE_SIZE}.",
-        f"function automatic logic [{MAGNITUDE_BITS - 1}:0] quarter_sine(input logic [{TABLE_BITS - 1}:0] index);",
+        f"// Quarter-wave magnitudes at {DBFS:g} dBFS with {ENTRY_FRACTION_BITS} bits below the LSB, "
+        f"entry i at i / {4 * TABLE_SIZE} of a cycle.",
+        f"localparam int ENTRY_WIDTH = {width};",
+        f"localparam logic [{width - 1}:0] QUARTER_PEAK = {width}'d{PEAK};",
+        f"function automatic logic [{width - 1}:0] quarter_sine(input logic [{TABLE_BITS - 1}:0] index);",
         "  case (index)",
     ]
     for index, magnitude in enumerate(quarter_table()):
-        lines.append(f"    {TABLE_BITS}'d{index}: quarter_sine = {MAGNITUDE_BITS}'d{magnitude};")
+        lines.append(f"    {TABLE_BITS}'d{index}: quarter_sine = {width}'d{magnitude};")
     lines += [
-        f"    default: quarter_sine = {MAGNITUDE_BITS}'d0;",
+        f"    default: quarter_sine = {width}'d0;",
         "  endcase",
         "endfunction",
     ]

@@ -88,3 +88,62 @@ def error_spur_bin(samples, codes, cycles):
     """Bin of the error's largest spur, for reports."""
     _, power = error_spectrum(samples, codes, cycles)
     return int(np.argmax(power))
+
+
+# Kaiser window for records whose tone is not coherent. At beta 20 its highest
+# sidelobe sits near -150 dB and its main lobe reaches to 6.5 bins either side.
+KAISER_BETA = 20.0
+KAISER_LOBE_BINS = 7
+
+
+def tone_sfdr_db(samples, cycles):
+    """SFDR in dB of one tone of `cycles` periods in the record, whole or not.
+
+    With a whole number of cycles the tone and every spur sit in bins, so no window is
+    used, and the bins from 1 to N/2 other than the tone's are the spurs, as in
+    sfdr_db (a common factor of cycles and N is allowed). Otherwise the record is
+    windowed with a Kaiser window, and the bins within KAISER_LOBE_BINS of DC and of
+    the tone are left out. Harmonics fold into the band as they fall.
+    """
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if samples.ndim != 1 or count < 64:
+        raise SpectrumError("need a record of at least 64 samples")
+    if not np.all(np.isfinite(samples)):
+        raise SpectrumError("a sample is not finite")
+    cycles = float(cycles)
+    if not np.isfinite(cycles):
+        raise SpectrumError(f"cycles {cycles} is not finite")
+
+    if cycles.is_integer():
+        tone = int(cycles)
+        if not 0 < tone < count / 2:
+            raise SpectrumError(f"{tone} cycles do not fit below Nyquist in {count} samples")
+        power = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
+        signal = power[tone]
+        spurs = np.delete(power[1:], tone - 1)
+    else:
+        lobe = KAISER_LOBE_BINS
+        if not lobe + 1 < cycles < count / 2 - lobe - 1:
+            raise SpectrumError(f"{cycles:g} cycles sit too near DC or Nyquist in {count} samples")
+        window = signal_windows().kaiser(count, KAISER_BETA, sym=False)
+        power = np.abs(np.fft.rfft((samples - np.mean(samples)) * window)) ** 2
+        centre = int(round(cycles))
+        signal = np.max(power[centre - 1:centre + 2])
+        keep = np.ones(len(power), dtype=bool)
+        keep[:lobe + 1] = False
+        keep[max(0, centre - lobe):centre + lobe + 1] = False
+        spurs = power[keep]
+
+    if signal <= 0:
+        raise SpectrumError("no signal at the tone")
+    spur = np.max(spurs)
+    if spur <= 0:
+        return float("inf")
+    return float(10 * np.log10(signal / spur))
+
+
+def signal_windows():
+    from scipy.signal import windows
+
+    return windows

@@ -1,5 +1,6 @@
 import math
 import pathlib
+import random
 
 import numpy as np
 import pytest
@@ -7,49 +8,109 @@ import pytest
 from cenrad import nco, spectrum
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+QUARTER = 1 << 22
+STEP = 1 << 16
 
 
-def test_quarters_mirror_about_mid_scale():
-    codes = nco.nco_codes(256, 256)
-    assert codes[:64] == codes[127:63:-1]
-    assert all(a + b == 1023 for a, b in zip(codes[:128], codes[128:]))
-    assert min(codes[:128]) >= 512 and max(codes[128:]) <= 511
+def test_interface():
+    assert nco.PHASE_BITS == 24 and nco.RESET_CODE == 512 and nco.RELEASE_SLOTS == 2
+    assert nco.TABLE_SIZE == 64 and len(nco.quarter_table()) == 64
 
 
-def test_codes_follow_a_rounded_sine_at_minus_one_dbfs():
-    amplitude = 511.5 * 10 ** (-1 / 20)
-    codes = nco.nco_codes(256, 256)
-    for step, code in enumerate(codes):
-        assert code == math.floor(512 + amplitude * math.sin(2 * math.pi * (step + 0.5) / 256))
+def test_codes_at_the_quarters():
+    codes = nco.nco_codes(STEP, 256)
+    assert codes[0] == 512 and codes[64] == 967 and codes[128] == 511 and codes[192] == 56
     assert max(codes) == 967 and min(codes) == 56
 
 
-def test_first_codes_of_the_bench_sine():
-    # fcw 1280 steps 5 table entries a clock: 5 cycles in 256 codes
-    codes = nco.nco_codes(1280, 256)
-    assert codes[:4] == [517, 573, 628, 681]
-    assert codes[51:53] == [506, 562]
-    assert spectrum.sfdr_db(np.array(codes, float), 5) > 66
+def test_codes_follow_a_real_sine_at_minus_one_dbfs():
+    # one rounding to the nearest code about 511.5; the chord and the entries' own
+    # rounding add at most 0.04 LSB
+    amplitude = 511.5 * 10 ** (-1 / 20)
+    generator = random.Random(7)
+    for _ in range(2000):
+        phase = generator.randrange(1 << 24)
+        ideal = 511.5 + amplitude * math.sin(2 * math.pi * phase / (1 << 24))
+        assert abs(nco.code_at(phase) - ideal) <= 0.54
 
 
-def test_phase_wraps_modulo_two_to_the_sixteen():
-    assert nco.nco_codes(0xFFFF, 3, phase=2) == [nco.code_at(2), nco.code_at(1), nco.code_at(0)]
-    assert nco.nco_codes(40000, 2) == [nco.code_at(0), nco.code_at(40000)]
+def test_known_codes_at_a_table_step_a_clock():
+    # fcw 2^16 lands on every table point; entry i is the sine at i / 256 of a cycle
+    codes = nco.nco_codes(STEP, 8)
+    assert codes == [512 + math.floor(nco.AMPLITUDE * math.sin(2 * math.pi * i / 256) + 1 / 512) for i in range(8)]
+    assert codes[:4] == [512, 523, 534, 545]
 
 
-def test_only_the_top_eight_phase_bits_count():
-    assert nco.code_at(0x48FF) == nco.code_at(0x4800) != nco.code_at(0x4900)
+def test_halves_mirror_about_mid_scale():
+    for phase in (0, 1, 12345, QUARTER - 1, QUARTER, QUARTER + 77, (1 << 23) - 1):
+        assert nco.code_at(phase) + nco.code_at(phase + (1 << 23)) == 1023
 
 
-@pytest.mark.parametrize("fcw, samples", [(-1, 4), (1 << 16, 4), (1280, -1)])
-def test_bad_words_fail(fcw, samples):
+def test_quarter_end_is_mirrored_not_wrapped():
+    points = nco.points()
+    assert points[64] == nco.PEAK and points[64] > points[63]
+    assert nco.code_at(QUARTER) == 512 + (nco.PEAK >> 8) == 967
+    for distance in (1, 100, STEP // 2, STEP, 3 * STEP + 5):
+        assert nco.code_at(QUARTER - distance) == nco.code_at(QUARTER + distance)
+    # the last interval runs from entry 63 to the peak; a wrap to entry 0 would halve it
+    middle = 63 * STEP + STEP // 2
+    assert nco.code_at(middle) == 512 + ((points[63] + nco.PEAK) >> 9)
+    assert nco.code_at(middle) >= 966
+
+
+def test_interpolation_between_entries():
+    points = nco.points()
+    for index in (0, 10, 40, 62):
+        low, high = points[index], points[index + 1]
+        for fraction in (0, 1, STEP // 4, STEP // 2, STEP - 1):
+            expected = ((low << 16) + (high - low) * fraction) >> 24
+            assert nco.code_at(index * STEP + fraction) == 512 + expected
+    # a quarter of the way from entry 10 lies between the two entries' codes
+    assert nco.code_at(10 * STEP) < nco.code_at(10 * STEP + STEP // 4) < nco.code_at(11 * STEP)
+
+
+def test_offset_is_added_to_the_top_of_the_phase():
+    assert nco.nco_codes(1000, 50, offset=3) == nco.nco_codes(1000, 50, phase=3 << 16)
+    assert nco.nco_codes(0, 1, offset=64) == [967]
+    assert nco.nco_codes(0, 1, offset=128) == [511]
+    assert nco.nco_codes(0, 1, offset=192) == [56]
+
+
+def test_phase_wraps_modulo_two_to_the_twenty_four():
+    assert nco.nco_codes((1 << 24) - 1, 3, phase=2) == [nco.code_at(2), nco.code_at(1), nco.code_at(0)]
+    assert nco.nco_codes(1 << 23, 3) == [512, 511, 512]
+    top = (1 << 24) - 1
+    assert nco.nco_codes(0, 1, phase=top, offset=255) == [nco.code_at((top + (255 << 16)) & top)]
+
+
+def test_period_of_a_word():
+    assert nco.period(5 << 16) == 256 and nco.period(83 * 4096) == 4096 and nco.period(3355443) == 1 << 24
+
+
+def test_coherent_word_of_the_model():
+    codes = nco.nco_codes(83 * 4096, 1 << 16)
+    assert spectrum.tone_sfdr_db(codes, 83 * 16) > 78
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(fcw=-1, samples=4), dict(fcw=1 << 24, samples=4), dict(fcw=1280.0, samples=4),
+    dict(fcw=True, samples=4), dict(fcw=1280, samples=-1), dict(fcw=1280, samples=4, phase=1 << 24),
+    dict(fcw=1280, samples=4, offset=256), dict(fcw=1280, samples=4, offset=-1),
+])
+def test_bad_inputs_fail(arguments):
     with pytest.raises(ValueError):
-        nco.nco_codes(fcw, samples)
+        nco.nco_codes(**arguments)
 
 
-def test_phase_out_of_range_fails():
+@pytest.mark.parametrize("phase", [-1, 1 << 24, 0.5])
+def test_phase_out_of_range_fails(phase):
     with pytest.raises(ValueError):
-        nco.code_at(1 << 16)
+        nco.code_at(phase)
+
+
+def test_period_of_word_zero_fails():
+    with pytest.raises(ValueError):
+        nco.period(0)
 
 
 def test_committed_table_is_current():

@@ -89,3 +89,67 @@ def test_error_of_a_record_against_the_wrong_codes_fails():
     garbled[10] = np.nan
     with pytest.raises(spectrum.SpectrumError):
         spectrum.error_sfdr_db(garbled, CODES, CYCLES)
+
+
+RECORD = 8192
+TIME = np.arange(RECORD)
+
+
+def tone(cycles, phase=0.0):
+    return np.sin(2 * np.pi * cycles * TIME / RECORD + phase)
+
+
+@pytest.mark.parametrize("level_db", [50.0, 80.0, 110.0])
+def test_tone_sfdr_of_a_harmonic_off_the_bins(level_db):
+    # tone and harmonic both sit a quarter bin off the grid, so scalloping cancels
+    cycles = 401.25
+    samples = tone(cycles) + 10 ** (-level_db / 20) * tone(3 * cycles, 0.3) + 2.0
+    assert spectrum.tone_sfdr_db(samples, cycles) == pytest.approx(level_db, abs=0.3)
+
+
+def test_tone_sfdr_picks_the_larger_spur_in_either_order():
+    cycles = 777.4
+    low, high = 10 ** (-95 / 20), 10 ** (-85 / 20)
+    first = tone(cycles) + high * tone(2 * cycles) + low * tone(5 * cycles)
+    second = tone(cycles) + low * tone(2 * cycles) + high * tone(5 * cycles)
+    assert spectrum.tone_sfdr_db(first, cycles) == pytest.approx(85, abs=0.6)
+    assert spectrum.tone_sfdr_db(second, cycles) == pytest.approx(85, abs=0.6)
+
+
+def test_tone_sfdr_window_keeps_leakage_under_the_spurs():
+    # without a window this tone leaks to about -40 dB a hundred bins away
+    assert spectrum.tone_sfdr_db(tone(300.5), 300.5) > 140
+
+
+def test_tone_sfdr_folds_a_harmonic_past_nyquist():
+    cycles = 1500.3
+    samples = tone(cycles) + 10 ** (-70 / 20) * tone(3 * cycles)
+    assert spectrum.tone_sfdr_db(samples, cycles) == pytest.approx(70, abs=0.6)
+
+
+def test_tone_sfdr_of_a_coherent_record_matches_sfdr_db():
+    samples = np.sin(PHASE) + 10 ** (-60 / 20) * np.sin(3 * PHASE + 0.4)
+    assert spectrum.tone_sfdr_db(np.tile(samples, 2), 2 * CYCLES) == pytest.approx(60, abs=0.01)
+    assert spectrum.tone_sfdr_db(samples, CYCLES) == pytest.approx(spectrum.sfdr_db(samples, CYCLES), abs=1e-9)
+
+
+def test_tone_sfdr_allows_repeated_codes_in_a_coherent_record():
+    codes = np.tile(stimulus.sine_codes(), 16)
+    assert spectrum.tone_sfdr_db(codes, 16 * CYCLES) == pytest.approx(spectrum.sfdr_db(stimulus.sine_codes(), CYCLES),
+                                                                      abs=1e-6)
+
+
+@pytest.mark.parametrize("samples, cycles", [
+    (tone(401.25)[:32], 1.25), (tone(3.5), 3.5), (tone(4092.5), 4092.5), (tone(401.25), float("nan")),
+    (np.zeros(RECORD), 401.25), (np.zeros(RECORD), 400), (tone(401), 5000),
+])
+def test_tone_sfdr_refuses_bad_records(samples, cycles):
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.tone_sfdr_db(samples, cycles)
+
+
+def test_tone_sfdr_refuses_a_non_finite_sample():
+    samples = tone(401.25)
+    samples[10] = np.nan
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.tone_sfdr_db(samples, 401.25)
