@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// Reset test of cenrad_ctrl: d must be known from the moment rst_n is low.
+// Reset test of cenrad_ctrl: d must be known from the moment rst_n is low, with the
+// clock stopped or running.
 module cenrad_ctrl_reset_tb;
 
   localparam real PERIOD = 2000.0;
@@ -9,11 +10,13 @@ module cenrad_ctrl_reset_tb;
   logic        rst_n;
   logic        mode;
   logic [9:0]  code_in;
-  logic [15:0] fcw;
+  logic [23:0] fcw;
+  logic [7:0]  phase_offset;
   logic [9:0]  d;
+  logic        sync;
   logic        running = 1'b0;
 
-  cenrad_ctrl dut (.clk, .rst_n, .mode, .code_in, .fcw, .d);
+  cenrad_ctrl dut (.clk, .rst_n, .mode, .code_in, .fcw, .phase_offset, .d, .sync);
 
   integer checks = 0;
   integer unknown = 0;
@@ -21,9 +24,9 @@ module cenrad_ctrl_reset_tb;
 
   task automatic check(input logic [9:0] code, input string where);
     checks = checks + 1;
-    if ($isunknown(d)) begin
+    if ($isunknown(d) || $isunknown(sync)) begin
       unknown = unknown + 1;
-      if (unknown <= 20) $display("unknown d = %b at %0t (%s)", d, $time, where);
+      if (unknown <= 20) $display("unknown d = %b, sync = %b at %0t (%s)", d, sync, $time, where);
     end else if (code !== 10'bx && d !== code) begin
       wrong = wrong + 1;
       if (wrong <= 20) $display("d = %0d, not %0d, at %0t (%s)", d, code, $time, where);
@@ -36,23 +39,28 @@ module cenrad_ctrl_reset_tb;
 
   initial begin
     // The other inputs stay unknown through the reset, and no clock runs at first.
-    rst_n = 1'b0;
+    #1 rst_n = 1'b0;
     #1 check(10'd512, "reset, no clock");
     #(PERIOD) check(10'd512, "reset, no clock");
 
-    running = 1'b1;
-    repeat (3) begin
-      @(negedge clk) #1 check(10'd512, "reset, clock running");
-      @(posedge clk) #1 check(10'd512, "reset, clock running");
-    end
+    // released with the clock still stopped
+    rst_n = 1'b1;
+    #1 check(10'd512, "released, no clock");
+    #(5 * PERIOD) check(10'd512, "released, no clock");
 
-    // driven inputs after the release; every output must stay known in both modes
-    #100;
+    // asserted and released again before any edge
+    rst_n = 1'b0;
+    #1 check(10'd512, "second reset, no clock");
+    #(PERIOD) rst_n = 1'b1;
+    #1 check(10'd512, "second release, no clock");
+
+    // Inputs driven, then the clock starts: the release slots, then code_in.
     mode = 1'b0;
     code_in = 10'd300;
-    fcw = 16'd1280;
-    rst_n = 1'b1;
-    #1 check(10'd512, "released, before an edge");
+    fcw = 24'd339968;
+    phase_offset = 8'd0;
+    #(PERIOD) running = 1'b1;
+    repeat (`RELEASE_SLOTS) @(negedge clk) #1 check(10'd512, "release slots");
     @(negedge clk) #1 check(10'd300, "register mode");
     repeat (20) @(negedge clk) #1 check(10'bx, "register mode");
     @(posedge clk) #100 mode = 1'b1;
@@ -63,9 +71,26 @@ module cenrad_ctrl_reset_tb;
     rst_n = 1'b0;
     mode = 1'bx;
     code_in = 10'bx;
-    fcw = 16'bx;
+    fcw = 24'bx;
+    phase_offset = 8'bx;
     #1 check(10'd512, "reset from sine");
     repeat (4) @(negedge clk) #1 check(10'd512, "reset from sine");
+
+    // the clock stops during the reset and stays stopped after it
+    @(posedge clk) running = 1'b0;
+    #(PERIOD) check(10'd512, "reset, clock stopped");
+    rst_n = 1'b1;
+    #1 check(10'd512, "released, clock stopped");
+    #(10 * PERIOD) check(10'd512, "released, clock stopped");
+
+    // a sine stopped with its clock keeps its code
+    mode = 1'b1;
+    fcw = 24'd1000003;
+    phase_offset = 8'd0;
+    running = 1'b1;
+    repeat (`RELEASE_SLOTS + 30) @(negedge clk) #1 check(10'bx, "sine before the stop");
+    running = 1'b0;
+    #(10 * PERIOD) check(10'bx, "sine, clock stopped");
 
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown);
