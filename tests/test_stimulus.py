@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cenrad import rebuild, stimulus
+from cenrad import nco, rebuild, stimulus
 
 
 def level_at(points, when):
@@ -140,21 +140,36 @@ def test_register_sees_each_code_at_its_falling_edge():
         bits = [level_at(source_points(text, f"vcode{bit}"), edge) for bit in range(stimulus.BITS)]
         assert sum(int(round(level)) << bit for bit, level in enumerate(bits)) == codes[k]
         assert level_at(reset, edge) == 1
-    # the synchronous reset holds from the operating point through the first falling edge
+    # reset holds from the operating point through the first falling edge
     assert level_at(reset, 0.0) == 0 and level_at(reset, stimulus.update_time(1)) == 0
     assert codes[:first] == [512] * first and codes[first:] == stimulus.CARRY_SEQUENCE
 
 
+def test_reset_slots_follow_the_logic_release():
+    # rst_n rises before the falling edge of slot 2, and the two-flop release holds
+    # 512 through slots 2 and 3
+    text = stimulus.logic_sources("func_logic", stimulus.func_logic_codes(), 0, 0)
+    reset = source_points(text, "vrst")
+    assert level_at(reset, stimulus.update_time(2) - 1e-9) == 1
+    assert level_at(reset, stimulus.update_time(1) + 1e-9) == 0
+    assert stimulus.RESET_SLOTS == 2 + nco.RELEASE_SLOTS == 4
+
+
 def test_sine_bench_sets_the_word_and_the_mode():
     text = stimulus.logic_sources("sine_logic", stimulus.sine_logic_codes(), 1, stimulus.SINE_FCW)
-    word = sum(level_at(source_points(text, f"vfcw{bit}"), 0.0) * (1 << bit) for bit in range(16))
-    assert word == 1280
+    word = sum(level_at(source_points(text, f"vfcw{bit}"), 0.0) * (1 << bit) for bit in range(24))
+    assert word == 5 * 2**16
+    assert all(level_at(source_points(text, f"voffset{bit}"), 0.0) == 0 for bit in range(8))
     assert level_at(source_points(text, "vmode"), 0.0) == 1
     first = stimulus.RESET_SLOTS
-    assert stimulus.sine_logic_codes()[first:first + 2] == [517, 573]
+    codes = stimulus.sine_logic_codes()
+    assert codes[:first] == [512] * first
+    # 5 table points a clock from phase 0: sin(2 pi 5 / 256) at -1 dBFS is 55.8 LSB
+    assert codes[first:first + 3] == [512, 567, 622]
+    assert codes[first:] == nco.nco_codes(5 * 2**16, 256)
 
 
-@pytest.mark.parametrize("codes, mode, fcw", [([512, 1024], 0, 0), ([512], 2, 0), ([512], 1, 1 << 16)])
+@pytest.mark.parametrize("codes, mode, fcw", [([512, 1024], 0, 0), ([512], 2, 0), ([512], 1, 1 << 24), ([512], 1, -1)])
 def test_bad_logic_inputs_fail(codes, mode, fcw):
     with pytest.raises(ValueError):
         stimulus.logic_sources("bad", codes, mode, fcw)
