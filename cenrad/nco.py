@@ -1,17 +1,4 @@
-"""The sine NCO of cenrad_ctrl: its quarter-wave table and the codes it plays.
-
-The 24-bit phase advances by fcw each code clock, and the 8-bit offset is added to its
-top before the look-up. The top two bits of that phase pick the quarter. In the rising
-quarters the 22 bits below them are the distance into the quarter, and in the falling
-quarters that distance is taken from the quarter's end (2^22 less the bits, so the
-peak itself is reached exactly). The distance's top six bits address a 64-entry table
-of magnitudes, and its low 16 bits interpolate linearly towards the next entry, which
-for the last entry is the quarter's end point (the peak), not entry 0. The magnitudes
-carry ENTRY_FRACTION_BITS below the LSB, and the sum is rounded once, to the code
-512 + m on the positive half and 511 - m on the negative half (m the floor of the
-magnitude). That is the sine about 511.5 rounded to the nearest code, and the two
-halves mirror each other exactly about mid-scale.
-"""
+"""The sine NCO of cenrad_ctrl, bit for bit: its quarter-wave table and the codes it plays."""
 
 import argparse
 import math
@@ -73,6 +60,10 @@ def magnitude_at(distance, table_points):
     return total >> (FRACTION_BITS + ENTRY_FRACTION_BITS)
 
 
+# The top two phase bits pick the quarter. In the falling quarters the distance is taken
+# from the quarter's end (2^22 less the bits), so the peak itself is reached and the
+# quarters mirror exactly. 512 + m and 511 - m, with m the floor of the magnitude, round
+# the sine about 511.5 to the nearest code.
 def sine_code(phase, table_points):
     quarter = phase >> QUARTER_BITS
     distance = phase & ((1 << QUARTER_BITS) - 1)

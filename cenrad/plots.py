@@ -7,6 +7,7 @@ python3 -m cenrad.plots settle OUT.png RUN_FOLDER      the half-scale steps
 python3 -m cenrad.plots noise OUT.png RUN_FOLDER       output noise density
 python3 -m cenrad.plots model OUT.png RUN_FOLDER       the model's long-sine spectrum
 python3 -m cenrad.plots all OUT_FOLDER SIGNOFF_FOLDER  every plot from a signoff run
+python3 -m cenrad.plots nco OUT.png                    SFDR of the NCO's codes against frequency
 """
 
 import argparse
@@ -15,7 +16,7 @@ import sys
 
 import numpy as np
 
-from cenrad import blocks, datasheet, linearity, model, post, spectrum, stimulus
+from cenrad import blocks, datasheet, linearity, model, nco, post, spectrum, stimulus
 from cenrad.waveform import WaveformError, read_table
 
 
@@ -160,6 +161,41 @@ def plot_all(out, folder, config="signoff/cenrad.toml"):
     return failed
 
 
+NCO_RECORD = 1 << 16
+NCO_ROW_DB = 78
+
+
+def nco_sfdr(word, samples=NCO_RECORD):
+    """SFDR of the reference NCO's codes over one record at a word."""
+    codes = nco.nco_codes(word, samples)
+    return spectrum.tone_sfdr_db(codes, word * samples / (1 << nco.PHASE_BITS))
+
+
+def word_frequency(word):
+    return word / (1 << nco.PHASE_BITS) / stimulus.PERIOD
+
+
+def plot_nco(out, label, points=120):
+    """SFDR of 2^16 codes of the reference NCO against frequency: odd words spread
+    evenly in log frequency from 100 Hz to 100 kHz, the shortest periods, and the
+    words nearest 10, 50 and 100 kHz."""
+    cycle = 1 << nco.PHASE_BITS
+    low, high = 100 * cycle * stimulus.PERIOD, 100e3 * cycle * stimulus.PERIOD
+    odd = sorted({int(word) | 1 for word in np.geomspace(low, high, points)})
+    short = [1 << zeros for zeros in range(13, 22)]
+    near = [round(frequency * cycle * stimulus.PERIOD) for frequency in (10e3, 50e3, 100e3)]
+    fig, axes = figure("SFDR of the NCO's codes, 2^16 codes a word", label)
+    for words, marker, name in ((odd, ".", "odd words"), (short, "s", "2^t, period 2^(24 - t) codes"),
+                                (near, "x", "nearest 10, 50 and 100 kHz")):
+        axes.semilogx([word_frequency(word) / 1e3 for word in words], [nco_sfdr(word) for word in words],
+                      marker=marker, ls="-" if words is odd else "none", lw=0.6, label=name)
+    axes.axhline(NCO_ROW_DB, color="k", lw=0.8, ls="--")
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("SFDR (dB)")
+    axes.legend(fontsize=7)
+    save(fig, out)
+
+
 def netlist_label(bench, cells, folder):
     if bench in datasheet.COMMAND_SOURCES:
         return datasheet.COMMAND_SOURCES[bench]
@@ -170,14 +206,19 @@ def netlist_label(bench, cells, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write a datasheet plot.")
-    parser.add_argument("kind", choices=["inl", "rebuilt", "sine", "settle", "noise", "model", "all"])
+    parser.add_argument("kind", choices=["inl", "rebuilt", "sine", "settle", "noise", "model", "all", "nco"])
     parser.add_argument("out")
-    parser.add_argument("folders", nargs="+")
+    parser.add_argument("folders", nargs="*")
     parser.add_argument("--label", default="schematic, tt")
     parser.add_argument("--config", default="signoff/cenrad.toml", help="all: the configuration that was run")
     arguments = parser.parse_args(argv)
     single = {"rebuilt": plot_rebuilt, "sine": plot_sine, "settle": plot_settle,
               "noise": plot_noise, "model": plot_model}
+    if arguments.kind == "nco":
+        plot_nco(arguments.out, "reference NCO (cenrad/nco.py), equal to the RTL's codes")
+        return 0
+    if not arguments.folders:
+        parser.error(f"{arguments.kind} needs a run folder")
     try:
         if arguments.kind == "all":
             failed = plot_all(arguments.out, arguments.folders[0], arguments.config)

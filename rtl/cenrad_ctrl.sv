@@ -1,11 +1,11 @@
 `timescale 1ns / 1ps
 
 // Code logic of the Cenrad DAC. In register mode (mode low) d takes code_in at every
-// code clock. In sine mode a 24-bit phase advances by fcw a clock, phase_offset is
-// added to its top, and a 64-entry quarter-wave table interpolated on the 16 phase bits
-// below its address gives the code, rounded once; leaving sine mode plays on to the
-// sine's next mid-scale crossing and puts out 512 there. Reset sets d to 512 at once
-// and is released through two flops, and every output comes from a register.
+// code clock. In sine mode a 24-bit phase advances by fcw a clock, and a 64-entry
+// quarter-wave table, read at the phase plus phase_offset and interpolated on the 16
+// bits below its address, gives the code with one rounding. When mode falls the sine
+// plays on to its next mid-scale crossing and puts out 512 there, and a reset gives 512
+// at once and is released through two flops.
 module cenrad_ctrl (
   input  logic        clk,
   input  logic        rst_n,

@@ -115,3 +115,11 @@ def test_period_of_word_zero_fails():
 
 def test_committed_table_is_current():
     assert (ROOT / nco.TABLE_PATH).read_text() == nco.table_text()
+
+
+def test_sfdr_of_the_plotted_words():
+    from cenrad import plots
+
+    assert plots.nco_sfdr(83 * 4096) == pytest.approx(78.94, abs=0.01)
+    assert plots.nco_sfdr(5 * 2**16) == pytest.approx(68.66, abs=0.01)
+    assert plots.word_frequency(83 * 4096) == pytest.approx(10131.8359375)

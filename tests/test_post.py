@@ -98,13 +98,14 @@ def test_sine_bench_from_ideal_samples(tmp_path, capsys):
     write_played(tmp_path / "sine.txt", "time vout", stimulus.sine_logic_codes())
     assert post.main(["sine", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    # the NCO's own codes reach 69.3 dB; the error of ideal samples is far below
-    assert 69 < float(printed["sfdr_db"]) < 69.6
+    # the NCO's own codes at fcw 5 x 2^16 reach 68.66 dB; the error of ideal samples is far below
+    assert 68.4 < float(printed["sfdr_db"]) < 68.9
     assert float(printed["sfdr_error_db"]) > 150
 
 
-@pytest.mark.parametrize("slot, shift", [(3, 0.4), (30, -0.7)])
-def test_func_bench_reads_each_code_after_the_reset(tmp_path, capsys, slot, shift):
+@pytest.mark.parametrize("step, shift", [(1, 0.4), (28, -0.7)])
+def test_func_bench_reads_each_code_after_the_reset(tmp_path, capsys, step, shift):
+    slot = stimulus.RESET_SLOTS + step
     codes = np.array(stimulus.func_logic_codes(), dtype=float)
     codes[slot] += shift
     write_played(tmp_path / "func.txt", "time vout vsupply isupply vreference ireference", codes,

@@ -1,5 +1,4 @@
-"""Compile and run the logic's Icarus benches, and print their failures and the SFDR
-of the codes that the RTL plays."""
+"""The logic's Icarus benches, and the SFDR of the codes that the RTL plays."""
 
 import argparse
 import math
