@@ -1,6 +1,7 @@
 """Slack and routing figures of a finished stock-flow run, from the flow's own reports."""
 
 import json
+import math
 import pathlib
 import re
 import sys
@@ -19,9 +20,17 @@ def number(metrics, key, path):
     if key not in metrics:
         raise RuntimeError(f"{path}: no {key}")
     value = metrics[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise RuntimeError(f"{path}: {key} is {value!r}, not a number")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RuntimeError(f"{path}: {key} is {value!r}, not a finite number")
     return value
+
+
+def report_count(text, label, path):
+    """The last count that the report prints under a label, such as 'max slew'."""
+    counts = re.findall(rf"^{label} violation count (\d+)$", text, re.MULTILINE)
+    if not counts:
+        raise RuntimeError(f"{path}: no {label} violation count")
+    return int(counts[-1])
 
 
 def figures(work):
@@ -36,6 +45,7 @@ def figures(work):
     hold = number(final, "finish__timing__hold__ws", report)
     violations = number(routed, "detailedroute__route__drc_errors", route)
     slew = number(final, "finish__timing__drv__max_slew", report)
+    capacitance = number(final, "finish__timing__drv__max_cap", report)
 
     # the router's own last count must agree
     log = logs / "5_2_route.log"
@@ -46,14 +56,25 @@ def figures(work):
     if not counts or int(counts[-1]) != violations:
         raise RuntimeError(f"{log}: the router's last count {counts[-1:]} differs from {violations}")
 
-    corners = re.findall(r"^Corner: (\w+)$", (work / "reports" / RUN / "6_finish.rpt").read_text(), re.MULTILINE)
+    finish = work / "reports" / RUN / "6_finish.rpt"
+    try:
+        finish_text = finish.read_text()
+    except OSError as error:
+        raise RuntimeError(f"{finish}: {error}") from error
+    corners = re.findall(r"^Corner: (\w+)$", finish_text, re.MULTILINE)
     if not {"slow", "fast"} <= set(corners):
         raise RuntimeError("6_finish.rpt does not report both the slow and the fast corner")
+
+    # the final report's own counts must agree with the metrics
+    for label, count in (("max slew", slew), ("max cap", capacitance)):
+        if report_count(finish_text, label, finish) != count:
+            raise RuntimeError(f"{finish}: the {label} count differs from {count} in {report}")
     return {
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
         "route_violations": violations,
         "slew_violations": slew,
+        "cap_violations": capacitance,
     }
 
 

@@ -48,7 +48,7 @@ its operating point and locks within a millisecond.
 | cenrad_servo | spice/cenrad_servo.sp | 400 kOhm isolation, 270/20 um nfet_01v8 pair, cascoded single-stage integrator on 80 pF, 22 pF vcm decoupling, power-on hold of null at vcm (5 nA into a 6 pF timer) |
 | cenrad_bias | spice/cenrad_bias.sp | cascoded NMOS mirrors that sink 10 uA for each amplifier and 1 uA for the servo, and a plain mirror that sinks 5 uA for the drivers (for headroom at slow_cold) |
 | cenrad_dac | spice/cenrad_dac.sp | the top level with its star taps; spice/cenrad_wires.sp and spice/cenrad_taps.sp carry the estimated wire loads |
-| cenrad_ctrl | rtl/cenrad_ctrl.sv | SystemVerilog code register and sine NCO (16-bit phase accumulator, 64-entry quarter-wave table at -1 dBFS), reset to code 512; its registers change on the falling edge of clk, half a period away from the edge at which the drivers' latches close |
+| cenrad_ctrl | rtl/cenrad_ctrl.sv | SystemVerilog code register and sine NCO: a 24-bit phase accumulator with an 8-bit phase offset, and a 64-entry quarter-wave table at -1 dBFS interpolated on the 16 phase bits below its address and rounded once to the code; a sync pulse at each wrap, and a burst that ends at the sine's next mid-scale crossing; reset to code 512 at once, released through two flops; its registers change on the falling edge of clk, half a period away from the edge at which the drivers' latches close |
 
 The benches in benches/ are plain ngspice decks. In the func and sine benches
 cenrad_ctrl runs in Icarus through ngspice's d_cosim and drives d0 to d9 through
@@ -59,8 +59,10 @@ that the transient benches play) is Python with pytest tests in tests/. So is th
 model (cenrad/model.py), which takes the ladder's resistances, each converter's offset,
 gain and poles, the servo's residual and the amplifier's noise from block benches of the
 same corner and mismatch sample (benches/model/), and predicts INL, DNL, settling, noise
-and the SFDR of the NCO's sine. rtl/tb/ holds the logic's self-checking Icarus bench
-and reset test, and flow/ the script that takes it through the stock OpenROAD flow.
+and the SFDR of the NCO's sine. rtl/tb/ holds the logic's self-checking Icarus bench,
+its reset test and a bench that dumps the codes for their SFDR (cenrad/nco.py is the
+bit-exact reference of those codes), and flow/ the script that takes the logic through
+the stock OpenROAD flow.
 
 ## Results
 
@@ -176,7 +178,7 @@ and OpenROAD, and the stock OpenROAD flow under $FLOW_HOME.
 | `make check` | the tests: the stale checks of the generated files, pytest, `make layout`, `make rtl`, then `signoff run` on every configuration in signoff/ (what CI runs) |
 | `make layout` | draws the core in Magic into build/layout/cenrad_core.gds (a few seconds) |
 | `make rtl` | compiles cenrad_ctrl for d_cosim into build/rtl/cenrad_ctrl.vvp |
-| `make logic`, `make flow` | the logic's Icarus benches, and the stock OpenROAD flow on it (about 6 minutes), as signoff runs them |
+| `make logic`, `make flow` | the logic's Icarus benches with the SFDR of its codes (about 15 s), and the stock OpenROAD flow on it (about 13 minutes), as signoff runs them |
 | `make bench BENCH=settle CORNER=slow_cold` | one bench at one corner while designing |
 | `make model-mc` | the error model on 30 mismatch samples at tt, then its Monte Carlo of 2000 sets of 30 ladders (about 17 minutes on three cores) |
 | `make inl-full CORNER=tt` | the reference .dc sweep through all 1024 codes, in eight parts side by side, outside CI (`SAMPLES=2` adds mismatch samples 1 and 2) |

@@ -39,11 +39,13 @@ from a sine generator.
 | port | direction | width | function |
 |---|---|---|---|
 | clk | input | 1 | code clock, the same as the DAC's clk |
-| rst_n | input | 1 | reset, active low; d is 512 while it is asserted |
+| rst_n | input | 1 | reset, active low; d is 512 from the moment it is asserted, and for two more code clocks after its release |
 | mode | input | 1 | low: d follows code_in, high: d plays the sine |
 | code_in | input | 10 | code in register mode |
-| fcw | input | 16 | phase step a clock of the sine generator's accumulator |
+| fcw | input | 24 | phase step a clock of the sine's 24-bit accumulator (0.0298 Hz at 500 kS/s) |
+| phase_offset | input | 8 | added to the top of the phase before the look-up, in 1/256 of a cycle |
 | d | output | 10 | code to d9 to d0 of cenrad_dac |
+| sync | output | 1 | high for one code clock at each wrap of the accumulator |
 
 ## Operating conditions
 
@@ -128,9 +130,11 @@ Some figures are not rows of the sign-off:
   schematic core, 2026-12-22). The blocks have changed since, and these two corners
   have not been run again.
 - The sine's own error. The sine row's SFDR is that of the 256 codes that cenrad_ctrl's
-  NCO plays (69.27 dB for the ideal codes alone). The settled samples less the ideal
-  codes on a least-squares line have their largest spur 104.7 dB under the
-  fundamental (sfdr_error_db of the sine bench, CI run of commit 6a9450d, 2026-12-22, tt).
+  NCO plays (68.66 dB for the codes alone, "Sine source" below). The settled samples
+  less the ideal codes on a least-squares line have their largest spur 105.1 dB under
+  the fundamental, and the row reads 68.65 dB (sfdr_error_db and sfdr_db of `signoff
+  sim signoff/cenrad.toml sine --corner tt` on commit 1375e97's tree, 2026-12-23). The
+  CI run of commit 6a9450d, with the first NCO, read 69.27 and 104.7 dB.
 - The error model's own predictions over the 30 samples of the sfdr row at tt (model
   bench, same CI run): worst INL 0.221 LSB and worst DNL 0.172 LSB, against 0.225 and
   0.174 LSB from the inl bench on transistors; half-scale settling 0.73 to 0.82 us,
@@ -140,6 +144,68 @@ Some figures are not rows of the sign-off:
 - Full INL and DNL with every code played. `make inl-full` gave 0.0073 and 0.0020 LSB
   for the nominal circuit and 0.1605 and 0.0891 LSB for mismatch sample 2, schematic
   core, commit a2890b3, tt, 2026-12-22 (doc/verification.md).
+
+## Sine source
+
+cenrad_ctrl's NCO advances a 24-bit phase by fcw every code clock, so the sine sits at
+fcw x 500 kHz / 2^24. phase_offset is added to the top eight bits before the look-up.
+The phase's top two bits pick the quarter, and the next six address a 64-entry table of
+the first quarter at -1 dBFS. The 16 bits below interpolate linearly to the next entry
+(the peak, for the last one), and the result is rounded once to the code, 512 + m on
+the positive half and 511 - m on the negative half. The codes therefore span 56 to 967.
+fcw and phase_offset are registered at the falling edge of clk and act one code clock
+later, and d and sync come from registers on the same edge.
+
+When mode falls, the sine plays on until it next crosses mid-scale (the phase with its
+offset passes 0 or half a cycle), puts out 512 in that slot and then follows code_in,
+so a burst never ends on a step. With fcw 0 the sine stops at once. Raising mode starts
+the sine again from phase 0. sync marks the code after each wrap of the accumulator
+and can time a demodulator.
+
+At most words the rounding to 10 bits, not the table, sets the SFDR of the codes. A
+word with t trailing zero bits repeats every 2^(24 - t) codes, and the rounding of so
+short a period limits it whatever the look-up does. The figures below are over 2^16
+codes, with no window where the period fits the record and a Kaiser window (beta 20,
+sidelobes under -150 dB) otherwise.
+
+| period (codes) | 8 | 16 | 32 | 64 | 128 | 256 | 512 | 1024 | 2048 | 4096 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SFDR of the codes (dB) | 61.5 | 65.7 | 65.6 | 66.2 | 66.0 | 68.7 | 73.6 | 75.7 | 78.6 | 78.9 |
+| exact sine rounded to a code (dB) | 63.9 | 67.1 | 65.9 | 66.3 | 66.0 | 67.2 | 72.3 | 76.7 | 79.5 | 80.2 |
+
+These come from `nco_sfdr` in cenrad/plots.py at fcw = 2^t (any odd multiple of 2^t
+gives the same figure), and the exact sine from `ideal_codes` in rtl/tb/run.py through
+the same SFDR (2026-12-23). nco_sfdr runs the reference NCO,
+whose codes equal the RTL's (tests/test_logic_bench.py). Pick a word with few trailing
+zeros. The whole-circuit sine plays fcw 5 x 2^16, a 256-code period, so its codes alone
+give 68.66 dB.
+
+At words with 12 or fewer trailing zeros the codes give 78 dB or more, except within
+about a bin (7.6 Hz over 2^16 codes) of fs j / k for small k. There the phases nearly
+repeat every k codes over the record, and the rounding limits the sine as a short
+period would. The nearest words to 10 kHz (fs / 50), 50 kHz and 100 kHz (fs / 5) are
+such words. The logic bench prints the SFDR of 2^16 codes dumped from the RTL in Icarus
+at six words, and at two of these words beside the exact sine rounded to a code
+(`make logic` on the working tree of commit 51e831c, 2026-12-23):
+
+| fcw | frequency | SFDR of the RTL's codes (dB) | exact sine rounded (dB) |
+|---|---|---|---|
+| 3355 | 99.99 Hz | 83.61 | |
+| 33555 | 1.000 kHz | 79.89 | |
+| 335551 | 10.0002 kHz | 80.56 | |
+| 339968 | 10.13 kHz (83 cycles in 4096) | 78.94 | |
+| 1000003 | 29.80 kHz | 83.00 | |
+| 3300001 | 98.35 kHz | 82.22 | |
+| 335544 | 9999.99 Hz, next to fs / 50 | 72.27 | 71.99 |
+| 3355443 | 99999.99 Hz, next to fs / 5 | 64.49 | 64.84 |
+
+The logic_codes_sfdr row takes the worst of the first six (78.94 dB, limit 78 dB). The
+plot sweeps 120 odd words evenly in log frequency, the words 2^t, and the words nearest
+10, 50 and 100 kHz (`python3 -m cenrad.plots nco doc/plots/nco_sfdr.png`). Its one odd
+word under 78 dB, 5489.0 Hz (76.86 dB), lies 0.7 bins from fs / 91, where the exact sine
+rounded to a code gives 76.26 dB.
+
+![SFDR of the NCO's codes against frequency](plots/nco_sfdr.png)
 
 ## Curves
 
@@ -198,13 +264,13 @@ Every bench feeds the DAC through a real source impedance and loads it as in use
 | loop | loop gain of amp N at code 0, amp P at code 1023, the servo and both tail replica loops | pm_deg |
 | noise | .noise at code 512, differential, 100 Hz to 100 kHz | vn_uvrms |
 | func | the 32-code carry sequence through cenrad_ctrl's code register | err_lsb, p_mw |
-| sine | cenrad_ctrl's NCO after a reset, fcw 1280, 256 codes (5 cycles), -1 dBFS, settled samples | sfdr_db |
+| sine | cenrad_ctrl's NCO after a reset, fcw 5 x 2^16, 256 codes (5 cycles), -1 dBFS, settled samples | sfdr_db |
 | startup | power-up from 0 V with the clock held, then codes 0, 1023, 171 and 852 after 20 ms | err_lsb, t_lock_ms, vg_20ms_uv |
 | drops | switch drops of every leg, and the bias pins against their mirrors | drop_spread_p_uv, drop_spread_n_uv, margin_*_v |
 | model | the error model, from block benches of the core, the converters with the servo, and one amplifier at the run's corner and sample | sfdr_db, inl_lsb, dnl_lsb, t_settle_us, vn_uvrms |
 | agree | the model against a transistor run of the carry sequence at the same corner | err_lsb |
-| logic | cenrad_ctrl's self-checking Icarus bench and its reset test | failures |
-| flow | the stock OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
+| logic | cenrad_ctrl's self-checking Icarus bench and its reset test, then 2^16 codes dumped at six words | failures, codes_sfdr_db |
+| flow | the stock OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations, slew_violations, cap_violations |
 
 doc/verification.md describes each bench and the runs made outside CI.
 

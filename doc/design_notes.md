@@ -359,6 +359,28 @@ so the SDC now gives 0.25 ns of uncertainty and 0.5 ns transitions.
 its run folder, which took signoff's command.log with it. It now writes and cleans
 only its own logic_*.log files.
 
+**The first NCO gave 48 dB away from one word.** It dropped the phase's low eight bits,
+so only words that are odd multiples of 256 kept their spurs under the rounding (69.3 dB
+at fcw 1280), and 79, 81 or 83 cycles in 4096 read 48.1 dB. The NCO now keeps a 24-bit
+phase, interpolates between the table's entries on the 16 bits below the address and
+rounds once, and the logic bench prints the SFDR of the RTL's own codes at six words
+(78.94 dB at worst, `make logic`, 2026-12-23).
+
+**The codes bench dumped only x.** Its rst_n was 0 from the declaration and rose
+before the first falling edge. An initial value raises no edge, so the asynchronous
+reset never acted and no register was ever cleared. The Icarus benches now drive rst_n
+low 1 ns in. The whole-circuit benches hold rst_n through the first falling edge, which
+clears the registers even if d_cosim's first input value raises no edge.
+
+**78 dB cannot hold at every word over 2^16 codes.** Within about a bin (7.6 Hz) of
+fs j / k for small k the phases nearly repeat every k codes over the record, and the
+rounding limits the sine as a short period would: 72.27 dB at 9999.99 Hz (fs / 50),
+76.86 dB at 5489.0 Hz (fs / 91) and 64.49 dB at 99999.99 Hz (fs / 5). The exact sine
+rounded to a code gives 71.99, 76.26 and 64.84 dB there, so no look-up with one
+rounding can do better. The logic_codes_sfdr row judges six words away from such
+fractions, the two words next to 10 and 100 kHz are printed beside the exact rounding,
+and the datasheet names the limit.
+
 Note that ngspice solves the operating point before the logic's first output reaches
 the dac_bridge, so every logic bench starts from code 0 and reaches the reset code a
 few ns later. The servo then settles from that step during the sine record, which moved

@@ -521,14 +521,27 @@ was not run through `signoff run`.
 ## Logic
 
 cenrad_ctrl (rtl/cenrad_ctrl.sv) drives d0 to d9 in the func and sine benches. In
-register mode (mode 0) it registers code_in. In sine mode a 16-bit phase advances by
-fcw each code clock, and its top eight bits address a 64-entry quarter-wave table at
--1 dBFS. Each entry is taken half a table step into its interval, so the four quarters
-mirror exactly about mid-scale, with codes 512 + m on the positive half and 511 - m on
-the negative half (56 to 967). `python3 -m cenrad.nco` writes the table
-(rtl/cenrad_sine_table.svh) and gives the reference `nco_codes(fcw, samples)`, and a
-test fails when the committed table is stale. While rst_n is low d is 512 at once. The
-registers clear at the falling edges, so a reset must span at least one.
+register mode (mode 0) it registers code_in. In sine mode a 24-bit phase advances by
+fcw each code clock, and phase_offset is added to its top eight bits. The top two bits
+of that phase pick the quarter, the next six address a 64-entry quarter-wave table at
+-1 dBFS with 8 bits below the LSB, and the 16 bits below interpolate linearly towards
+the next entry, which for entry 63 is the peak rather than entry 0. In the falling
+quarters the distance into the quarter is taken from its end (2^22 less the bits), so
+the peak itself is reached and the quarters mirror exactly. The sum is rounded once, to
+512 + m on the positive half and 511 - m on the negative half (56 to 967).
+`python3 -m cenrad.nco` writes the table (rtl/cenrad_sine_table.svh) and gives the
+bit-exact reference `nco_codes(fcw, samples, phase, offset)`, and a test fails when the
+committed table is stale.
+
+When mode falls, the sine plays on until the phase with its offset passes 0 or half a
+cycle, puts out 512 in that slot, and then follows code_in. A step of half a cycle or
+more always crosses, and with fcw 0 the sine stops at the next edge. fcw and
+phase_offset are registered, so a new word takes effect one clock later, and fcw 0 with
+mode low gives 512 within two clocks. sync is high for the code after each wrap of the
+accumulator. rst_n clears every register at once (d is 512 with or without a clock),
+and its release passes two flops on the falling edge, so d holds 512 for
+`nco.RELEASE_SLOTS` = 2 slots after rst_n rises. d comes from a register throughout, so
+a stopped clock leaves the last code in place.
 
 Every register changes on the falling edge of clk, when the drivers' latches open, so d
 is stable for 1 us on either side of the rising edge at which they close. Launched on
@@ -536,14 +549,23 @@ the rising edge, d would move one clock-to-output delay after the latches close.
 
 ### Icarus benches
 
-The logic bench (rtl/tb/run.py) compiles two benches with the design, runs them in
-Icarus and adds up their failures. A compile or run error, a bench that stops before
-its end, or a missing count exits non-zero.
+The logic bench (rtl/tb/run.py) compiles the benches with the design and with
+RELEASE_SLOTS from cenrad/nco.py as a define, runs them in Icarus and adds up their
+failures. A compile or run error, a bench that stops before its end, or a missing
+count exits non-zero. It then dumps 2^16 codes at each of six words with the codes
+bench and prints their SFDR (cenrad.spectrum.tone_sfdr_db) and the worst as
+codes_sfdr_db. An unknown or missing code in a dump exits non-zero.
 
 | bench | what it checks |
 |---|---|
-| rtl/tb/cenrad_ctrl_tb.sv | d after every edge and every change of rst_n, against the bench's own accumulator and a sine from `$sin` rounded to the nearest code (not the generated table); register mode with the end codes and 106 random codes; fcw 1280 for 300 codes through several phase wraps, with its first four codes as fixed values; every table address once (fcw 256) with its extremes 56 and 967; fcw 1, 65535, 65280, 32768, 40000, 0, 257 and four random words without a reset; mode changes, which restart the sine at phase 0; resets in the middle of a cycle in both modes |
-| rtl/tb/cenrad_ctrl_reset_tb.sv | rst_n low with every other input unknown, first with no clock and then for three cycles; any x or z on d after that, through 320 cycles in both modes and a second reset from a running sine |
+| rtl/tb/cenrad_ctrl_tb.sv | d and sync after every edge and every change of rst_n, against the bench's own unwrapped phase and a real sine from `$sin` (not the table). A sine code must lie within 0.54 LSB of the sine about 511.5: half an LSB of rounding, 0.034 LSB for the chord between table points, and 0.002 LSB for the entries' own rounding. The bench covers register mode with the end codes and 106 random codes; the release slots and the first four codes at fcw 2^16 and at a quarter-cycle offset as fixed values; every table point once with the extremes 56 and 967; sync every 16 codes at a 16-code period; fcw 1, 3355, 1000003, 2^24 - 1, 0xFF0000, 2^23, 5 x 2^16, four random words, and two words with offsets 37 and 200, without a reset; a slow burst that stops at its crossing (the last code before 512 within 8 LSB above 512, then code_in); a burst with an offset; fcw 0 then mode low; mode low for one clock; mode changes, which restart the sine at phase 0; resets in the middle of a cycle in both modes |
+| rtl/tb/cenrad_ctrl_reset_tb.sv | rst_n low with every other input unknown and no clock; a release and a second reset still with no clock; the release slots and then 320 cycles in both modes with any x or z on d or sync counted; a reset from a running sine with the inputs unknown again; the clock stopped through a reset and after its release; a running sine whose clock stops |
+| rtl/tb/cenrad_ctrl_codes_tb.sv | writes the codes after a reset at one word (+fcw, +samples, +out), for the spectrum and for the comparison with the reference |
+
+tests/test_logic_bench.py runs the bench on copies of the tree with one error each (the
+reset code, a burst that ends only when fcw is 0, sync a code early, a release through
+one flop, the offset left out, and the planted fault), each of which must give failures,
+and compares the RTL's dumps at the eight words with `nco.nco_codes`, code for code.
 
 ### In the transient benches
 
@@ -552,20 +574,22 @@ signoff runs). An adc_bridge with one threshold at vdd/2 and 100 ps delays reads
 after its 50 Ohm source, and the bench's rst_n, mode, code_in and fcw sources. A single
 threshold matters, because a bridge input between two thresholds reads as x, and x
 between 1 and 0 is two falling edges in Verilog. A dac_bridge with 2 ns edges drives
-the 50 Ohm sources of d0 to d9. rst_n is held low from the operating point through the
-first falling edge and rises 100 ns after the second rising edge, so the first two
-slots of each list hold the reset code and the codes proper start at the second falling
-edge, with the same timing as before. ngspice solves the operating point before the
-logic's first output reaches the dac_bridge, so the DAC starts from code 0 and moves to
-512 in the first nanoseconds. Neither reset slot is read. The func bench puts the carry
-sequence on code_in (benches/stimulus/func_logic.inc), and the sine bench sets mode 1
-and fcw 1280 (benches/stimulus/sine_logic.inc). benches/stimulus/func.inc, the code
-list on the data lines, stays for the model's agree bench.
+the 50 Ohm sources of d0 to d9, and a third drives sync into 1 MOhm. d_cosim takes one
+vector of inputs and one of outputs, each in the module's port order. rst_n is held low
+from the operating point through the first falling edge and rises 100 ns after the
+second rising edge (stimulus.RELEASE_SLOT), and the release holds 512 for two more
+slots, so the first stimulus.RESET_SLOTS = 4 slots of each list hold the reset code and
+the codes proper start at the fourth falling edge. ngspice solves the operating point
+before the logic's first output reaches the dac_bridge, so the DAC starts from code 0
+and moves to 512 in the first nanoseconds. No reset slot is read. The func bench puts
+the carry sequence on code_in (benches/stimulus/func_logic.inc), and the sine bench
+sets mode 1, fcw 5 x 2^16 and phase_offset 0 (benches/stimulus/sine_logic.inc).
+benches/stimulus/func.inc, the code list on the data lines, stays for the model's agree
+bench.
 
-The sine now plays the NCO's codes, which differ from the old list (a sine from phase
-0, rounded) in 240 of the 256 codes. The codes alone give an SFDR of 69.27 dB, against
-67.19 dB for the old list, so sfdr_db moves up by about 2 dB without any change in the
-circuit.
+The sine plays 5 cycles in 256 codes at fcw 5 x 2^16, a 256-code period whose codes
+alone give 68.66 dB. The first NCO gave 69.27 dB with its 256 codes at fcw 1280, and a
+sine from phase 0 rounded to the nearest code 67.19 dB.
 
 XSPICE devices make ngspice cut trtol from 7 to 1. With that, the func bench took 4 min
 29 s instead of 2 min 8 s, so both decks `set xtrtol=7`, the value of the benches
@@ -576,8 +600,10 @@ without logic.
 flow/run_flow.sh runs the stock OpenROAD flow (`make -f $FLOW_HOME/Makefile`) with
 flow/config.mk and flow/constraint.sdc in build/flow, or in the run's own folder under
 signoff, and flow/figures.py takes the figures from the flow's own reports (6_report.json,
-5_2_route.json and the router's last count in 5_2_route.log, which must agree). A
-missing report or figure exits non-zero.
+5_2_route.json and the router's last count in 5_2_route.log, which must agree). The max
+slew and max capacitance violation counts come from 6_report.json and must agree with
+the last counts that 6_finish.rpt prints. A missing report or figure, and a figure that
+is not a finite number, exit non-zero.
 
 | setting | value |
 |---|---|
@@ -588,31 +614,35 @@ missing report or figure exits non-zero.
 | derate | set_timing_derate -early 0.95, -late 1.05 |
 | repair | HOLD_SLACK_MARGIN = 0.1 ns, CORE_UTILIZATION = 40, PLACE_DENSITY = 0.65 |
 
-No tighter clock is needed, since the table and the accumulator settle within a few ns.
-The routed block has about 500 cells besides taps and fillers (26 flip-flops), with a
-buffer on every port and one hold delay cell that the flow added.
+No tighter clock is needed, since the look-up, the interpolation's multiplier and the
+accumulator settle within a few ns. The routed block has 1982 cells besides taps and
+fillers (72 flip-flops, of which 71 reset to 0 and one, d[9], sets to 1), among them 207
+buffers that the flow added in repair. The detailed router needed more passes than for
+the first NCO (1084 violations after the first), and the flow took 13 minutes against 6.
 
 ### Results
 
 | figure | value | run |
 |---|---|---|
-| logic failures | 0 in 4114 checks, no unknown output | `signoff sim signoff/cenrad.toml logic --corner tt --out build/signoff/logic_bench`, 2026-12-22 |
-| logic failures, planted fault | 1398 | the same on a patched copy of the tree |
-| setup slack | 895.26 ns | `signoff sim signoff/cenrad.toml flow --corner tt --out build/signoff/logic_flow`, 2026-12-22, 5 min 49 s of wall time with one thread, the default (4 min 20 s and 4 min 54 s with FLOW_CORES=2 on the same RTL) |
-| hold slack | 0.132 ns | same run |
-| routing violations | 0 (and no slew violation) | same run |
-| func err_lsb, p_mw | 0.0056 LSB, 2.038 mW (before the logic: 0.0059 LSB, 2.038 mW) | `signoff sim signoff/cenrad.toml func --corner tt`, whole circuit, core extracted (C), 2026-12-22, 2 min 59 s with the sine running beside it (before the logic: 2 min 8 s) |
-| sine sfdr_db, sfdr_error_db | 69.27 dB (the codes' own SFDR), 104.7 dB (bin 1) (before the logic: 67.19 dB and 118.0 dB in the CI run of 0672e88) | `signoff sim signoff/cenrad.toml sine --corner tt`, whole circuit, core extracted (C), 2026-12-22, 12 min 44 s on one core (12.6 min in that CI run) |
+| logic failures | 0 in 7731 checks, no unknown output | `make logic` on the working tree of commit 51e831c, 2026-12-23 |
+| codes_sfdr_db | 78.94 dB (fcw 339968), the six words 78.94 to 83.61 dB | same run |
+| logic failures, planted fault | 72 (codes_sfdr_db 50.2 dB) | `python3 rtl/tb/run.py` on a patched copy of the tree, 2026-12-23 |
+| setup slack | 896.5 ns | `make flow` (flow/run_flow.sh in build/flow, one thread) on commit 51e831c's RTL, 2026-12-23, 13 min 18 s of wall time (the first NCO took 5 min 49 s) |
+| hold slack | 0.091 ns | same run |
+| routing, slew and capacitance violations | 0, 0 and 0 | same run |
+| func err_lsb, p_mw at tt | 0.0056 LSB, 2.038 mW | `signoff sim signoff/cenrad.toml func --corner tt --out build/sim_func` on the working tree of commit 51e831c with the ports wired (committed as 1375e97), whole circuit, core extracted (C), 2026-12-23, 7 min 52 s beside the sine and other runs |
+| func err_lsb, p_mw at fast_hot | 0.0342 LSB, 2.440 mW | the same at `--corner fast_hot`, 8 min 40 s |
+| sine sfdr_db, sfdr_error_db | 68.65 dB (the codes alone 68.66 dB), 105.1 dB (bin 1) | `signoff sim signoff/cenrad.toml sine --corner tt --out build/sim_sine`, same tree, 19 min 51 s on a loaded machine |
 
-The sine's own error now peaks at bin 1, because the error drifts by about 0.006 LSB
-over the record (a mean of -0.0062 LSB over the first 32 codes and +0.0009 LSB over
-the last 32). This is most likely the servo still recovering from the step from code 0
-at the operating point to the reset code, which the old list, starting at 512, did not
-have. It has not been tried with a longer reset.
+The sine's own error peaks at bin 1, as with the first NCO, because the error drifts
+over the record. This is most likely the servo still recovering from the step from
+code 0 at the operating point to the reset code. It has not been tried with a longer
+reset.
 
-The planted fault (tests/faults/ctrl_phase_wrap.patch) reads the falling quarters
-through the negated index (64 - i) instead of the inverted one (63 - i). The func bench
-at slow_cold and fast_hot has not been run with the logic.
+The planted fault (tests/faults/ctrl_phase_wrap.patch) reads the upper point of each
+quarter's last interval as entry 0 instead of the peak, so near each peak the codes run
+on towards full scale (0 and 1023). The func bench at slow_cold has not been run with
+the new logic.
 
 ## Run times
 
