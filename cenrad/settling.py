@@ -5,6 +5,7 @@ import numpy as np
 from cenrad import stimulus
 
 LSB_V = 1.0 / stimulus.CODES
+STEP_TOLERANCE = 0.05
 
 
 class SettlingError(ValueError):
@@ -49,13 +50,50 @@ def settling_time(time, value, start, window, final, band):
     return float(t[last] + share * (t[last + 1] - t[last]) - start)
 
 
+def step_sizes(time, value, codes):
+    """Check that every change of code in a step list moves the output as far as it
+    should, and return the record's own LSB.
+
+    The record's LSB is the slope of a line through the settled samples against the
+    codes, and it must lie within STEP_TOLERANCE of the nominal LSB. Each step, from
+    the settled sample before it to the one that ends its hold, must then lie within
+    STEP_TOLERANCE of its code change times that LSB. Otherwise a flat output, or one
+    that moves a few LSB, would settle at once.
+    """
+    codes = np.asarray(codes)
+    if np.ptp(codes) == 0:
+        raise SettlingError("the list has no change of code")
+    levels = settled_samples(time, value, len(codes))
+    lsb = float(np.polyfit(codes, levels, 1)[0])
+    if abs(lsb / LSB_V - 1) > STEP_TOLERANCE:
+        raise SettlingError(
+            f"the record's LSB is {lsb * 1e3:.4g} mV, not within {STEP_TOLERANCE:.0%} of {LSB_V * 1e3:.4g} mV"
+        )
+    for k in range(1, len(codes)):
+        if codes[k] == codes[k - 1]:
+            continue
+        last = k
+        while last + 1 < len(codes) and codes[last + 1] == codes[k]:
+            last += 1
+        expected = (codes[k] - codes[k - 1]) * lsb
+        moved = levels[last] - levels[k - 1]
+        if abs(moved - expected) > STEP_TOLERANCE * abs(expected):
+            raise SettlingError(
+                f"the step from code {codes[k - 1]} to {codes[k]} moved {moved / lsb:.4g} LSB, "
+                f"not {codes[k] - codes[k - 1]}"
+            )
+    return lsb
+
+
 def step_settling(time, value, codes=None, band_lsb=0.5):
     """Worst settling time, in seconds, over every change of code in a step list.
 
     The final value of each step is the sample that ends its hold, so a code must be
-    held for at least two periods (the window is one period).
+    held for at least two periods (the window is one period). The steps' sizes are
+    checked first (step_sizes).
     """
     codes = stimulus.STEP_CODES if codes is None else codes
+    step_sizes(time, value, codes)
     worst = None
     for k in range(1, len(codes)):
         if codes[k] == codes[k - 1]:

@@ -81,3 +81,60 @@ def test_samples_outside_the_record_fail():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(settling.SettlingError):
         settling.settled_samples(time, time, 3)
+
+
+def scaled_record(up_volts, down_volts):
+    """The step list with a fast settling, moving up_volts up and down_volts back."""
+    codes = stimulus.STEP_CODES
+    time = np.linspace(0, stimulus.stop_time(len(codes)), 200001)
+    up, down = stimulus.update_time(1), stimulus.update_time(3)
+    value = np.zeros_like(time)
+    rising = (time >= up) & (time < down)
+    value[rising] = up_volts * (1 - np.exp(-(time[rising] - up) / 0.1e-6))
+    falling = time >= down
+    value[falling] = up_volts - down_volts * (1 - np.exp(-(time[falling] - down) / 0.1e-6))
+    return time, value
+
+
+def test_flat_output_fails():
+    codes = stimulus.STEP_CODES
+    time = np.linspace(0, stimulus.stop_time(len(codes)), 2001)
+    with pytest.raises(settling.SettlingError):
+        settling.step_settling(time, np.full_like(time, 0.1))
+
+
+def test_undersized_step_fails():
+    # 3 LSB where the codes ask for 512
+    time, value = scaled_record(3 * LSB, 3 * LSB)
+    with pytest.raises(settling.SettlingError, match="LSB"):
+        settling.step_settling(time, value)
+
+
+@pytest.mark.parametrize("up, down", [(512, 440), (440, 512)])
+def test_one_short_step_fails(up, down):
+    time, value = scaled_record(up * LSB, down * LSB)
+    with pytest.raises(settling.SettlingError):
+        settling.step_settling(time, value)
+
+
+@pytest.mark.parametrize("gain, passes", [(1.03, True), (0.97, True), (1.08, False), (0.92, False)])
+def test_record_lsb_against_the_nominal_lsb(gain, passes):
+    time, value = scaled_record(512 * LSB * gain, 512 * LSB * gain)
+    if passes:
+        took = settling.step_settling(time, value)
+        assert took == pytest.approx(0.1e-6 * math.log(512 * gain / 0.5), rel=2e-3)
+    else:
+        with pytest.raises(settling.SettlingError, match="record's LSB"):
+            settling.step_settling(time, value)
+
+
+def test_step_sizes_returns_the_record_lsb():
+    time, value = scaled_record(512 * LSB * 1.02, 512 * LSB * 1.02)
+    assert settling.step_sizes(time, value, stimulus.STEP_CODES) == pytest.approx(1.02 * LSB, rel=1e-4)
+
+
+def test_step_that_does_not_return_fails():
+    # the record's LSB is within 2 % of nominal, but the first step overshoots its code by 7 %
+    time, value = scaled_record(540 * LSB, 484 * LSB)
+    with pytest.raises(settling.SettlingError, match="moved"):
+        settling.step_settling(time, value)
