@@ -283,3 +283,67 @@ def test_badly_named_point_fails(tmp_path, capsys):
     (tmp_path / "point_x").write_text(" vdd vout vg\n 1.8 0.1 0.0\n")
     assert post.main(["compare", "--dir", str(tmp_path / "set"), str(tmp_path)]) == 1
     assert "point_CODE" in capsys.readouterr().err
+
+
+# Steps off the bit-pair boundaries. The rebuild sees only errors of bit-pair form, so a
+# step between two pair codes is rebuilt at the next pair code above it, and only the
+# check codes played directly can tell.
+
+def check_error(levels):
+    """rebuild_err_lsb of an inl record that holds these levels, at equal virtual grounds."""
+    result = rebuild.rebuild(SET, levels[SET], 0.0)
+    checks = post.CORE_CHECKS
+    return np.max(np.abs(rebuild.played_check(result, checks, np.zeros(len(checks))) - levels[checks])) / LSB
+
+
+def stepped(code, size=0.3):
+    levels = -0.5 + CODES * LSB
+    levels[code:] += size * LSB
+    return levels
+
+
+def test_a_step_between_pair_codes_is_rebuilt_at_the_pair_code_above():
+    result = linearity.summary(played(stepped(700)))
+    assert result["dnl_code"] == 768
+    assert result["dnl_lsb"] == pytest.approx(0.3, abs=2e-3)
+
+
+def pair_form(code, error):
+    """The quadratic form's value at a code from the errors of the set's codes inside it:
+    the pairs once, each single bit n - 2 times less, code 0 (n - 1)(n - 2) / 2 times."""
+    bits = [1 << k for k in range(10) if code >> k & 1]
+    count = len(bits)
+    pairs = sum(error(a | b) for i, a in enumerate(bits) for b in bits[i + 1:])
+    return pairs - (count - 2) * sum(error(bit) for bit in bits) + (count - 1) * (count - 2) / 2 * error(0)
+
+
+@pytest.mark.parametrize("code", [1000, 600, 300, 100])
+def test_check_codes_catch_a_step_off_the_pairs(tmp_path, capsys, code):
+    def error(played):
+        return 0.3 if played >= code else 0.0
+
+    misses = {check: abs(pair_form(check, error) - error(check)) for check in post.CORE_CHECKS}
+    worst = max(misses, key=misses.get)
+    assert misses[worst] >= 0.3
+
+    bench_table(tmp_path, stepped(code), 0.0)
+    assert post.main(["inl", "--dir", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["rebuild_err_lsb"] == pytest.approx(misses[worst], abs=0.01)
+    assert figures["rebuild_err_code"] == worst
+
+
+def test_steps_that_the_check_codes_do_not_see():
+    # A single 0.3 LSB step on an ideal ladder, at each code in turn. At the pair codes
+    # 256, 512 and 768 the rebuild is exact; between 193 and 255 and between 641 and 767
+    # it puts the step at 256 or 768, and no check code moves.
+    unseen = [code for code in range(1, 1024) if check_error(stepped(code)) <= 0.05]
+    assert unseen == list(range(193, 257)) + [512] + list(range(641, 769))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending rebuild_pair_form): a 0.3 LSB step at "
+                   "code 700 is rebuilt at 768, and rebuild_err stays at 0 against its 0.05 LSB row")
+def test_check_codes_catch_a_step_at_code_700(tmp_path, capsys):
+    bench_table(tmp_path, stepped(700), 0.0)
+    assert post.main(["inl", "--dir", str(tmp_path)]) == 0
+    assert printed(capsys)["rebuild_err_lsb"] > 0.05
