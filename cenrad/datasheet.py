@@ -26,10 +26,12 @@ END = "<!-- end {part} -->"
 # the netlist column of values.csv.
 COMMAND_SOURCES = {
     "model": "model",
-    "agree": "model against schematic",
     "logic": "RTL (Icarus)",
     "flow": "routed logic (OpenROAD)",
 }
+
+# Benches that set the model against a transistor run, whose netlist the run records
+MODEL_AGAINST = {"agree"}
 
 TITLES = {
     "inl": "Integral nonlinearity, endpoint",
@@ -202,6 +204,7 @@ def read_run(config_path, folder, root=".", commit=None, date=None):
         "config": config,
         "config_path": str(config_path),
         "folder": folder,
+        "name": report["name"],
         "verdict": report["verdict"],
         "values": read_values(folder / "spec" / "values.csv"),
         "table": read_table(folder / "spec" / "table.md"),
@@ -234,14 +237,27 @@ def figures(row, values, corners=()):
     return min(numbers), typical, max(numbers), f"{', '.join(order)} (typ: {TYPICAL})"
 
 
+def bench_of(row):
+    return row.get("figure", "").split(".")[0]
+
+
 def source(row, values, run):
-    """Model, schematic or extracted layout, from the row's bench and the netlist column."""
+    """Model, schematic or extracted layout, from the row's bench and the netlist column.
+    A command bench that is not listed names itself before its netlists."""
     config = run["config"]
-    bench = row["figure"].split(".")[0]
+    bench = bench_of(row)
+    if bench in MODEL_AGAINST:
+        return f"model against {netlist_source(row, values, run)}"
     if bench in COMMAND_SOURCES:
         return COMMAND_SOURCES[bench]
     if bench in config["benches"] and "command" in config["benches"][bench]:
-        raise DatasheetError(f"{row['name']}: bench {bench} is a command with no known source")
+        return f"{bench} bench, {netlist_source(row, values, run)}"
+    return netlist_source(row, values, run)
+
+
+def netlist_source(row, values, run):
+    """What the run simulated, from the netlist column of the row's values."""
+    config = run["config"]
     netlists = {netlist for _, _, _, netlist in values}
     drawn = {name: cell for name, cell in config["cells"].items() if "layout" in cell}
     parasitics = {"c": "C", "rc": "R and C"}
@@ -265,7 +281,7 @@ def missing_reason(row, config, pending):
     names = [row["name"]]
     if row.get("stretch"):
         names += [other["name"] for other in config["rows"]
-                  if other["figure"] == row["figure"] and not other.get("stretch")]
+                  if other.get("figure") == row.get("figure") and not other.get("stretch")]
     for name in names:
         key = f"{config['name']}:spec:{name}"
         if key in pending:
@@ -296,25 +312,31 @@ def characteristics(run, pending, own):
             if reason is None:
                 raise DatasheetError(f"{name}: no value in {run['folder']} and no pending row "
                                      f"{config['name']}:spec:{name}")
-            made = COMMAND_SOURCES.get(row["figure"].split(".")[0], "not run")
+            made = COMMAND_SOURCES.get(bench_of(row), "not run")
             lines.append(f"| {title} | not run | not measured | not measured | not measured | {entry['unit']} "
-                         f"| {entry['limit']} | {made} | not measured: {reason} |")
+                         f"| {entry['limit']} | {made} | {run['name']} | not measured: {reason} |")
             continue
         units = {unit for _, _, unit, _ in values}
         if units != {entry["unit"]}:
             raise DatasheetError(f"{name}: unit {sorted(units)} in values.csv against {entry['unit']!r} in table.md")
+        if not row.get("samples"):
+            bench = config["benches"].get(bench_of(row), {})
+            wanted = row.get("corners") or ([] if "no_corners" in bench else config["corners"])
+            places = {where for where, _, _, _ in values}
+            if lacking := [corner for corner in wanted if corner not in places]:
+                raise DatasheetError(f"{name}: no value at {', '.join(lacking)}")
         low, typical, high, conditions = figures(row, values, config["corners"])
         status = entry["status"].replace(" on the schematic", "")
         lines.append(f"| {title} | {conditions} | {number(low)} | {number(typical)} | {number(high)} "
-                     f"| {entry['unit']} | {entry['limit']} | {source(row, values, run)} | {status} |")
+                     f"| {entry['unit']} | {entry['limit']} | {source(row, values, run)} | {run['name']} | {status} |")
     return lines
 
 
 # document
 
 def characteristics_block(runs, pending):
-    header = ["| parameter | conditions | min | typ | max | unit | limit | source | status |",
-              "|---|---|---|---|---|---|---|---|---|"]
+    header = ["| parameter | conditions | min | typ | max | unit | limit | source | run | status |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     lines = list(header)
     for run in runs:
         lines += characteristics(run, pending, own=False)
@@ -323,7 +345,7 @@ def characteristics_block(runs, pending):
         lines += characteristics(run, pending, own=True)
     lines.append("")
     for run in runs:
-        lines.append(f"The rows of {run['config_path']} come from `signoff run {run['config_path']}` "
+        lines.append(f"The rows of run {run['name']} come from `signoff run {run['config_path']}` "
                      f"on {run['run']} (verdict {run['verdict']}).")
     return lines
 

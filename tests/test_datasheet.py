@@ -46,7 +46,7 @@ def test_known_rows(cases, tmp_path):
     inl = row(lines, datasheet.TITLES["inl"])
     assert inl[1:8] == ["tt, 3 samples (typ: median)", "0.1", "0.2", "0.3", "LSB", "at most 1",
                         "schematic, cenrad_core extracted (C)"]
-    assert inl[8] == "met"
+    assert inl[8:] == ["datasheet_config", "met"]
     settling = row(lines, datasheet.TITLES["settling"])
     assert settling[2:5] == ["0.9", "1.2", "1.4"]
     assert row(lines, datasheet.TITLES["power"])[1:5] == ["tt only", "2.04", "2.04", "2.04"]
@@ -83,9 +83,9 @@ def test_missing_figure_takes_the_pending_reason(cases, tmp_path):
     sfdr = row(lines, datasheet.TITLES["sfdr"])
     assert sfdr[2:5] == ["not measured"] * 3
     assert sfdr[7] == "model"
-    assert sfdr[8] == "not measured: the error model is not built yet"
+    assert sfdr[9] == "not measured: the error model is not built yet"
     # the stretch row gates nothing, so it has no pending row of its own
-    assert row(lines, datasheet.TITLES["sfdr_stretch"])[8] == "not measured: the error model is not built yet"
+    assert row(lines, datasheet.TITLES["sfdr_stretch"])[9] == "not measured: the error model is not built yet"
 
 
 def test_missing_figure_with_no_pending_row_fails(cases, tmp_path):
@@ -188,3 +188,84 @@ def test_plots_of_an_empty_folder_fail(tmp_path):
         patch.chdir(ROOT)
         assert plots.main(["all", str(tmp_path / "out"), str(tmp_path / "run")]) == 1
     assert not list((tmp_path / "out").glob("*.png"))
+
+
+def make_new_run(folder, cases, values="datasheet_new_values.csv"):
+    (folder / "spec").mkdir(parents=True)
+    shutil.copy(cases / values, folder / "spec" / "values.csv")
+    shutil.copy(cases / "datasheet_new_table.md", folder / "spec" / "table.md")
+    shutil.copy(cases / "datasheet_new_report.json", folder / "report.json")
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / "cenrad_core.spice").write_text("* extracted\n")
+    return folder
+
+
+def new_table(cases, folder):
+    pending = datasheet.read_pending(cases / "datasheet_new_pending")
+    run = datasheet.read_run(cases / "datasheet_new_config.toml", folder, root=ROOT, commit="abc1234",
+                             date="2026-12-23")
+    return datasheet.characteristics_block([run], pending)
+
+
+def test_rows_it_has_no_title_for(cases, tmp_path):
+    lines = new_table(cases, make_new_run(tmp_path / "run", cases))
+    codes = row(lines, "SFDR of the logic's own codes, worst word")
+    assert codes[1:10] == ["tt only", "78.9", "78.9", "78.9", "dB", "at least 78", "RTL (Icarus)",
+                           "datasheet_new_config", "met"]
+    for about in ("slew violations of the routed logic", "capacitance violations of the routed logic"):
+        assert row(lines, about)[2:5] + row(lines, about)[7:8] == ["0", "0", "0", "routed logic (OpenROAD)"]
+    total = row(lines, "SFDR of the model, worst sample")
+    assert total[1:8] == ["tt, 3 samples (typ: median)", "75.2", "76.1", "77", "dB", "at least 72", "model"]
+    corners = row(lines, "SFDR of the model, nominal at every corner")
+    assert corners[1:5] == ["tt, slow_cold, fast_hot (typ: tt)", "74.8", "76.5", "77.2"]
+    printed = row(lines, "SFDR of the period-averaged error, printed")
+    assert printed[1:7] == ["tt only", "61.2", "61.2", "61.2", "dB", "printed"]
+    assert printed[9] == "printed (stretch)"
+
+
+def test_agreement_source_comes_from_its_run(cases, tmp_path):
+    lines = new_table(cases, make_new_run(tmp_path / "run", cases))
+    line = row(lines, "model against transistors, line-referred, worst sample")
+    assert line[1:5] == ["tt, 3 samples (typ: median)", "0.012", "0.02", "0.031"]
+    assert line[7] == "model against schematic, cenrad_core extracted (C)"
+
+    text = (cases / "datasheet_new_values.csv").read_text()
+    layout = text.replace("sample 1,0.012,LSB,schematic", "sample 1,0.012,LSB,layout")
+    layout = layout.replace("sample 2,0.031,LSB,schematic", "sample 2,0.031,LSB,layout")
+    layout = layout.replace("sample 3,0.02,LSB,schematic", "sample 3,0.02,LSB,layout")
+    (tmp_path / "layout.csv").write_text(layout)
+    lines = new_table(cases, make_new_run(tmp_path / "layout", cases, values=tmp_path / "layout.csv"))
+    assert row(lines, "model against transistors, line-referred, worst sample")[7] == \
+        "model against cenrad_core extracted (C)"
+
+
+def test_command_bench_it_does_not_know_names_itself(cases, tmp_path):
+    lines = new_table(cases, make_new_run(tmp_path / "run", cases))
+    glitch = row(lines, "rms of the period-averaged error")
+    assert glitch[2:5] == ["0.41", "0.69", "0.9"]
+    assert glitch[7] == "glitch bench, schematic, cenrad_core extracted (C)"
+    assert glitch[9] == "fail"
+
+
+@pytest.mark.parametrize("name", ["codes_sfdr", "agree_line", "sine_period", "model_sfdr_corners"])
+def test_new_row_with_no_figure_fails(cases, tmp_path, name):
+    text = (cases / "datasheet_new_values.csv").read_text().splitlines()
+    (tmp_path / "values.csv").write_text("\n".join(line for line in text if not line.startswith(f"{name},")) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match=f"no pending row datasheet_new_config:spec:{name}"):
+        new_table(cases, make_new_run(tmp_path / "run", cases, values=tmp_path / "values.csv"))
+
+
+def test_corner_missing_from_a_nominal_row_fails(cases, tmp_path):
+    text = (cases / "datasheet_new_values.csv").read_text().splitlines()
+    (tmp_path / "values.csv").write_text("\n".join(line for line in text if not line.startswith("model_sfdr_corners,tt,")) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="model_sfdr_corners: no value at tt"):
+        new_table(cases, make_new_run(tmp_path / "run", cases, values=tmp_path / "values.csv"))
+
+
+@pytest.mark.parametrize("corner", ["slow_cold", "fast_hot"])
+def test_extreme_corner_missing_from_a_nominal_row_fails(cases, tmp_path, corner):
+    text = (cases / "datasheet_new_values.csv").read_text().splitlines()
+    (tmp_path / "values.csv").write_text(
+        "\n".join(line for line in text if not line.startswith(f"model_sfdr_corners,{corner},")) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match=f"model_sfdr_corners: no value at {corner}"):
+        new_table(cases, make_new_run(tmp_path / "run", cases, values=tmp_path / "values.csv"))
