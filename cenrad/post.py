@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from cenrad import linearity, loopgain, rebuild, settling, spectrum, startup, stimulus
+from cenrad import linearity, loopgain, period, rebuild, settling, spectrum, startup, stimulus
 from cenrad.waveform import WaveformError, read_table
 
 
@@ -291,21 +291,42 @@ def func(folder):
     }
 
 
+def sine_table(folder):
+    played = stimulus.sine_logic_codes()
+    return played, transient(folder, "sine", ["vout"], len(played))
+
+
 def sine_samples(folder):
     """The settled output of each NCO code of the sine record, after the reset codes."""
-    played = stimulus.sine_logic_codes()
-    table = transient(folder, "sine", ["vout"], len(played))
+    played, table = sine_table(folder)
     return settling.settled_samples(table["time"], table["vout"], len(played))[stimulus.RESET_SLOTS:]
 
 
+# The first change of code after the operating point carries a start-up transient
+# (about 80 LSB for 0.5 us at tt, 8.6 LSB of period average, where the rest of the
+# record's period errors stay within 3 LSB), with a tail into the next period. Those
+# two periods are kept out of the three-tap fit, and their error is not counted.
+SINE_START_PERIODS = 2
+
+
 def sine(folder):
-    samples = sine_samples(folder)
-    codes = stimulus.sine_logic_codes()[stimulus.RESET_SLOTS:]
+    played, table = sine_table(folder)
+    first = stimulus.RESET_SLOTS
+    codes = played[first:]
+    cycles = stimulus.SINE_CYCLES
+    samples = settling.settled_samples(table["time"], table["vout"], len(played))[first:]
+
+    # each code's period, from the falling edge that puts it on the ladder
+    starts = [stimulus.update_time(k) for k in range(first, len(played))]
+    averages = period.period_averages(table["time"], table["vout"], starts, stimulus.PERIOD)
     return {
-        "sfdr_db": spectrum.sfdr_db(samples, stimulus.SINE_CYCLES),
-        "spur_bin": spectrum.worst_spur_bin(samples, stimulus.SINE_CYCLES),
-        "sfdr_error_db": spectrum.error_sfdr_db(samples, codes, stimulus.SINE_CYCLES),
-        "error_spur_bin": spectrum.error_spur_bin(samples, codes, stimulus.SINE_CYCLES),
+        "sfdr_db": spectrum.sfdr_db(samples, cycles),
+        "spur_bin": spectrum.worst_spur_bin(samples, cycles),
+        "sfdr_error_db": spectrum.error_sfdr_db(samples, codes, cycles),
+        "error_spur_bin": spectrum.error_spur_bin(samples, codes, cycles),
+        "sfdr_period_error_db": period.period_error_sfdr_db(averages, played, first, SINE_START_PERIODS, cycles),
+        "period_error_spur_bin": period.period_error_spur_bin(averages, played, first, SINE_START_PERIODS, cycles),
+        "period_fit_left_out": SINE_START_PERIODS,
     }
 
 
