@@ -112,6 +112,14 @@ The project's own rows in the same CI run:
 | bias margins, least of the four pins (ibdrv) | 0.2 V | 0.594 | 0.394 | 0.788 |
 | core_rebuild (drawn core) | 0.02 LSB | 0.0021 to 0.0026 over the three corners | | |
 
+The inl rows rest on the rebuild, which sees only errors of bit-pair form. A step that
+starts between two codes of the linearity set is rebuilt at the next code of the set
+above it, so only the five check codes guard the other codes. They catch a single 0.3
+LSB step at most codes (at code 1000, for example, code 1023 as played sits 0.3 LSB off
+the rebuild), but not one that starts at 193 to 255 or at 641 to 767: such a step is
+rebuilt at 256 or 768 with its size kept, and no check code moves (pending row
+rebuild_pair_form, doc/verification.md "Linearity set").
+
 The error model beside the transistors, over the same 30 samples at tt (the model's
 figures are printed by the model bench of each sample, those of the transistors by the
 inl, settle and noise benches):
@@ -138,7 +146,11 @@ failed logic_bench (1398 failures). `signoff run signoff/cenrad_core.toml` found
 LVS clean, and its planted fault (the MSB leg's riser at minimum width) failed core_dnl (0.707 LSB).
 The sine plays cenrad_ctrl's codes, which alone give 69.27 dB, so the row's figure is
 the rounding of the codes. The settled samples less the ideal codes on a least-squares
-line have their largest spur 104.7 dB under the fundamental (sfdr_error_db). The run
+line have their largest spur 104.7 dB under the fundamental (sfdr_error_db). The
+electrode sees more: the output averaged over each code period, less a fit to the code
+and the two codes before it, has its largest spur 61.6 dB under the fundamental (bin
+85, sfdr_period_error_db, printed and not judged; a run of the same tree at tt outside
+CI, 2026-12-23). That is the switches' glitch energy, which later work cuts. The run
 took 64 minutes of wall time on eight cores (doc/verification.md, "Run times").
 
 ![Spectrum of the settled sine samples](doc/plots/sine_tt.png)

@@ -18,7 +18,7 @@ runs each bench at tt, slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_h
 | loop | benches/loop.sp | pm_n_deg, pm_p_deg, pm_servo_deg, pm_rep_n_deg, pm_rep_p_deg (the tail replica loops), pm_deg | phase_margin |
 | noise | benches/noise.sp | vn_uvrms | noise |
 | func | benches/func.sp | err_lsb, p_mw | function, power |
-| sine | benches/sine.sp | sfdr_db, and sfdr_error_db (the circuit's own error, not judged) | function_sine |
+| sine | benches/sine.sp | sfdr_db, and sfdr_error_db and sfdr_period_error_db (the circuit's own error in the settled samples and in the period averages, not judged) | function_sine |
 | inl | benches/inl.sp | inl_lsb, dnl_lsb, vg_residual_uv, rebuild_err_lsb, hold_change_lsb | inl, dnl, inl_stretch (30 samples at tt); rebuild_err (within 0.05 LSB) and inl_settled (within 0.02 LSB), the project's own, 30 samples at tt |
 | drops | benches/drops.sp | I Ron of every leg and the dummy, and its spread on each side, in uV; vgp - vgn at codes 0 and 1023; the four bias pins of cenrad_bias and their margins over the mirrors' compliance | drop_spread_p, drop_spread_n (the project's own, design review R5); bias_margin_amp_p, bias_margin_amp_n, bias_margin_servo, bias_margin_drv (the project's own, at least 0.2 V) |
 | core (signoff/cenrad_core.toml) | benches/core.sp | dnl_lsb, inl_lsb, rebuild_err_lsb of the drawn core alone, both virtual grounds held | core_dnl (30 samples at tt); core_rebuild (the project's own, within 0.02 LSB) |
@@ -34,6 +34,15 @@ passes the new code at the falling edge, and each code is sampled 10 ns before t
 falling edge. In the func and sine benches cenrad_ctrl drives the data lines (see
 "Logic" below). The inl bench is the exception: it holds the clock low, so the latches
 pass the data lines straight through, and holds each code for 30 us (see below).
+
+The settle post checks every step's size before it times the step. The record's own
+LSB, the slope of a line through the settled samples against the codes, must lie
+within 5 % of the nominal 0.977 mV, and each step, from the settled sample before it
+to the one that ends its hold, within 5 % of its change of code times that LSB.
+Otherwise the post fails, so a flat output or a step of a few LSB cannot settle at once.
+On the extracted core the record's LSB is 0.9992, 0.9982 and 1.0003 times nominal at
+tt, slow_cold and fast_hot (`signoff sim signoff/cenrad.toml settle --corner C`,
+2026-12-23, 1.116, 1.101 and 0.999 us as before).
 
 The startup bench starts every node at 0 V and ramps the supply, vref, vcm and the bias
 current up in 10 us. The clock rests low (code 0 on the ladder) so that ngspice can take
@@ -114,6 +123,17 @@ virtual grounds an ideal ladder has 0.193 LSB of INL and 0.068 LSB of DNL, singl
 alone predict 0.388 and 0.524, and the pairs rebuild every code within 1e-4 LSB. An
 offset of vgp - vgn that follows the output (20 uV plus 30 uV per volt) is taken out
 within 1e-4 LSB, where ignoring it errs by more than 0.05 LSB.
+
+The rebuild sees only errors of bit-pair form, and only the five check codes guard the
+other codes. A step that starts between two codes of the set is rebuilt at the next
+code of the set above it, where the quadratic form first sees it. The tests put a single
+0.3 LSB step on an ideal ladder at each code in turn. At 193 to 255 and at 641 to 767
+it is rebuilt at 256 or 768 with its size kept, and no check code moves, so
+rebuild_err stays at 0 and the rebuilt DNL names the wrong code (at 256, 512 and 768
+the rebuild is exact). Everywhere else at least one check code is off by 0.3 LSB or
+more and the 0.05 LSB row fails. For example a step at code 1000 vanishes from the
+rebuild, and code 1023 as played sits 0.3 LSB off it. The step at code 700 stays in the
+tests as a listed miss (pending row rebuild_pair_form).
 
 ### Runs of the set
 
@@ -209,6 +229,51 @@ tree as the set runs, 2026-12-22, gave sfdr_db = 67.18 and sfdr_error_db = 115.5
 second harmonic) in 1560 s of CPU and 1611 s of wall time on the loaded machine.
 That run played the old code list. The sine bench now plays the codes of cenrad_ctrl's
 NCO, which alone give 69.27 dB (see "Logic" below).
+
+### What the electrode sees
+
+The settled samples are read 10 ns before each code gives way, so they miss the glitch
+of every change, while the electrode sees the whole waveform. The sine post therefore
+also averages the output (sine.txt holds every time point) over each code's period,
+from the falling edge that puts the code on the ladder to the next one, and fits the
+averages by least squares to the code, the two codes before it and a constant
+(cenrad/period.py). First-order settling gives a period average that is exactly linear
+in the code and the one before it, and a charge in proportion to the change of code
+acts as a delay, so the fit takes both out. What is left is the part of each change's
+charge that is not binary-weighted, and any nonlinear settling. sfdr_period_error_db
+sets the record's fundamental against the largest bin of that remainder
+(period_error_spur_bin). It is printed and not judged.
+
+The first change of code after the operating point is a start-up transient. At tt the
+change from 512 to 517 sends the output about 80 LSB high for half a microsecond, 8.6
+LSB of period average, where every later period stays within 3 LSB, and its tail is
+still 0.04 LSB at the next edge. The first two NCO periods after reset are therefore
+left out of the fit and their remainder is set to zero, which keeps the record 256
+periods long for its transform. The post prints the count (period_fit_left_out).
+
+`signoff sim signoff/cenrad.toml sine --corner tt --out build/sim_sine` on commit
+9b34f03 with this post, drawn core extracted with capacitance only, 2026-12-23, took 19
+minutes of wall time with five to seven simulations on the machine:
+
+| figure | value |
+|---|---|
+| sfdr_db | 69.27 dB (the codes alone: 69.27 dB) |
+| sfdr_error_db | 104.7 dB, bin 1 |
+| sfdr_period_error_db | 61.61 dB, bin 85 (166 kHz) |
+| rms of the period remainder | 0.68 LSB |
+
+Leaving out zero to four periods gives 60.15, 61.32, 61.61, 61.78 and 61.80 dB, so the
+figure does not hang on the count once the first period is out. The spur at bin 85 is
+the glitch energy of the switches (architecture, Glitch energy).
+
+The tests (tests/test_period.py, tests/test_sine_post.py) build sine.txt files with a
+known answer, each worked out in the test with a plain DFT and a line fitted in closed
+form: first-order settling with two time constants (nothing left), one period with 0.5
+or 2 LSB of extra area, a glitch on bit 0's changes against one in proportion to the
+change, a single-code step of 0.5 and 1 LSB at code 700 (71.7 and 65.7 dB, so a factor
+of 2 shows), a doubled LSB, reversed bit order, 1 LSB of wander in bin 2 (below the
+fundamental), and a table that is missing, cut short, cut inside a line or garbled,
+which must fail.
 
 ## Start-up, stability and bias
 
