@@ -59,9 +59,10 @@ def about_middle(codes):
     return np.asarray(codes, dtype=float) - 511.5
 
 
-def test_ideal_output():
-    codes = np.array(PLAYED[FIRST:])
-    assert sfdr(about_middle(codes)) == pytest.approx(69.27, abs=0.01)
+def test_the_tests_own_transform():
+    phase = 2 * np.pi * CYCLES * np.arange(256) / 256
+    assert sfdr(np.sin(phase) + 1e-3 * np.sin(3 * phase + 0.4)) == pytest.approx(60, abs=0.01)
+    assert sfdr(np.sin(phase) + 1e-3 * np.sin(2 * np.pi * 2 * np.arange(256) / 256)) == pytest.approx(60, abs=0.01)
 
 
 def test_ideal_output_through_the_post(tmp_path, capsys):
