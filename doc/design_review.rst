@@ -8,6 +8,13 @@ of the review. The table keeps every fault that was shown with a failing case, h
 plan was fixed, and the bench or run that covers it. A row whose run is still to come
 says so, and the item stands in ``signoff/pending``.
 
+Rows S1 to S8 come from a later review of the built project (its measurement scripts and
+model with their tests, the drawn core in its GDS, and the logic with its benches and
+flow), and rows P1, P4 and P5 from a review of the plan beyond the specification (the
+sine source). Neither ran a transistor simulation. Where the run that covers a row has
+not been made yet, the row names the bench and row of ``signoff/cenrad.toml`` that
+will make it.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 10 28 28
@@ -162,3 +169,130 @@ says so, and the item stands in ``signoff/pending``.
        link is sized with the leg above it.
      - ``core_dnl`` on the R and C extraction, 30 samples (worst 0.223 LSB in the CI
        run of commit 0672e88), and the layout fault of a narrowed MSB riser.
+   * - S1
+     - The first NCO dropped the phase's low eight bits. Its codes gave 69.3 dB only at
+       words that are odd multiples of 256 (the sine bench's 1280). At 79, 81 or 83
+       cycles in 4096, and at any word near 10.000 kHz, they gave 48.1 dB, under the
+       60 dB row.
+     - breaks SFDR at any other frequency
+     - A 24-bit phase, linear interpolation in the 64-entry quarter table and one
+       rounding to 10 bits. Every spectral bench plays a number of cycles coprime with
+       its record.
+     - ``logic`` bench: the SFDR of the RTL's own codes at five or more words from
+       100 Hz to 100 kHz (``codes_sfdr_db``), held at 78 dB by the project's row
+       ``logic_codes_sfdr``. ``model`` bench at 83 cycles in 4096 (rows
+       ``sfdr_total`` and ``sfdr_corners``). Figures come with the next CI run.
+   * - S2
+     - The sfdr rows measured the codes' rounding. The worst of 30 samples read
+       69.09 dB against 69.27 dB for the codes alone, a doubled LSB still read
+       65.7 dB, and random ladders with 0.64 LSB of DNL 68.5 dB, so no DAC error below
+       about -70 dBc could fail them.
+     - misleads: the row cannot fail
+     - Codes near 79 dB (S1), and the model prints the SFDR of its output less the
+       ideal codes (``sfdr_error_db``) and of the codes alone (``sfdr_codes_db``)
+       beside the total. A row of the project's own holds the total at 72 dB.
+     - ``model`` bench on 30 samples at tt (row ``sfdr_total``, 72 dB) and nominal at
+       every corner (row ``sfdr_corners``, 72 dB), in the next CI run.
+       ``tests/test_model.py`` (a doubled LSB, a single-code step).
+   * - S3
+     - The SFDR script had none of the four injected errors that the specification
+       asks its tests to catch. Computing ``sfdr_db`` from the ideal codes instead of
+       the simulated samples, or ignoring spurs below the fundamental, passed every
+       test.
+     - breaks a requirement of the specification
+     - Tests through ``post.sine`` on a synthesized ``sine.txt``, each with its
+       expected figure worked out in the test: a single-code step of 0.5 and 1 LSB
+       (71.7 and 65.7 dB), a doubled LSB, reversed bit order, a spur in bin 2, and a
+       truncated, cut or garbled table, which must fail. The model's spectrum path
+       has its own.
+     - pytest: ``tests/test_sine_post.py`` and ``tests/test_period.py``;
+       ``tests/test_model.py`` for the model's record. Computing ``sfdr_db`` from the
+       codes fails five tests of ``tests/test_sine_post.py``, and leaving out the bins
+       below the fundamental fails ``test_spur_below_the_fundamental``.
+   * - S4
+     - ``model_agreement`` was judged at each corner's nominal point only. A model
+       that ignores mismatch stays within 0.25 LSB of 75 % of mismatched ladders, and
+       a model built from mean units passed every test.
+     - misleads: the row cannot see mismatch
+     - The agreement is also judged on mismatch samples at tt, each record on its own
+       endpoint line, against a limit well under the mismatch signal.
+     - ``agree`` bench on 10 samples at tt (the project's row ``agree_line``,
+       0.05 LSB), in the next CI run. ``tests/test_model.py``
+       (``test_agreement_sees_a_model_that_ignores_mismatch``).
+   * - S5
+     - A flat output, or a step of 3 LSB, gave ``t_settle_us`` = 0 and passed the
+       settling row.
+     - misleads: a dead output passes
+     - The settle post checks every step before timing it. The record's own LSB must
+       lie within 5 % of nominal and each step within 5 % of its change of code times
+       that LSB, or the post fails.
+     - pytest: ``tests/test_settling.py`` (a flat output, 3 LSB for 512 codes, one
+       short step, a step that does not return, the record's LSB 3 % and 8 % off).
+       ``settle`` bench at every corner: the record's LSB is 0.998 to 1.000 times
+       nominal (``signoff sim`` at each corner, outside CI, 2026-12-23).
+   * - S6
+     - With the clock stopped, d was 512 while rst_n was low, then unknown once it was
+       released, and the phase stayed unknown through later edges. A reset that spans
+       no falling edge reset nothing.
+     - breaks a defined output at power-up
+     - Reset is asserted asynchronously and released through two flops on the falling
+       edge, and d always comes from a register.
+     - ``logic`` bench's reset test (``rtl/tb/cenrad_ctrl_reset_tb.sv``) with the
+       clock stopped through and after reset, where any unknown output is a failure
+       (row ``logic_bench``).
+   * - S7
+     - The res_high_po array has no substrate tap ring (the nearest taps are 437 um
+       from its centre), the middle tap strips of the switch rows are unwired or reach
+       vss through about 12 kOhm of li, and outn's feedback link runs in metal4 over
+       rfn alone.
+     - latch-up and coupling risk; a systematic feedback mismatch
+     - A tap ring strapped to vss around the array, metal straps on the middle tap
+       strips, and rfn's link routed like rfp's.
+     - Open, not built (pending row ``core_tap_ring``). Once drawn: DRC and LVS of
+       ``signoff/cenrad_core.toml``, ``core_dnl`` on the R and C extraction, and a
+       core INL row of the project's own.
+   * - S8
+     - The rebuild from the linearity set sees only errors of bit-pair form. A 0.3 LSB
+       step at code 700 is reported at 768, and one at code 1000 vanishes, so only
+       the five check codes guard the other codes.
+     - margin risk on inl and dnl
+     - Stated in the README and in doc/verification.md. A test puts a single 0.3 LSB
+       step at every code in turn: the check codes catch it except at 193 to 255 and
+       641 to 767, where the rebuild moves it to 256 or 768 with its size kept.
+     - pytest: ``tests/test_rebuild.py`` (``test_check_codes_catch_a_step_off_the_pairs``
+       at codes 100, 300, 600 and 1000, ``test_steps_that_the_check_codes_do_not_see``,
+       and the listed miss ``test_check_codes_catch_a_step_at_code_700``, pending row
+       ``rebuild_pair_form``). ``rebuild_err`` on 30 samples in CI.
+   * - P1
+     - The planned NCO's SFDR depends only on the period of its codes: 67.19 dB at the
+       whole-circuit sine's word (5 x 2^16, a 256-code period), 63.9 dB at 62.5 kHz
+       (period 8), 76.3 dB at any 1024-code period. The 204 words in the band that are
+       multiples of 16384 fall under 78 dB, so 78 dB at every word could never pass.
+     - a row written as first planned could never pass
+     - 78 dB at every word with at most 12 trailing zero bits (a period of 4096 codes
+       or more). The datasheet gives the rounding limit of shorter periods.
+     - ``logic`` bench's ``codes_sfdr_db`` at five or more such words (row
+       ``logic_codes_sfdr``, 78 dB), in the next CI run. The datasheet's curve of the
+       codes' SFDR against frequency (``python3 -m cenrad.plots nco``).
+   * - P4
+     - Stopping at the next wrap never stops when fcw is 0 (d frozen at up to code 967,
+       about 0.45 V differential of DC on the electrode) and takes 2^24 clocks
+       (33.6 s) with fcw = 1.
+     - breaks a mode change
+     - Sine mode is left at the next mid-scale crossing of the sine, and at once when
+       fcw is 0.
+     - ``logic`` bench (``rtl/tb/cenrad_ctrl_tb.sv``): fcw 0 then mode low gives 512
+       within two clocks, and a slow word stops at its next crossing (row
+       ``logic_bench``).
+   * - P5
+     - The two-flop release adds two code clocks. Scripts that assume the old release
+       would read the func bench's code-0 slot at 512 (hundreds of LSB of error), and
+       the sine shifted by two slots reads 50.1 dB.
+     - breaks the function, agreement and sine rows
+     - The release latency is one constant (``RELEASE_SLOTS`` in ``cenrad/nco.py``),
+       from which the stimulus writer's ``RESET_SLOTS``, the func and sine posts and
+       the logic bench (``-DRELEASE_SLOTS``) take it. The agree bench drives its codes
+       from its own sources, with no reset to wait for.
+     - ``func`` bench at every corner (row ``function``) and ``sine`` bench at tt (row
+       ``function_sine``), in the next CI run; ``tests/test_stimulus.py``
+       (``test_reset_slots_follow_the_logic_release``).
