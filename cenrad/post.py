@@ -302,10 +302,11 @@ def sine_samples(folder):
     return settling.settled_samples(table["time"], table["vout"], len(played))[stimulus.RESET_SLOTS:]
 
 
-# The first change of code after the operating point carries a start-up transient
-# (about 80 LSB for 0.5 us at tt, 8.6 LSB of period average, where the rest of the
-# record's period errors stay within 3 LSB), with a tail into the next period. Those
-# two periods are kept out of the three-tap fit, and their error is not counted.
+# The first codes after reset can carry a start-up transient. With the first NCO the
+# change from 512 to 517 sent the output about 80 LSB high for 0.5 us at tt (8.6 LSB of
+# period average, where every later period stays within 3 LSB), with a tail into the
+# next period. Those two periods are kept out of the three-tap fit, and their error is
+# not counted.
 SINE_START_PERIODS = 2
 
 

@@ -150,7 +150,8 @@ line have their largest spur 104.7 dB under the fundamental (sfdr_error_db). The
 electrode sees more: the output averaged over each code period, less a fit to the code
 and the two codes before it, has its largest spur 61.6 dB under the fundamental (bin
 85, sfdr_period_error_db, printed and not judged; a run of the same tree at tt outside
-CI, 2026-12-23). That is the switches' glitch energy, which later work cuts. The run
+CI, 2026-12-23), and 63.4 dB (bin 95) with the interpolating NCO. That is the
+switches' glitch energy, which later work cuts. The run
 took 64 minutes of wall time on eight cores (doc/verification.md, "Run times").
 
 ![Spectrum of the settled sine samples](doc/plots/sine_tt.png)

@@ -244,27 +244,34 @@ charge that is not binary-weighted, and any nonlinear settling. sfdr_period_erro
 sets the record's fundamental against the largest bin of that remainder
 (period_error_spur_bin). It is printed and not judged.
 
-The first change of code after the operating point is a start-up transient. At tt the
-change from 512 to 517 sends the output about 80 LSB high for half a microsecond, 8.6
-LSB of period average, where every later period stays within 3 LSB, and its tail is
-still 0.04 LSB at the next edge. The first two NCO periods after reset are therefore
-left out of the fit and their remainder is set to zero, which keeps the record 256
-periods long for its transform. The post prints the count (period_fit_left_out).
+The first codes after reset can carry a start-up transient. With the first NCO (16-bit
+phase) the change from 512 to 517, the first after reset, sent the output about 80 LSB
+high for half a microsecond at tt, 8.6 LSB of period average where every later period
+stays within 3 LSB, and its tail was still 0.04 LSB at the next edge. The first two
+NCO periods after reset are therefore left out of the fit and their remainder is set
+to zero, which keeps the record 256 periods long for its transform. The post prints
+the count (period_fit_left_out).
 
-`signoff sim signoff/cenrad.toml sine --corner tt --out build/sim_sine` on commit
-9b34f03 with this post, drawn core extracted with capacitance only, 2026-12-23, took 19
-minutes of wall time with five to seven simulations on the machine:
+Two runs of `signoff sim signoff/cenrad.toml sine --corner tt` with this post, drawn
+core extracted with capacitance only, 2026-12-23. The first is commit 9b34f03 with the
+first NCO (19 minutes of wall time with five to seven simulations on the machine), the
+second the interpolating NCO of 24-bit phase at fcw 5 x 2^16 (5 cycles in 256 codes),
+a run on the logic's branch started at 03:43 UTC (the RTL of commit 51e831c, with the
+bench wiring that commit 1375e97 holds), whose sine.txt was read again with this post
+and the code lists of 1375e97:
 
-| figure | value |
-|---|---|
-| sfdr_db | 69.27 dB (the codes alone: 69.27 dB) |
-| sfdr_error_db | 104.7 dB, bin 1 |
-| sfdr_period_error_db | 61.61 dB, bin 85 (166 kHz) |
-| rms of the period remainder | 0.68 LSB |
+| figure | first NCO | interpolating NCO |
+|---|---|---|
+| sfdr_db | 69.27 dB | 68.65 dB |
+| sfdr_error_db | 104.7 dB, bin 1 | 105.1 dB, bin 1 |
+| sfdr_period_error_db | 61.61 dB, bin 85 (166 kHz) | 63.44 dB, bin 95 (186 kHz) |
+| rms of the period remainder | 0.68 LSB | 0.68 LSB |
+| leaving out 0, 1, 2, 3 or 4 periods | 60.15, 61.32, 61.61, 61.78, 61.80 dB | 63.67, 63.66, 63.44, 63.27, 63.45 dB |
 
-Leaving out zero to four periods gives 60.15, 61.32, 61.61, 61.78 and 61.80 dB, so the
-figure does not hang on the count once the first period is out. The spur at bin 85 is
-the glitch energy of the switches (architecture, Glitch energy).
+With the interpolating NCO the first code after reset is 512 itself and the first
+change (512 to 567) leaves -0.18 LSB in its period, so no start-up transient shows, and
+the count moves the figure by 0.4 dB at most. Both spurs are the glitch energy of the
+switches (architecture, Glitch energy), which lands in other bins for other codes.
 
 The tests (tests/test_period.py, tests/test_sine_post.py) build sine.txt files with a
 known answer, each worked out in the test with a plain DFT and a line fitted in closed
