@@ -4,8 +4,10 @@ CONFIG := signoff/cenrad.toml
 
 .PHONY: check test stimulus stimulus-check signoff sine bench inl-full layout layout-plot datasheet plots rtl logic flow model-mc
 
-# what CI runs
-check: stimulus-check test layout rtl signoff
+# What CI runs. The tests take one core for about a minute, so they run beside the
+# sign-off rather than ahead of it.
+check: stimulus-check layout rtl
+	@$(MAKE) --no-print-directory -j 2 test signoff
 
 # the drawn core, from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -60,13 +62,14 @@ stimulus-check:
 	$(PYTHON) -m cenrad.startup --check
 
 # Every configuration in signoff/, whole and side by side, with the cores shared out so
-# that no more simulations run than there are cores (two runs of eight each would put
-# sixteen on eight cores). The core's run (SIGNOFF_CORE_JOBS) is mostly serial (DRC,
-# LVS, extraction) and then a few benches; the whole circuit takes the rest. Each
-# run's output is printed once it ends.
+# that no more simulations run than there are cores (two runs of eight each put sixteen
+# on eight cores and took an inl sample from 4 to 10 minutes). The core's run
+# (SIGNOFF_CORE_JOBS) is mostly serial (DRC, LVS, extraction) and then one short bench
+# on 30 samples, so on one core it still ends in the first half of the whole circuit's
+# run, which takes the rest. Each run's output is printed once it ends.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
-SIGNOFF_CORE_JOBS ?= 2
+SIGNOFF_CORE_JOBS ?= 1
 signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
