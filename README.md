@@ -186,7 +186,7 @@ and OpenROAD, and the stock OpenROAD flow under $FLOW_HOME.
 | command | what it does |
 |---|---|
 | `make sine` | the main job: cenrad_ctrl's NCO plays a -1 dBFS sine of 5 cycles in 256 codes through the whole DAC at tt, and its SFDR is printed (about 13 minutes on one core) |
-| `make check` | the tests: the stale checks of the generated files, pytest, `make layout`, `make rtl`, then `signoff run` on every configuration in signoff/ (what CI runs) |
+| `make check` | the tests: the stale checks of the generated files, `make layout`, `make rtl`, then pytest beside `signoff run` on every configuration in signoff/ (what CI runs) |
 | `make layout` | draws the core in Magic into build/layout/cenrad_core.gds (a few seconds) |
 | `make rtl` | compiles cenrad_ctrl for d_cosim into build/rtl/cenrad_ctrl.vvp |
 | `make logic`, `make flow` | the logic's Icarus benches, and the stock OpenROAD flow on it (about 6 minutes), as signoff runs them |
@@ -203,6 +203,6 @@ ranges (cenrad_crossings.toml), the drops bench on 30 samples at the extreme cor
 (cenrad_mismatch.toml), and the false operating point, full-scale steps and supply dips
 (cenrad_recorded.toml). They run with `signoff sim`.
 
-Python 3.11 or later (for tomllib) with numpy, and pytest for the tests, are needed (`pip install
+Python 3.11 or later (for tomllib) with numpy and scipy, and pytest for the tests, are needed (`pip install
 ".[test]"`); the plots also need matplotlib. The generated files are written by `make
 stimulus` and committed, and `make check` fails when they are stale.

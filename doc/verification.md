@@ -3,8 +3,8 @@
 ## What CI runs
 
 `.ci/run` installs what the checks use and runs `make check`: the stale checks of the
-generated code lists, the pytest suite, `make layout` (the core drawn in Magic), then
-`signoff run` on every configuration in signoff/. `signoff/cenrad.toml` (kind models)
+generated code lists, `make layout` (the core drawn in Magic) and `make rtl`, then the
+pytest suite beside `signoff run` on every configuration in signoff/. `signoff/cenrad.toml` (kind models)
 holds the whole circuit, with the drawn core extracted with capacitance only, and
 `signoff/cenrad_core.toml` (kind analog) holds the drawn core alone: DRC, LVS, the R and
 C extraction, the core bench and the planted layout fault (doc/core_layout.md). signoff
@@ -715,6 +715,48 @@ sine at tt, the longest single bench at 12.6 minutes on one core (19:15 to 19:28
 while the other cores stood idle, and the planted fault in 78 s.
 
 That is over the 30-minute aim, and it is listed in signoff/pending as inl_ci_time.
+
+### Where the time goes
+
+signoff runs a configuration's rows in the order they stand, the locked file's first,
+each row's corners and samples in turn, and makes a run that two rows share once. With
+`-j N` it keeps N runs going, first come first served. The planted faults come last,
+side by side, each with N divided by the number of faults of cores. In
+signoff/cenrad.toml the inl bench's 30 samples therefore go first, the sine at tt (the
+longest single run) only after the model bench's 30 samples, and the rows of the
+project's own last. A bench's runs take, on one core (2026-12-23, `signoff sim
+signoff/cenrad.toml BENCH --corner C`, five to twelve simulations on the machine, so
+about a quarter longer than in a quiet CI run):
+
+| bench | one run | runs in CI | CPU minutes |
+|---|---|---|---|
+| inl | 224 to 290 s (the CI run of 6a9450d) | 30 samples | about 135 |
+| model | about 105 s at tt, 60 to 90 s at the extremes | 30 samples and the three corners | about 58 |
+| agree | 3 to 4 minutes nominal, about 5 on a sample | three corners and 10 samples | about 60 |
+| func | 461 s at tt | three corners | about 22 |
+| loop | 381 s at tt | three corners | about 15 |
+| sine | 19 minutes at tt (12.6 in the CI run of 0672e88) | tt | 15 |
+| startup | 132 s at tt | three corners | 7 |
+| settle | 122, 92 and 101 s | three corners | 5 |
+| drops | 103 s at tt | three corners | 5 |
+| noise | 52 s at tt | three corners | 3 |
+| logic and flow | about 1 and 6 minutes | once | 7 |
+
+That is about 330 CPU-minutes for the whole circuit's rows, against about 27 for the
+core's configuration. The faults add the crossed servo sense (startup at three corners),
+the logic's table slip and leg 5's open strip, which now fails the nominal model row at
+the three corners instead of rerunning the 30 samples of the sfdr row (it took 21
+minutes two at a time in the CI run of 6a9450d).
+
+With the cores split six and two the core's configuration ended in the first quarter of
+the run, after which two of the eight cores stood idle. `make signoff` now gives the
+whole circuit seven cores and the core's configuration one, which it still finishes in
+about 28 minutes. The tests run beside the sign-off rather than ahead of it. Run first
+come first served on seven cores, with the durations above scaled to a quiet machine,
+the whole circuit's rows end after about 40 minutes (the sine from about 25 to 37
+minutes, and the agree bench's 10 samples, which come last, after it) and its faults
+take about 4 more, so CI should take about 44 minutes where the split of six would
+take about 50. No bench, record, step limit or tolerance was changed for this.
 The earlier CI runs of commit 119af20 (78 minutes, two runs of eight simulations one
 after the other) and of commit c9b3c9d (88 minutes, both configurations side by side
 with eight simulations each, sixteen on eight cores) put 9 to 11 minutes on an inl
