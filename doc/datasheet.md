@@ -66,7 +66,10 @@ low).
 Each row is one row of the sign-off. A row judged at the three corners gives its least
 and greatest value over them in min and max and the tt value in typ. A row judged on 30
 fixed-seed mismatch samples runs at tt alone, and gives the least, median and greatest
-of the 30. The source column says what was simulated. In the whole circuit every block
+of the 30. The source column says what was simulated, and the run column names the
+configuration whose sign-off run gave the figure (the lines under the table give each
+run's commit and date). The agreement rows set the model against the netlist that their
+run simulated. In the whole circuit every block
 is a schematic with junction areas and estimated wire loads, except the drawn core,
 which is extracted with capacitance only. The core's own rows use its extraction with
 wire resistance. The status is signoff's own for that row.
