@@ -103,3 +103,10 @@ def period_error_spur_bin(averages, codes, first, skip, cycles):
     """Bin of the error's largest spur, for reports."""
     _, power = period_error_spectrum(averages, codes, first, skip, cycles)
     return int(np.argmax(power))
+
+
+
+def period_error_rms(averages, codes, first, skip):
+    """rms of the averages less the three-tap fit, over the periods that the fit saw."""
+    error = period_error(averages, codes, first, skip)[skip:]
+    return float(np.sqrt(np.mean(error ** 2)))

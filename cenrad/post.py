@@ -327,6 +327,7 @@ def sine(folder):
         "error_spur_bin": spectrum.error_spur_bin(samples, codes, cycles),
         "sfdr_period_error_db": period.period_error_sfdr_db(averages, played, first, SINE_START_PERIODS, cycles),
         "period_error_spur_bin": period.period_error_spur_bin(averages, played, first, SINE_START_PERIODS, cycles),
+        "glitch_rms_lsb": period.period_error_rms(averages, played, first, SINE_START_PERIODS) / settling.LSB_V,
         "period_fit_left_out": SINE_START_PERIODS,
     }
 

@@ -123,3 +123,18 @@ def test_wrong_counts_fail():
         period.period_error(clean, CODES[LEAD - 1:], 1, 0)
     with pytest.raises(spectrum.SpectrumError, match="leave"):
         period.period_error(clean, CODES, LEAD, N)
+
+
+
+@pytest.mark.parametrize("scale", [1.0, 2e-3])
+def test_rms_of_one_glitch(scale):
+    # 2 LSB of area in one period of 256, in the record's own units
+    time, value = settling_record(CODES, 100e-9, {LEAD + 100: 2.0})
+    averages = period.period_averages(time, scale * value, starts(len(CODES)), PERIOD)
+    assert period.period_error_rms(averages, CODES, LEAD, 0) == pytest.approx(scale * 2.0 / np.sqrt(N), rel=0.03)
+
+
+def test_rms_leaves_out_the_start():
+    time, value = settling_record(CODES, 100e-9, {LEAD: 40.0, LEAD + 150: 2.0})
+    averages = period.period_averages(time, value, starts(len(CODES)), PERIOD)
+    assert period.period_error_rms(averages, CODES, LEAD, 2) == pytest.approx(2.0 / np.sqrt(N - 2), rel=0.03)

@@ -73,6 +73,7 @@ def test_ideal_output_through_the_post(tmp_path, capsys):
     # a step on the 5 ns grid puts 2.5 ns of the next code into each period
     assert figures["sfdr_period_error_db"] > 110
     assert figures["period_fit_left_out"] == post.SINE_START_PERIODS
+    assert figures["glitch_rms_lsb"] < 0.01
 
 
 @pytest.mark.parametrize("size", [0.5, 1.0])
@@ -87,6 +88,12 @@ def test_single_code_step_of_known_size(tmp_path, capsys, size):
     assert figures["sfdr_error_db"] == pytest.approx(expected, abs=0.05)
     # the three-tap fit has two more columns than the line, and takes a little more out
     assert figures["sfdr_period_error_db"] == pytest.approx(expected, abs=1.0)
+    # the step less its own line, with the periods that the fit leaves out
+    counted = np.array(PLAYED[FIRST + post.SINE_START_PERIODS:], dtype=float)
+    step = size * (counted >= 700)
+    slope = np.sum((counted - counted.mean()) * (step - step.mean())) / np.sum((counted - counted.mean()) ** 2)
+    left = step - step.mean() - slope * (counted - counted.mean())
+    assert figures["glitch_rms_lsb"] == pytest.approx(np.sqrt(np.mean(left ** 2)), rel=0.05)
 
 
 def test_doubled_lsb(tmp_path, capsys):

@@ -18,7 +18,7 @@ runs each bench at tt, slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_h
 | loop | benches/loop.sp | pm_n_deg, pm_p_deg, pm_servo_deg, pm_rep_n_deg, pm_rep_p_deg (the tail replica loops), pm_deg | phase_margin |
 | noise | benches/noise.sp | vn_uvrms | noise |
 | func | benches/func.sp | err_lsb, p_mw | function, power |
-| sine | benches/sine.sp | sfdr_db, and sfdr_error_db and sfdr_period_error_db (the circuit's own error in the settled samples and in the period averages, not judged) | function_sine |
+| sine | benches/sine.sp | sfdr_db, and sfdr_error_db, sfdr_period_error_db and glitch_rms_lsb (the circuit's own error in the settled samples and in the period averages, not judged) | function_sine |
 | inl | benches/inl.sp | inl_lsb, dnl_lsb, vg_residual_uv, rebuild_err_lsb, hold_change_lsb | inl, dnl, inl_stretch (30 samples at tt); rebuild_err (within 0.05 LSB) and inl_settled (within 0.02 LSB), the project's own, 30 samples at tt |
 | drops | benches/drops.sp | I Ron of every leg and the dummy, and its spread on each side, in uV; vgp - vgn at codes 0 and 1023; the four bias pins of cenrad_bias and their margins over the mirrors' compliance | drop_spread_p, drop_spread_n (the project's own, design review R5); bias_margin_amp_p, bias_margin_amp_n, bias_margin_servo, bias_margin_drv (the project's own, at least 0.2 V) |
 | core (signoff/cenrad_core.toml) | benches/core.sp | dnl_lsb, inl_lsb, rebuild_err_lsb of the drawn core alone, both virtual grounds held | core_dnl (30 samples at tt); core_rebuild (the project's own, within 0.02 LSB) |
@@ -242,7 +242,8 @@ in the code and the one before it, and a charge in proportion to the change of c
 acts as a delay, so the fit takes both out. What is left is the part of each change's
 charge that is not binary-weighted, and any nonlinear settling. sfdr_period_error_db
 sets the record's fundamental against the largest bin of that remainder
-(period_error_spur_bin). It is printed and not judged.
+(period_error_spur_bin), and glitch_rms_lsb is its rms in nominal LSB over the periods
+that the fit saw. Both are printed and not judged.
 
 The first codes after reset can carry a start-up transient. With the first NCO (16-bit
 phase) the change from 512 to 517, the first after reset, sent the output about 80 LSB
@@ -265,7 +266,7 @@ and the code lists of 1375e97:
 | sfdr_db | 69.27 dB | 68.65 dB |
 | sfdr_error_db | 104.7 dB, bin 1 | 105.1 dB, bin 1 |
 | sfdr_period_error_db | 61.61 dB, bin 85 (166 kHz) | 63.44 dB, bin 95 (186 kHz) |
-| rms of the period remainder | 0.68 LSB | 0.68 LSB |
+| glitch_rms_lsb, the remainder's rms | 0.684 LSB | 0.680 LSB |
 | leaving out 0, 1, 2, 3 or 4 periods | 60.15, 61.32, 61.61, 61.78, 61.80 dB | 63.67, 63.66, 63.44, 63.27, 63.45 dB |
 
 With the interpolating NCO the first code after reset is 512 itself and the first
