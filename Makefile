@@ -62,8 +62,8 @@ stimulus-check:
 	$(PYTHON) -m cenrad.startup --check
 
 # Every configuration in signoff/, whole and side by side, with the cores shared out so
-# that no more simulations run than there are cores (two runs of eight each put sixteen
-# on eight cores and took an inl sample from 4 to 10 minutes). The core's run
+# that no more simulations run than there are cores (two runs of eight each, sixteen on
+# eight cores, put 9 to 11 minutes on an inl sample where about 4 is usual). The core's run
 # (SIGNOFF_CORE_JOBS) is mostly serial (DRC, LVS, extraction) and then one short bench
 # on 30 samples, so on one core it still ends in the first half of the whole circuit's
 # run, which takes the rest. Each run's output is printed once it ends.
