@@ -63,6 +63,12 @@ TITLES = {
     "inl_settled": "Output change over a code's last 10 us",
     "core_dnl": "Core alone, differential nonlinearity",
     "core_rebuild": "Core alone, rebuild error at the check codes",
+    "logic_codes_sfdr": "SFDR of the logic's own codes, worst word",
+    "logic_slew": "Logic slew violations",
+    "logic_cap": "Logic capacitance violations",
+    "sfdr_total": "SFDR, 10.13 kHz sine at -1 dBFS (83 cycles in 4096 codes)",
+    "sfdr_corners": "SFDR, 10.13 kHz sine at -1 dBFS, nominal",
+    "agree_line": "Model against transistors, each on its own endpoint line",
 }
 
 

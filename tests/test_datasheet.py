@@ -247,7 +247,7 @@ def test_command_bench_it_does_not_know_names_itself(cases, tmp_path):
     assert glitch[9] == "fail"
 
 
-@pytest.mark.parametrize("name", ["codes_sfdr", "agree_line", "sine_period", "model_sfdr_corners"])
+@pytest.mark.parametrize("name", ["codes_sfdr", "agree_samples", "sine_period", "model_sfdr_corners"])
 def test_new_row_with_no_figure_fails(cases, tmp_path, name):
     text = (cases / "datasheet_new_values.csv").read_text().splitlines()
     (tmp_path / "values.csv").write_text("\n".join(line for line in text if not line.startswith(f"{name},")) + "\n")

@@ -78,7 +78,7 @@ unit = "dB"
 about = "SFDR of the model, nominal at every corner"
 
 [[spec]]
-name = "agree_line"
+name = "agree_samples"
 figure = "agree.err_line_lsb"
 max = 0.05
 samples = 3
