@@ -178,9 +178,9 @@ will make it.
      - A 24-bit phase, linear interpolation in the 64-entry quarter table and one
        rounding to 10 bits. Every spectral bench plays a number of cycles coprime with
        its record.
-     - ``logic`` bench: the SFDR of the RTL's own codes at five or more words from
-       100 Hz to 100 kHz (``codes_sfdr_db``), held at 78 dB by the project's row
-       ``logic_codes_sfdr``. ``model`` bench at 83 cycles in 4096 (rows
+     - ``logic`` bench: the SFDR of 2^16 codes dumped from the RTL in Icarus, worst
+       of six words from 100 Hz to 98 kHz (``codes_sfdr_db``), held at 78 dB by the
+       project's row ``logic_codes_sfdr``. ``model`` bench at 83 cycles in 4096 (rows
        ``sfdr_total`` and ``sfdr_corners``). Figures come with the next CI run.
    * - S2
      - The sfdr rows measured the codes' rounding. The worst of 30 samples read
@@ -271,7 +271,7 @@ will make it.
      - a row written as first planned could never pass
      - 78 dB at every word with at most 12 trailing zero bits (a period of 4096 codes
        or more). The datasheet gives the rounding limit of shorter periods.
-     - ``logic`` bench's ``codes_sfdr_db`` at five or more such words (row
+     - ``logic`` bench's ``codes_sfdr_db`` at six such words (row
        ``logic_codes_sfdr``, 78 dB), in the next CI run. The datasheet's curve of the
        codes' SFDR against frequency (``python3 -m cenrad.plots nco``).
    * - P4
