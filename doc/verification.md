@@ -716,13 +716,19 @@ sine at tt, the longest single bench at 12.6 minutes on one core (19:15 to 19:28
 while the other cores stood idle, and the planted fault in 78 s.
 
 That is over the 30-minute aim, and it is listed in signoff/pending as inl_ci_time.
+The earlier CI runs of commit 119af20 (78 minutes, two runs of eight simulations one
+after the other) and of commit c9b3c9d (88 minutes, both configurations side by side
+with eight simulations each, sixteen on eight cores) put 9 to 11 minutes on an inl
+sample, where a sample now takes about 4 minutes. A sine bench with a 200 ns step limit
+in place of 50 ns took 11 minutes and gave the same sfdr_db (67.25 dB), but its
+sfdr_error_db fell from 118.0 to 90.6 dB, so the step limit stays at 50 ns.
 
 ### Where the time goes
 
 signoff runs a configuration's rows in the order they stand, the locked file's first,
 each row's corners and samples in turn, and makes a run that two rows share once. With
 `-j N` it keeps N runs going, first come first served. The planted faults come last,
-side by side, each with N divided by the number of faults of cores. In
+side by side, each with its share of the N cores (N divided by the number of faults). In
 signoff/cenrad.toml the inl bench's 30 samples therefore go first, the sine at tt (the
 longest single run) only after the model bench's 30 samples, and the rows of the
 project's own last. A bench's runs take, on one core (2026-12-23, `signoff sim
@@ -756,14 +762,9 @@ about 28 minutes. The tests run beside the sign-off rather than ahead of it. Run
 come first served on seven cores, with the durations above scaled to a quiet machine,
 the whole circuit's rows end after about 40 minutes (the sine from about 25 to 37
 minutes, and the agree bench's 10 samples, which come last, after it) and its faults
-take about 4 more, so CI should take about 44 minutes where the split of six would
-take about 50. No bench, record, step limit or tolerance was changed for this.
-The earlier CI runs of commit 119af20 (78 minutes, two runs of eight simulations one
-after the other) and of commit c9b3c9d (88 minutes, both configurations side by side
-with eight simulations each, sixteen on eight cores) put 9 to 11 minutes on an inl
-sample, where a sample now takes about 4 minutes. A sine bench with a 200 ns step limit
-in place of 50 ns took 11 minutes and gave the same sfdr_db (67.25 dB), but its
-sfdr_error_db fell from 118.0 to 90.6 dB, so the step limit stays at 50 ns.
+take about 5 more (each fault's run extracts the core again before its benches), so
+CI should take about 45 minutes where the split of six would take about 51. No bench,
+record, step limit or tolerance was changed for this.
 
 The run of commit a04835c on 2026-12-21, before the core was drawn and before the inl,
 startup and core benches, took 411 s of wall time, with the sine at 374 s.
