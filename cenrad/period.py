@@ -105,7 +105,6 @@ def period_error_spur_bin(averages, codes, first, skip, cycles):
     return int(np.argmax(power))
 
 
-
 def period_error_rms(averages, codes, first, skip):
     """rms of the averages less the three-tap fit, over the periods that the fit saw."""
     error = period_error(averages, codes, first, skip)[skip:]
