@@ -114,6 +114,14 @@ The project's own rows in the same CI run:
 | bias margins, least of the four pins (ibdrv) | 0.2 V | 0.594 | 0.394 | 0.788 |
 | core_rebuild (drawn core) | 0.02 LSB | 0.0021 to 0.0026 over the three corners | | |
 
+The inl rows rest on the rebuild, which sees only errors of bit-pair form. A step that
+starts between two codes of the linearity set is rebuilt at the next code of the set
+above it, so only the five check codes guard the other codes. They catch a single 0.3
+LSB step at most codes (at code 1000, for example, code 1023 as played sits 0.3 LSB off
+the rebuild), but not one that starts at 193 to 255 or at 641 to 767: such a step is
+rebuilt at 256 or 768 with its size kept, and no check code moves (pending row
+rebuild_pair_form, doc/verification.md "Linearity set").
+
 The error model beside the transistors, over the same 30 samples at tt (the model's
 figures are printed by the model bench of each sample, those of the transistors by the
 inl, settle and noise benches):
@@ -140,7 +148,12 @@ failed logic_bench (1398 failures). `signoff run signoff/cenrad_core.toml` found
 LVS clean, and its planted fault (the MSB leg's riser at minimum width) failed core_dnl (0.707 LSB).
 The sine plays cenrad_ctrl's codes, which alone give 69.27 dB, so the row's figure is
 the rounding of the codes. The settled samples less the ideal codes on a least-squares
-line have their largest spur 104.7 dB under the fundamental (sfdr_error_db). The run
+line have their largest spur 104.7 dB under the fundamental (sfdr_error_db). The
+electrode sees more: the output averaged over each code period, less a fit to the code
+and the two codes before it, has its largest spur 61.6 dB under the fundamental (bin
+85, sfdr_period_error_db, printed and not judged; a run of the same tree at tt outside
+CI, 2026-12-23), and 63.4 dB (bin 95) with the interpolating NCO. That is the
+switches' glitch energy, which later work cuts. The run
 took 64 minutes of wall time on eight cores (doc/verification.md, "Run times").
 
 ![Spectrum of the settled sine samples](doc/plots/sine_tt.png)
@@ -175,7 +188,7 @@ and OpenROAD, and the stock OpenROAD flow under $FLOW_HOME.
 | command | what it does |
 |---|---|
 | `make sine` | the main job: cenrad_ctrl's NCO plays a -1 dBFS sine of 5 cycles in 256 codes through the whole DAC at tt, and its SFDR is printed (about 13 minutes on one core) |
-| `make check` | the tests: the stale checks of the generated files, pytest, `make layout`, `make rtl`, then `signoff run` on every configuration in signoff/ (what CI runs) |
+| `make check` | the tests: the stale checks of the generated files, `make layout`, `make rtl`, then pytest beside `signoff run` on every configuration in signoff/ (what CI runs) |
 | `make layout` | draws the core in Magic into build/layout/cenrad_core.gds (a few seconds) |
 | `make rtl` | compiles cenrad_ctrl for d_cosim into build/rtl/cenrad_ctrl.vvp |
 | `make logic`, `make flow` | the logic's Icarus benches with the SFDR of its codes (about 15 s), and the stock OpenROAD flow on it (about 13 minutes), as signoff runs them |
@@ -192,6 +205,6 @@ ranges (cenrad_crossings.toml), the drops bench on 30 samples at the extreme cor
 (cenrad_mismatch.toml), and the false operating point, full-scale steps and supply dips
 (cenrad_recorded.toml). They run with `signoff sim`.
 
-Python 3.11 or later (for tomllib) with numpy, and pytest for the tests, are needed (`pip install
+Python 3.11 or later (for tomllib) with numpy and scipy, and pytest for the tests, are needed (`pip install
 ".[test]"`); the plots also need matplotlib. The generated files are written by `make
 stimulus` and committed, and `make check` fails when they are stale.

@@ -3,8 +3,8 @@
 ## What CI runs
 
 `.ci/run` installs what the checks use and runs `make check`: the stale checks of the
-generated code lists, the pytest suite, `make layout` (the core drawn in Magic), then
-`signoff run` on every configuration in signoff/. `signoff/cenrad.toml` (kind models)
+generated code lists, `make layout` (the core drawn in Magic) and `make rtl`, then the
+pytest suite beside `signoff run` on every configuration in signoff/. `signoff/cenrad.toml` (kind models)
 holds the whole circuit, with the drawn core extracted with capacitance only, and
 `signoff/cenrad_core.toml` (kind analog) holds the drawn core alone: DRC, LVS, the R and
 C extraction, the core bench and the planted layout fault (doc/core_layout.md). signoff
@@ -18,7 +18,7 @@ runs each bench at tt, slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_h
 | loop | benches/loop.sp | pm_n_deg, pm_p_deg, pm_servo_deg, pm_rep_n_deg, pm_rep_p_deg (the tail replica loops), pm_deg | phase_margin |
 | noise | benches/noise.sp | vn_uvrms | noise |
 | func | benches/func.sp | err_lsb, p_mw | function, power |
-| sine | benches/sine.sp | sfdr_db, and sfdr_error_db (the circuit's own error, not judged) | function_sine |
+| sine | benches/sine.sp | sfdr_db, and sfdr_error_db, sfdr_period_error_db and glitch_rms_lsb (the circuit's own error in the settled samples and in the period averages, not judged) | function_sine |
 | inl | benches/inl.sp | inl_lsb, dnl_lsb, vg_residual_uv, rebuild_err_lsb, hold_change_lsb | inl, dnl, inl_stretch (30 samples at tt); rebuild_err (within 0.05 LSB) and inl_settled (within 0.02 LSB), the project's own, 30 samples at tt |
 | drops | benches/drops.sp | I Ron of every leg and the dummy, and its spread on each side, in uV; vgp - vgn at codes 0 and 1023; the four bias pins of cenrad_bias and their margins over the mirrors' compliance | drop_spread_p, drop_spread_n (the project's own, design review R5); bias_margin_amp_p, bias_margin_amp_n, bias_margin_servo, bias_margin_drv (the project's own, at least 0.2 V) |
 | core (signoff/cenrad_core.toml) | benches/core.sp | dnl_lsb, inl_lsb, rebuild_err_lsb of the drawn core alone, both virtual grounds held | core_dnl (30 samples at tt); core_rebuild (the project's own, within 0.02 LSB) |
@@ -34,6 +34,15 @@ passes the new code at the falling edge, and each code is sampled 10 ns before t
 falling edge. In the func and sine benches cenrad_ctrl drives the data lines (see
 "Logic" below). The inl bench is the exception: it holds the clock low, so the latches
 pass the data lines straight through, and holds each code for 30 us (see below).
+
+The settle post checks every step's size before it times the step. The record's own
+LSB, the slope of a line through the settled samples against the codes, must lie
+within 5 % of the nominal 0.977 mV, and each step, from the settled sample before it
+to the one that ends its hold, within 5 % of its change of code times that LSB.
+Otherwise the post fails, so a flat output or a step of a few LSB cannot settle at once.
+On the extracted core the record's LSB is 0.9992, 0.9982 and 1.0003 times nominal at
+tt, slow_cold and fast_hot (`signoff sim signoff/cenrad.toml settle --corner C`,
+2026-12-23, 1.116, 1.101 and 0.999 us as before).
 
 The startup bench starts every node at 0 V and ramps the supply, vref, vcm and the bias
 current up in 10 us. The clock rests low (code 0 on the ladder) so that ngspice can take
@@ -114,6 +123,17 @@ virtual grounds an ideal ladder has 0.193 LSB of INL and 0.068 LSB of DNL, singl
 alone predict 0.388 and 0.524, and the pairs rebuild every code within 1e-4 LSB. An
 offset of vgp - vgn that follows the output (20 uV plus 30 uV per volt) is taken out
 within 1e-4 LSB, where ignoring it errs by more than 0.05 LSB.
+
+The rebuild sees only errors of bit-pair form, and only the five check codes guard the
+other codes. A step that starts between two codes of the set is rebuilt at the next
+code of the set above it, where the quadratic form first sees it. The tests put a single
+0.3 LSB step on an ideal ladder at each code in turn. At 193 to 255 and at 641 to 767
+it is rebuilt at 256 or 768 with its size kept, and no check code moves, so
+rebuild_err stays at 0 and the rebuilt DNL names the wrong code (at 256, 512 and 768
+the rebuild is exact). Everywhere else at least one check code is off by 0.3 LSB or
+more and the 0.05 LSB row fails. For example a step at code 1000 vanishes from the
+rebuild, and code 1023 as played sits 0.3 LSB off it. The step at code 700 stays in the
+tests as a listed miss (pending row rebuild_pair_form).
 
 ### Runs of the set
 
@@ -209,6 +229,59 @@ tree as the set runs, 2026-12-22, gave sfdr_db = 67.18 and sfdr_error_db = 115.5
 second harmonic) in 1560 s of CPU and 1611 s of wall time on the loaded machine.
 That run played the old code list. The sine bench now plays the codes of cenrad_ctrl's
 NCO, which alone give 69.27 dB (see "Logic" below).
+
+### What the electrode sees
+
+The settled samples are read 10 ns before each code gives way, so they miss the glitch
+of every change, while the electrode sees the whole waveform. The sine post therefore
+also averages the output (sine.txt holds every time point) over each code's period,
+from the falling edge that puts the code on the ladder to the next one, and fits the
+averages by least squares to the code, the two codes before it and a constant
+(cenrad/period.py). First-order settling gives a period average that is exactly linear
+in the code and the one before it, and a charge in proportion to the change of code
+acts as a delay, so the fit takes both out. What is left is the part of each change's
+charge that is not binary-weighted, and any nonlinear settling. sfdr_period_error_db
+sets the record's fundamental against the largest bin of that remainder
+(period_error_spur_bin), and glitch_rms_lsb is its rms in nominal LSB over the periods
+that the fit saw. Both are printed and not judged.
+
+The first codes after reset can carry a start-up transient. With the first NCO (16-bit
+phase) the change from 512 to 517, the first after reset, sent the output about 80 LSB
+high for half a microsecond at tt, 8.6 LSB of period average where every later period
+stays within 3 LSB, and its tail was still 0.04 LSB at the next edge. The first two
+NCO periods after reset are therefore left out of the fit and their remainder is set
+to zero, which keeps the record 256 periods long for its transform. The post prints
+the count (period_fit_left_out).
+
+Two runs of `signoff sim signoff/cenrad.toml sine --corner tt` with this post, drawn
+core extracted with capacitance only, 2026-12-23. The first is commit 9b34f03 with the
+first NCO (19 minutes of wall time with five to seven simulations on the machine), the
+second the interpolating NCO of 24-bit phase at fcw 5 x 2^16 (5 cycles in 256 codes),
+a run on the logic's branch started at 03:43 UTC (the RTL of commit 51e831c, with the
+bench wiring that commit 1375e97 holds), whose sine.txt was read again with this post
+and the code lists of 1375e97:
+
+| figure | first NCO | interpolating NCO |
+|---|---|---|
+| sfdr_db | 69.27 dB | 68.65 dB |
+| sfdr_error_db | 104.7 dB, bin 1 | 105.1 dB, bin 1 |
+| sfdr_period_error_db | 61.61 dB, bin 85 (166 kHz) | 63.44 dB, bin 95 (186 kHz) |
+| glitch_rms_lsb, the remainder's rms | 0.684 LSB | 0.680 LSB |
+| leaving out 0, 1, 2, 3 or 4 periods | 60.15, 61.32, 61.61, 61.78, 61.80 dB | 63.67, 63.66, 63.44, 63.27, 63.45 dB |
+
+With the interpolating NCO the first code after reset is 512 itself and the first
+change (512 to 567) leaves -0.18 LSB in its period, so no start-up transient shows, and
+the count moves the figure by 0.4 dB at most. Both spurs are the glitch energy of the
+switches (architecture, Glitch energy), which lands in other bins for other codes.
+
+The tests (tests/test_period.py, tests/test_sine_post.py) build sine.txt files with a
+known answer, each worked out in the test with a plain DFT and a line fitted in closed
+form: first-order settling with two time constants (nothing left), one period with 0.5
+or 2 LSB of extra area, a glitch on bit 0's changes against one in proportion to the
+change, a single-code step of 0.5 and 1 LSB at code 700 (71.7 and 65.7 dB, so a factor
+of 2 shows), a doubled LSB, reversed bit order, 1 LSB of wander in bin 2 (below the
+fundamental), and a table that is missing, cut short, cut inside a line or garbled,
+which must fail.
 
 ## Start-up, stability and bias
 
@@ -679,6 +752,49 @@ with eight simulations each, sixteen on eight cores) put 9 to 11 minutes on an i
 sample, where a sample now takes about 4 minutes. A sine bench with a 200 ns step limit
 in place of 50 ns took 11 minutes and gave the same sfdr_db (67.25 dB), but its
 sfdr_error_db fell from 118.0 to 90.6 dB, so the step limit stays at 50 ns.
+
+### Where the time goes
+
+signoff runs a configuration's rows in the order they stand, the locked file's first,
+each row's corners and samples in turn, and makes a run that two rows share once. With
+`-j N` it keeps N runs going, first come first served. The planted faults come last,
+side by side, each with its share of the N cores (N divided by the number of faults). In
+signoff/cenrad.toml the inl bench's 30 samples therefore go first, the sine at tt (the
+longest single run) only after the model bench's 30 samples, and the rows of the
+project's own last. A bench's runs take, on one core (2026-12-23, `signoff sim
+signoff/cenrad.toml BENCH --corner C`, five to twelve simulations on the machine, so
+about a quarter longer than in a quiet CI run):
+
+| bench | one run | runs in CI | CPU minutes |
+|---|---|---|---|
+| inl | 224 to 290 s (the CI run of 6a9450d) | 30 samples | about 135 |
+| model | about 105 s at tt, 60 to 90 s at the extremes | 30 samples and the three corners | about 58 |
+| agree | 3 to 4 minutes nominal, about 5 on a sample | three corners and 10 samples | about 60 |
+| func | 461 s at tt | three corners | about 22 |
+| loop | 381 s at tt | three corners | about 15 |
+| sine | 19 minutes at tt (12.6 in the CI run of 0672e88) | tt | 15 |
+| startup | 132 s at tt | three corners | 7 |
+| settle | 122, 92 and 101 s | three corners | 5 |
+| drops | 103 s at tt | three corners | 5 |
+| noise | 52 s at tt | three corners | 3 |
+| logic and flow | about 1 and 6 minutes | once | 7 |
+
+That is about 330 CPU-minutes for the whole circuit's rows, against about 27 for the
+core's configuration. The faults add the crossed servo sense (startup at three corners),
+the logic's table slip and leg 5's open strip, which now fails the nominal model row at
+the three corners instead of rerunning the 30 samples of the sfdr row (it took 21
+minutes two at a time in the CI run of 6a9450d).
+
+With the cores split six and two the core's configuration ended in the first quarter of
+the run, after which two of the eight cores stood idle. `make signoff` now gives the
+whole circuit seven cores and the core's configuration one, which it still finishes in
+about 28 minutes. The tests run beside the sign-off rather than ahead of it. Run first
+come first served on seven cores, with the durations above scaled to a quiet machine,
+the whole circuit's rows end after about 40 minutes (the sine from about 25 to 37
+minutes, and the agree bench's 10 samples, which come last, after it) and its faults
+take about 5 more (each fault's run extracts the core again before its benches), so
+CI should take about 45 minutes where the split of six would take about 51. No bench,
+record, step limit or tolerance was changed for this.
 
 The run of commit a04835c on 2026-12-21, before the core was drawn and before the inl,
 startup and core benches, took 411 s of wall time, with the sine at 374 s.
