@@ -6,6 +6,7 @@ import re
 import subprocess
 
 import numpy as np
+from scipy import optimize
 
 from cenrad import rebuild
 from cenrad.waveform import read_table
@@ -105,36 +106,28 @@ def ladder_from(values, vref):
 
 def ladder_currents(ladder, codes, vgn_step):
     """Current into vgp and into vgn at each code, vgp at vcm and vgn stepped."""
-    from cenrad.model import side_currents
-    return side_currents(ladder, codes, VCM, VCM + np.asarray(vgn_step, dtype=float))
+    return ladder.currents(codes, VCM, VCM + np.asarray(vgn_step, dtype=float))
 
 
-def fit_ladder(codes, vgn_step, current_p, current_n, vref, iterations=12):
-    """The 30 resistances whose nodal solution gives the measured currents, by
-    Gauss-Newton on their logarithms from the ideal ladder. Only the core's ports
-    are read, so a drawn core that fails LVS is measured the same way."""
+def fit_ladder(codes, vgn_step, current_p, current_n, vref, evaluations=2000):
+    """The 30 resistances whose nodal solution gives the measured currents, fitted on
+    their logarithms from the ideal ladder by scipy's least_squares. Only the core's
+    ports are read, so a drawn core that fails LVS is measured the same way. A fit
+    that stops without converging fails."""
     codes = np.asarray(codes, dtype=int)
     measured = np.concatenate([current_p, current_n])
     scale = np.max(np.abs(measured))
-    values = np.array([rebuild.UNIT_OHMS] * (BITS - 1) + [2 * rebuild.UNIT_OHMS] * (2 * BITS + 1))
+    start = np.array([rebuild.UNIT_OHMS] * (BITS - 1) + [2 * rebuild.UNIT_OHMS] * (2 * BITS + 1))
 
     def residual(logs):
         ladder = ladder_from(np.exp(logs), vref)
         return (np.concatenate(ladder_currents(ladder, codes, vgn_step)) - measured) / scale
 
-    logs = np.log(values)
-    for _ in range(iterations):
-        base = residual(logs)
-        jacobian = np.empty((len(base), len(logs)))
-        for index in range(len(logs)):
-            moved = logs.copy()
-            moved[index] += 1e-6
-            jacobian[:, index] = (residual(moved) - base) / 1e-6
-        change, *_ = np.linalg.lstsq(jacobian, -base, rcond=None)
-        logs += change
-        if np.max(np.abs(change)) < 1e-9:
-            break
-    return np.exp(logs), residual(logs) * scale
+    fit = optimize.least_squares(residual, np.log(start), method="lm", xtol=1e-12, ftol=1e-12, gtol=1e-12,
+                                 max_nfev=evaluations)
+    if not fit.success or fit.status <= 0:
+        raise BlockError(f"the ladder fit did not converge ({fit.message})")
+    return np.exp(fit.x), fit.fun * scale
 
 
 def core_ladder(table):

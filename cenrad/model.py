@@ -41,22 +41,6 @@ def sine_codes(samples=SINE_SAMPLES):
 
 # Static part: the ladder with the measured resistances
 
-def side_currents(ladder, codes, vgp, vgn):
-    """Current that the ladder delivers into vgp and into vgn at each code.
-
-    rebuild.Ladder gives vgp - rf_p i_p - (vgn - rf_n i_n); with one feedback unit
-    set to 1 Ohm and the other to zero that difference yields each current alone.
-    """
-    def with_feedback(feedback):
-        changed = copy.copy(ladder)
-        changed.feedback = feedback
-        return changed
-
-    current_p = vgp - vgn - with_feedback((1.0, 0.0)).output(codes, vgp, vgn)
-    current_n = with_feedback((0.0, 1.0)).output(codes, vgp, vgn) - vgp + vgn
-    return current_p, current_n
-
-
 class Model:
     """The DAC as its blocks measured it.
 
@@ -91,8 +75,8 @@ class Model:
         self.offset_n = vgp_at_mean - residual - VCM - self.gain_slope * outn_mean
 
         # each feedback wire from its drop at the code where its side carries most
-        p_current, _ = side_currents(self.ladder, np.array([low]), VCM, VCM)
-        _, n_current = side_currents(self.ladder, np.array([high]), VCM, VCM)
+        p_current, _ = self.ladder.currents(np.array([low]), VCM, VCM)
+        _, n_current = self.ladder.currents(np.array([high]), VCM, VCM)
         self.wire_p = r[f"op_wire_p_uv_{low}"] * 1e-6 / p_current[0]
         self.wire_n = r[f"op_wire_n_uv_{high}"] * 1e-6 / n_current[0]
         self.transresistance = (r["feedback_p_ohm"] + self.wire_p, r["feedback_n_ohm"] + self.wire_n)
@@ -104,7 +88,7 @@ class Model:
         vgp = np.full(len(codes), VCM + self.offset_p)
         vgn = np.full(len(codes), VCM + self.offset_n)
         for _ in range(4):
-            current_p, current_n = side_currents(self.ladder, codes, vgp, vgn)
+            current_p, current_n = self.ladder.currents(codes, vgp, vgn)
             outp = vgp - self.transresistance[0] * current_p
             outn = vgn - self.transresistance[1] * current_n
             vgp = VCM + self.offset_p + self.gain_slope * outp
@@ -187,9 +171,9 @@ class Model:
     def admittance(self, code, step=1e-4):
         """Short-circuit admittance matrix of the ladder seen from vgp and vgn."""
         codes = np.array([code])
-        base = np.array(side_currents(self.ladder, codes, VCM, VCM))[:, 0]
-        moved_p = np.array(side_currents(self.ladder, codes, VCM + step, VCM))[:, 0]
-        moved_n = np.array(side_currents(self.ladder, codes, VCM, VCM + step))[:, 0]
+        base = np.array(self.ladder.currents(codes, VCM, VCM))[:, 0]
+        moved_p = np.array(self.ladder.currents(codes, VCM + step, VCM))[:, 0]
+        moved_n = np.array(self.ladder.currents(codes, VCM, VCM + step))[:, 0]
         return -np.column_stack([(moved_p - base) / step, (moved_n - base) / step])
 
     def amplifier_density(self, frequency):
@@ -247,7 +231,7 @@ class Model:
         for index in blocks.CORE_CHECKS:
             code = int(self.results[f"check{index}_code"])
             step = self.results[f"check{index}_vgn_step_v"]
-            current_p, current_n = side_currents(ladder, np.array([code]), VCM, VCM + step)
+            current_p, current_n = ladder.currents(np.array([code]), VCM, VCM + step)
             measured = {"p": self.results[f"check{index}_ip_a"], "n": self.results[f"check{index}_in_a"]}
             for side, current in (("p", current_p[0]), ("n", current_n[0])):
                 error = abs(current - measured[side]) / lsb_current

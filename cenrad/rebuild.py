@@ -57,8 +57,9 @@ class Ladder:
         self.feedback = tuple(float(value) for value in feedback)
         self.vref = float(vref)
 
-    def output(self, codes, vgp=VCM, vgn=VCM):
-        """v(outp) - v(outn) for each code, with vgp and vgn given a code or for all."""
+    def currents(self, codes, vgp=VCM, vgn=VCM):
+        """Current that the legs deliver into vgp and into vgn at each code, with vgp
+        and vgn given a code or for all."""
         bits = bit_matrix(codes).astype(float)
         count = len(bits)
         vgp = np.broadcast_to(np.asarray(vgp, dtype=float), (count,))
@@ -98,6 +99,11 @@ class Ladder:
         leg_current = leg_g * (rungs - leg_end)
         current_n = np.sum(leg_current * bits, axis=1)
         current_p = np.sum(leg_current * (1 - bits), axis=1) + term_g * (rungs[:, 0] - vgp)
+        return current_p, current_n
+
+    def output(self, codes, vgp=VCM, vgn=VCM):
+        """v(outp) - v(outn) for each code, with vgp and vgn given a code or for all."""
+        current_p, current_n = self.currents(codes, vgp, vgn)
         outp = vgp - self.feedback[0] * current_p
         outn = vgn - self.feedback[1] * current_n
         return outp - outn
