@@ -6,9 +6,9 @@ import re
 import subprocess
 
 import numpy as np
-from scipy import optimize
+from scipy import interpolate, optimize, special
 
-from cenrad import rebuild
+from cenrad import rebuild, stimulus
 from cenrad.waveform import read_table
 
 BITS = rebuild.BITS
@@ -192,11 +192,13 @@ OP_VALUES = ("vgp", "vref", "outp", "outn", "offset_p_uv", "residual_uv", "wire_
 
 
 def run_converters(folder, header, netlist):
-    """Operating points of the whole circuit and the converters' response to vref."""
+    """Operating points of the whole circuit and the converters' response to a code
+    step, as an AC current into one virtual ground and out of the other."""
     log = run_deck("converters", folder, header, netlist)
     names = [f"{name}_{code}" for code in CONVERTER_CODES for name in OP_VALUES]
     results = {f"op_{name}": value for name, value in printed_values(log, names).items()}
-    for code in (256, 768):
+    steps = {}
+    for code in CONVERTER_CODES:
         table = read_table(folder / f"converters_ac_{code}.txt", ["outp", "outn"])
         frequency = table["frequency"]
         for side in ("p", "n"):
@@ -204,7 +206,71 @@ def run_converters(folder, header, netlist):
             fit = two_pole_fit(frequency, response / response[0])
             results[f"f0_{side}{code}_hz"] = fit[0]
             results[f"zeta_{side}{code}"] = fit[1]
+            steps[f"{side}{code}"] = step_from_response(frequency, response, STEP_TIMES)
+    write_steps(folder / STEPS_FILE, steps)
     return results
+
+
+# Step responses of the converters on a 1 ns grid over two code periods, the hold
+# of each code of the settle bench
+STEP_TIMES = np.linspace(0.0, 2 * stimulus.PERIOD, 4001)
+STEPS_FILE = "converter_steps.txt"
+STEP_COLUMNS = [f"{side}{code}" for code in CONVERTER_CODES for side in "pn"]
+
+
+def step_from_response(frequency, response, times, points=8000):
+    """Step response of a causal network from its frequency response, by
+    y(t) = 2/pi * integral of Re H(jw) sin(wt) / w dw, with H set to 1 at the lowest
+    frequency. Every pole and zero of the response is kept, not only two, and the
+    sweep starts below the servo's loop, so its slow part is kept too. Below the
+    lowest frequency Re H is taken as 1 (the sine integral), and above the highest,
+    where the response has fallen by some 40 dB, as 0."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex) / response[0]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise BlockError("the AC sweep's frequencies do not rise from above 0 Hz")
+    if abs(response[-1]) > 0.05:
+        raise BlockError(f"the response is still at {abs(response[-1]):.3g} of its DC value at {frequency[-1]:.3g} Hz")
+    # log steps for the low decades, linear ones for the oscillation of the kernel
+    grid = np.union1d(np.geomspace(frequency[0], frequency[-1], points // 2),
+                      np.linspace(frequency[0], frequency[-1], points))
+    real = interpolate.CubicSpline(np.log(frequency), response.real)(np.log(grid))
+    omega = 2 * np.pi * grid
+    low = 2 * np.pi * frequency[0]
+    weights = np.zeros(len(omega))
+    weights[1:] += np.diff(omega) / 2
+    weights[:-1] += np.diff(omega) / 2
+    weighted = real * weights / omega
+    times = np.asarray(times, dtype=float)
+    steps = np.zeros(len(times))
+    for chunk in np.array_split(np.arange(len(times)), max(1, len(times) // 200)):
+        steps[chunk] = np.sin(np.outer(times[chunk], omega)) @ weighted
+    steps = 2 / np.pi * (steps + special.sici(low * times)[0])
+    return np.where(times > 0, steps, 0.0)
+
+
+def write_steps(path, steps):
+    lines = ["# step responses of the converters, written by cenrad.blocks",
+             " ".join(["time"] + STEP_COLUMNS)]
+    for index, time in enumerate(STEP_TIMES):
+        lines.append(" ".join(f"{value:.10g}" for value in [time] + [steps[name][index] for name in STEP_COLUMNS]))
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_steps(path):
+    """The converters' step responses; fails on a missing, short or garbled table."""
+    path = pathlib.Path(path)
+    try:
+        rows = np.loadtxt(path, comments="#", skiprows=2, ndmin=2)
+    except FileNotFoundError:
+        raise BlockError(f"{path}: no step responses; did the block benches run?") from None
+    except ValueError as error:
+        raise BlockError(f"{path}: {error}") from None
+    if rows.shape != (len(STEP_TIMES), len(STEP_COLUMNS) + 1) or not np.all(np.isfinite(rows)):
+        raise BlockError(f"{path}: not {len(STEP_TIMES)} finite rows of time and {len(STEP_COLUMNS)} responses")
+    if not np.allclose(rows[:, 0], STEP_TIMES, rtol=0, atol=1e-13):
+        raise BlockError(f"{path}: the times are not those of the 1 ns grid")
+    return {name: rows[:, index + 1] for index, name in enumerate(STEP_COLUMNS)}
 
 
 def two_pole_fit(frequency, response):
@@ -229,6 +295,42 @@ def two_pole_fit(frequency, response):
     return float(w0 / (2 * np.pi)), float(a * w0 / 2)
 
 
+NOISE_GROUPS = {"servo": ".xservo.", "bias": ".xbias.", "reference": ".xref."}
+
+
+def run_noise_parts(folder, header, netlist):
+    """Output noise of the resistors outside the ladder, the amplifiers and the
+    feedback wires, by block, from the whole circuit's .noise at code 512."""
+    log = run_deck("noise_parts", folder, header, netlist)
+    return noise_parts(log)
+
+
+def noise_parts(log):
+    """Each block's share of the output noise in uVrms. ngspice lists each resistor's
+    total beside its thermal and flicker parts; the totals are summed in power."""
+    found = re.findall(r"^onoise_total_(r\S*?) = (\S+)$", log, re.MULTILINE)
+    totals = {}
+    for name, value in found:
+        if name.endswith("_thermal") or name.endswith("_1overf"):
+            continue
+        try:
+            totals[name] = float(value)
+        except ValueError:
+            raise BlockError(f"the noise of {name} is {value!r}, not a number") from None
+    if not totals:
+        raise BlockError("the noise log lists no resistor's share")
+    power = {group: 0.0 for group in [*NOISE_GROUPS, "other"]}
+    for name, value in totals.items():
+        if any(part in name for part in (".xcore.", ".xampp.", ".xampn.", ".xrf_p.", ".xrf_n.")):
+            continue
+        if name in ("rref", "rbias"):
+            group = "reference" if name == "rref" else "bias"
+        else:
+            group = next((group for group, part in NOISE_GROUPS.items() if part in name), "other")
+        power[group] += value ** 2
+    return {f"noise_{group}_uv": float(np.sqrt(value) * 1e6) for group, value in power.items()}
+
+
 def run_amplifier(folder, header, netlist):
     """Input-referred noise density and slew rate of one amplifier alone, as a
     follower."""
@@ -246,12 +348,36 @@ def run_amplifier(folder, header, netlist):
 NOISE_FREQUENCIES = (100, 300, 1e3, 3e3, 1e4, 3e4, 1e5)
 
 
-def slew_rate(time, value):
-    """The lower of the steepest rise and the steepest fall, in V/s."""
-    slope = np.diff(np.asarray(value, dtype=float)) / np.diff(np.asarray(time, dtype=float))
-    if slope.max() <= 0 or slope.min() >= 0:
-        raise BlockError("the step record does not both rise and fall")
-    return float(min(slope.max(), -slope.min()))
+# the slew step's input edges; each level is read just before the next edge
+SLEW_EDGES = (1e-6, 3e-6)
+SLEW_HOLD = 2e-6
+
+
+def slew_rate(time, value, edges=SLEW_EDGES, hold=SLEW_HOLD):
+    """The lower of the two edges' rates, in V/s, each from the time the output
+    takes between 20 % and 80 % of its move."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time[0] > edges[0] - 10e-9 or time[-1] < edges[-1] + hold - 10e-9:
+        raise BlockError("the step record does not cover both edges")
+    rates = []
+    for edge in edges:
+        start = np.interp(edge - 10e-9, time, value)
+        end = np.interp(edge + hold - 10e-9, time, value)
+        move = end - start
+        if abs(move) < 0.1:
+            raise BlockError(f"the output moved by {move:.3g} V at the edge at {edge:.3g} s, not by a step")
+        inside = (time >= edge) & (time <= edge + hold - 10e-9)
+        share = (value[inside] - start) / move
+        crossings = []
+        for level in (0.2, 0.8):
+            above = np.nonzero(share >= level)[0]
+            if len(above) == 0 or above[0] == 0:
+                raise BlockError(f"the output never crossed {level:.0%} of its move after {edge:.3g} s")
+            index = above[0]
+            crossings.append(np.interp(level, share[index - 1:index + 1], time[inside][index - 1:index + 1]))
+        rates.append(0.6 * abs(move) / (crossings[1] - crossings[0]))
+    return float(min(rates))
 
 
 def run_all(folder=None):
@@ -265,6 +391,7 @@ def run_all(folder=None):
     results = {"temp_c": float(os.environ.get("SIGNOFF_TEMP", "27"))}
     results.update(run_core(folder, header, netlist))
     results.update(run_converters(folder, header, netlist))
+    results.update(run_noise_parts(folder, header, netlist))
     results.update(run_amplifier(folder, header, netlist))
     write_results(folder / "blocks.txt", results)
     return results
@@ -285,6 +412,7 @@ REQUIRED = (
     + [f"{name}_{side}{code}{unit}" for name, unit in (("f0", "_hz"), ("zeta", "")) for side in "pn" for code in (256, 768)]
     + [f"en_{frequency:g}hz_v" for frequency in NOISE_FREQUENCIES]
     + ["slew_v_per_us"]
+    + [f"noise_{group}_uv" for group in [*NOISE_GROUPS, "other"]]
 )
 
 

@@ -1,8 +1,21 @@
 """Error model of the Cenrad DAC, fed by the block benches of one corner and sample.
 
+| term | equation | block result that feeds it |
+|---|---|---|
+| ladder currents | nodal solution of the 30 fitted resistances, i_p and i_n at each code | core alone: series{k}_ohm, leg_p{k}_ohm, leg_n{k}_ohm, termination_ohm, vref at the core |
+| virtual grounds | vgp = vcm + offset_p + g outp, vgn = vgp - residual, g from the two operating points | converters: op_offset_p_uv, op_residual_uv, op_outp, op_outn at 256 and 768 |
+| outputs | out = vg - (Rf + Rwire) i | core alone: feedback_p_ohm, feedback_n_ohm; converters: op_wire_p_uv, op_wire_n_uv |
+| INL, DNL | endpoint line through the 1024 levels | the three rows above |
+| step | out(t) = out0 + step y(t - t_slew), y from Re H(jw) of the closed loop | converters: AC current into vgp and out of vgn at 256 and 768 (converter_steps.txt) |
+| slewing | t_slew = step / SR - step / (step max dy/dt) where the linear rate is above SR | one amplifier: slew_v_per_us from a 0.5 V follower step |
+| settled sample | sample = out - step (1 - y(1.99 us - t_slew)) | the step and slewing rows |
+| sine | SFDR of the settled samples of 83 cycles in 4096 NCO codes, of the codes alone, and of the samples less the codes on their fitted line | every row above |
+| noise | 4kT (Rp^2 Y_pp + Rn^2 Y_nn - 2 Rp Rn Y_pn) + 4kT (Rp + Rn) + e_n^2 ((1 + Rp Y_pp)^2 + (1 + Rn Y_nn)^2), integrated from 100 Hz to 100 kHz, plus the measured shares | ladder admittance Y from the fitted ladder; one amplifier: en_{f}hz_v; noise parts: noise_servo_uv, noise_bias_uv, noise_reference_uv, noise_other_uv |
+
 Run as `python3 -m cenrad.model bench` (the model bench), `agree` (the model
-against a transistor run of the carry sequence) or `mc FOLDER...` (a Monte Carlo of
-the ladder from the sigmas of several model runs).
+against a transistor run of the carry sequence), `figures FOLDER` (the figures again
+from a run's block results) or `mc FOLDER...` (a Monte Carlo of the ladder from the
+sigmas of several model runs).
 """
 
 import argparse
@@ -14,18 +27,18 @@ import sys
 
 import numpy as np
 
-from cenrad import blocks, linearity, rebuild, settling, spectrum, stimulus
+from cenrad import blocks, linearity, nco, rebuild, settling, spectrum, stimulus
 from cenrad.waveform import read_table
 
 BITS = linearity.BITS
 CODES = linearity.CODES
 VCM = rebuild.VCM
 BOLTZMANN = 1.380649e-23
-SINE_FCW = 1280
+SINE_CYCLES = 83
 SINE_SAMPLES = 4096
-SINE_PERIOD = 256
-SINE_CYCLES = 80
+SINE_FCW = SINE_CYCLES * (1 << nco.PHASE_BITS) // SINE_SAMPLES
 NOISE_BAND = (100.0, 100e3)
+NOISE_PARTS = ("servo", "bias", "reference", "other")
 SETTLE_BAND_LSB = 0.5
 
 
@@ -33,10 +46,25 @@ class ModelError(ValueError):
     pass
 
 
-def sine_codes(samples=SINE_SAMPLES):
-    """The product's sine: the NCO's codes at fcw = 1280."""
-    from cenrad import nco
-    return np.array(nco.nco_codes(SINE_FCW, samples))
+def sine_codes():
+    """One whole period of the NCO's sine: 83 cycles in 4096 codes, coprime, so
+    every phase of the record is a different code."""
+    if SINE_FCW * SINE_SAMPLES != SINE_CYCLES << nco.PHASE_BITS:
+        raise ModelError(f"{SINE_CYCLES} cycles in {SINE_SAMPLES} codes is no whole frequency word")
+    return np.array(nco.nco_codes(SINE_FCW, SINE_SAMPLES))
+
+
+def sine_figures(samples, codes, cycles=SINE_CYCLES):
+    """SFDR of the settled samples, of the codes alone, and of the samples less the
+    ideal codes on their fitted line."""
+    if len(codes) != SINE_SAMPLES or len(samples) != SINE_SAMPLES:
+        raise ModelError(f"a sine record holds {SINE_SAMPLES} codes, not {len(codes)} codes and {len(samples)} samples")
+    return {
+        "sfdr_db": spectrum.sfdr_db(samples, cycles),
+        "sfdr_codes_db": spectrum.sfdr_db(codes, cycles),
+        "sfdr_error_db": spectrum.error_sfdr_db(samples, codes, cycles),
+        "spur_bin": spectrum.worst_spur_bin(samples, cycles),
+    }
 
 
 # Static part: the ladder with the measured resistances
@@ -51,8 +79,10 @@ class Model:
     90 Hz loop does not follow the codes.
     """
 
-    def __init__(self, results):
+    def __init__(self, results, steps=None):
         self.results = results
+        self.steps = steps
+        self.steepest_rate = {}
         r = results
         self.ladder = blocks.ladder_from(
             [r[f"series{k}_ohm"] for k in range(1, BITS)]
@@ -84,7 +114,9 @@ class Model:
     def outputs(self, codes):
         """outp and outn of each code, settled, with the virtual grounds solved
         together with the outputs."""
-        codes = np.asarray(codes, dtype=int)
+        codes = np.asarray(codes)
+        if codes.ndim != 1 or not np.issubdtype(codes.dtype, np.integer) or np.any((codes < 0) | (codes >= CODES)):
+            raise ModelError(f"codes must be a list of integers from 0 to {CODES - 1}")
         vgp = np.full(len(codes), VCM + self.offset_p)
         vgn = np.full(len(codes), VCM + self.offset_n)
         for _ in range(4):
@@ -100,53 +132,63 @@ class Model:
         outp, outn = self.outputs(codes)
         return outp - outn
 
-    # Dynamic part: each converter as two poles fitted at the step's codes
+    # Dynamic part: each converter's step response at the nearer of the step's codes
 
-    def poles(self, side, code):
-        """Natural frequency and damping of a converter, from the fit at the nearer of
-        the two codes measured."""
-        fitted = min(blocks.CONVERTER_CODES, key=lambda measured: abs(measured - code))
-        return self.results[f"f0_{side}{fitted}_hz"], self.results[f"zeta_{side}{fitted}"]
+    def response(self, side, code, time):
+        """Share of a step that a converter has made after `time` seconds: the step
+        response taken from its measured closed-loop response, or from its two fitted
+        poles where no measured response is given."""
+        fitted = nearest_converter_code(code)
+        time = np.asarray(time, dtype=float)
+        if self.steps is None:
+            return step_response(self.results[f"f0_{side}{fitted}_hz"], self.results[f"zeta_{side}{fitted}"], time)
+        return np.interp(time, blocks.STEP_TIMES, self.steps[f"{side}{fitted}"])
+
+    def steepest(self, side, code):
+        """Largest rate of the unit step response, per second."""
+        fine = np.linspace(0, 2 * stimulus.PERIOD, 40001)
+        return float(np.max(np.diff(self.response(side, code, fine))) / (fine[1] - fine[0]))
 
     def step_fraction(self, side, code, time, step=0.0):
         """Share of a step of `step` volts that a converter has made after `time`
         seconds. Where the linear response would move faster than the amplifier can
         slew, the step is delayed by the time that the slewing loses."""
-        f0, zeta = self.poles(side, code)
-        time = np.asarray(time, dtype=float)
         rate = self.results["slew_v_per_us"] * 1e6
-        fine = np.linspace(0, 5 / f0, 2001)
-        peak = abs(step) * np.max(np.diff(step_response(f0, zeta, fine))) / (fine[1] - fine[0])
-        delay = max(0.0, abs(step) / rate - abs(step) / peak) if peak > rate else 0.0
-        return step_response(f0, zeta, np.maximum(time - delay, 0.0))
+        key = (side, nearest_converter_code(code))
+        if key not in self.steepest_rate:
+            self.steepest_rate[key] = self.steepest(side, code)
+        peak = abs(step) * self.steepest_rate[key]
+        delay = abs(step) / rate - abs(step) / peak if peak > rate else 0.0
+        return self.response(side, code, np.maximum(np.asarray(time, dtype=float) - delay, 0.0))
 
-    def settled_samples(self, codes, hold=stimulus.PERIOD - stimulus.SAMPLE_LEAD):
+    def settled_samples(self, codes, hold=stimulus.PERIOD - stimulus.SAMPLE_LEAD, cyclic=False):
         """Each code's output when it is sampled, from the code before it through each
-        converter's step response; the first code has settled fully."""
-        codes = np.asarray(codes, dtype=int)
+        converter's step response. The first code has settled fully, or with `cyclic`
+        follows the last."""
+        codes = np.asarray(codes)
         outp, outn = self.outputs(codes)
-        samples = []
-        for index, code in enumerate(codes):
-            if index == 0:
-                samples.append(outp[0] - outn[0])
-                continue
+        samples = outp - outn
+        for index in range(0 if cyclic else 1, len(codes)):
+            code = codes[index]
             step_p, step_n = outp[index] - outp[index - 1], outn[index] - outn[index - 1]
             left_p = -step_p * (1 - self.step_fraction("p", code, hold, step_p))
             left_n = -step_n * (1 - self.step_fraction("n", code, hold, step_n))
-            samples.append(outp[index] + left_p - outn[index] - left_n)
-        return np.array(samples)
+            samples[index] += left_p - left_n
+        return samples
 
     def settling_time(self, first=256, second=768, band_lsb=SETTLE_BAND_LSB):
-        """Worst time to settle within the band, over both directions of the step."""
+        """Worst time to settle within the band, over both directions of the step. As
+        in the settle bench, each code is held for two periods, and the final value
+        is the one read at the end of the hold."""
         worst = 0.0
-        time = np.linspace(0, stimulus.PERIOD, 20001)
+        time = np.linspace(0, 2 * stimulus.PERIOD, 40001)
         for start, end in ((first, second), (second, first)):
             outp, outn = self.outputs(np.array([start, end]))
             step_p, step_n = outp[1] - outp[0], outn[1] - outn[0]
             move_p = step_p * self.step_fraction("p", end, time, step_p)
             move_n = step_n * self.step_fraction("n", end, time, step_n)
             vout = outp[0] - outn[0] + move_p - move_n
-            final = outp[1] - outn[1]
+            final = np.interp(2 * stimulus.PERIOD - stimulus.SAMPLE_LEAD, time, vout)
             took = settling.settling_time(time, vout, 0.0, stimulus.PERIOD * 0.999, final, band_lsb * settling.LSB_V)
             worst = max(worst, took)
         return worst
@@ -182,32 +224,27 @@ class Model:
         return np.exp(np.interp(np.log(frequency), np.log(points), np.log(values)))
 
     def noise_rms(self, band=NOISE_BAND):
+        """The band's noise: the model's own terms, and the measured shares of the
+        servo, bias, reference and wires added in power."""
         frequency = np.logspace(np.log10(band[0]), np.log10(band[1]), 400)
-        power = self.noise_density(frequency) ** 2
-        return math.sqrt(np.trapezoid(power, frequency))
+        power = np.trapezoid(self.noise_density(frequency) ** 2, frequency)
+        power += sum((self.results[f"noise_{group}_uv"] * 1e-6) ** 2 for group in NOISE_PARTS)
+        return math.sqrt(power)
 
     # The figures of the model bench
 
-    def sfdr_db(self, codes=None):
-        """SFDR of the settled sine. The NCO's record repeats exactly every 256 codes,
-        and the model has no noise, so the long record's spectrum holds the lines of
-        one 256-code period (5 cycles) and nothing else."""
-        codes = sine_codes() if codes is None else np.asarray(codes)
-        samples = self.settled_samples(codes)
-        period = SINE_PERIOD
-        # the first code has no code before it, so the comparison starts one period in
-        if len(samples) < 2 * period or len(samples) % period:
-            raise ModelError(f"a sine record of {len(samples)} codes is not two or more whole periods of {period}")
-        repeats = samples[period:].reshape(-1, period)
-        if np.max(np.abs(repeats - repeats[0])) > 1e-12:
-            raise ModelError(f"the sine record does not repeat every {period} codes")
-        return spectrum.sfdr_db(repeats[0], SINE_CYCLES * period // len(samples))
+    def sine(self, codes=None):
+        """The sine's figures. The record is one period of a sine that repeats, so the
+        code before the first is the last."""
+        codes = sine_codes() if codes is None else np.asarray(codes, dtype=int)
+        samples = self.settled_samples(codes, cyclic=True)
+        return sine_figures(samples, codes)
 
     def figures(self):
         levels = self.levels()
         summary = linearity.summary(levels)
         return {
-            "sfdr_db": self.sfdr_db(),
+            **self.sine(),
             "inl_lsb": summary["inl_lsb"],
             "inl_code": summary["inl_code"],
             "dnl_lsb": summary["dnl_lsb"],
@@ -237,6 +274,10 @@ class Model:
                 error = abs(current - measured[side]) / lsb_current
                 worst = max(worst, error)
         return worst
+
+
+def nearest_converter_code(code):
+    return min(blocks.CONVERTER_CODES, key=lambda measured: abs(measured - code))
 
 
 def step_response(f0, zeta, time):
@@ -373,16 +414,19 @@ def main(argv=None):
     try:
         if arguments.action in ("bench", "agree"):
             results = blocks.run_all()
-            model = Model(results)
-            figures = model.figures() if arguments.action == "bench" else {}
-            if arguments.action == "agree":
-                folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            model = Model(results, blocks.read_steps(folder / blocks.STEPS_FILE))
+            if arguments.action == "bench":
+                figures = model.figures()
+            else:
                 blocks.run_deck("agree", folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
                 figures = agreement(model, transistor_carry(folder))
         elif arguments.action == "figures":
             if len(arguments.folders) != 1:
                 parser.error("figures needs one run folder")
-            figures = Model(blocks.read_results(pathlib.Path(arguments.folders[0]) / "blocks.txt")).figures()
+            folder = pathlib.Path(arguments.folders[0])
+            model = Model(blocks.read_results(folder / "blocks.txt"), blocks.read_steps(folder / blocks.STEPS_FILE))
+            figures = model.figures()
         else:
             runs = [blocks.read_results(pathlib.Path(folder) / "blocks.txt") for folder in arguments.folders]
             figures = {"samples": len(runs), **monte_carlo(spreads(runs), arguments.sets, seed=arguments.seed)}

@@ -1,9 +1,11 @@
 import math
+import pathlib
+import tomllib
 
 import numpy as np
 import pytest
 
-from cenrad import blocks, linearity, model, settling
+from cenrad import blocks, linearity, model, nco, settling, stimulus
 
 
 @pytest.fixture
@@ -100,16 +102,133 @@ def test_static_bow_gives_its_second_harmonic(ideal):
     # x = A sin, so bow x^2 puts bow A^2 / 2 into the second harmonic
     amplitude = 10 ** (-1 / 20)
     expected = 20 * math.log10(amplitude * 511.5 / (BowedModel.bow * amplitude ** 2 / 2))
-    assert BowedModel(ideal).sfdr_db() == pytest.approx(expected, abs=0.3)
+    figures = BowedModel(ideal).sine()
+    assert figures["sfdr_db"] == pytest.approx(expected, abs=0.3)
+    assert figures["sfdr_error_db"] == pytest.approx(expected, abs=0.3)
 
 
 def test_ideal_sine_is_limited_by_the_codes(ideal):
-    assert model.Model(ideal).sfdr_db() > 66
+    figures = model.Model(ideal).sine()
+    assert figures["sfdr_db"] == pytest.approx(figures["sfdr_codes_db"], abs=0.01)
+    assert 77 < figures["sfdr_codes_db"] < 81
+    assert figures["sfdr_error_db"] > 140
 
 
-def test_sine_record_must_repeat(ideal):
-    with pytest.raises(model.ModelError):
-        model.Model(ideal).sfdr_db(np.arange(4096) % 1024)
+def test_sine_record_is_one_coprime_period():
+    codes = model.sine_codes()
+    assert len(codes) == 4096
+    assert model.SINE_FCW == 339968
+    assert math.gcd(model.SINE_CYCLES, len(codes)) == 1
+    assert np.array_equal(codes, np.array(nco.nco_codes(model.SINE_FCW, 2 * len(codes)))[len(codes):])
+
+
+# The model's spectrum path against injected errors. Each expected figure comes from
+# the test's own sums, not from numpy's FFT or cenrad.spectrum.
+
+def own_spectrum(record):
+    """Amplitude of bins 1 to N/2 by a plain sum over the record."""
+    record = np.asarray(record, dtype=float)
+    count = len(record)
+    time = np.arange(count)
+    amplitude = []
+    for bins in np.array_split(np.arange(1, count // 2 + 1), 8):
+        angle = 2 * np.pi * np.outer(bins, time) / count
+        amplitude.append(np.hypot(np.cos(angle) @ record, np.sin(angle) @ record))
+    return np.concatenate(amplitude)
+
+
+def own_sfdr(record, reference=None, cycles=model.SINE_CYCLES):
+    """SFDR of a record, or of the record less the reference on its least-squares line."""
+    signal = own_spectrum(record)[cycles - 1]
+    if reference is not None:
+        design = np.column_stack([reference, np.ones(len(reference))])
+        line, *_ = np.linalg.lstsq(design, record, rcond=None)
+        record = record - design @ line
+    spurs = np.delete(own_spectrum(record), cycles - 1)
+    return 20 * math.log10(signal / np.max(spurs))
+
+
+class LevelModel(model.Model):
+    """The ideal DAC with its levels changed by `error(codes)`, in LSB."""
+
+    def __init__(self, results, error):
+        super().__init__(results)
+        self.error = error
+
+    def outputs(self, codes):
+        outp, outn = super().outputs(codes)
+        return outp + self.error(np.asarray(codes)) * settling.LSB_V, outn
+
+
+def test_single_code_step_gives_its_odd_harmonics(ideal):
+    # a step of d LSB at code 512 is a square wave on the sine's positive half: its
+    # 3rd harmonic is 2 d / (3 pi) against a fundamental of A + 2 d / pi
+    step = 1.0
+    figures = LevelModel(ideal, lambda codes: step * (codes >= 512)).sine()
+    expected = 20 * math.log10((nco.AMPLITUDE + 2 * step / math.pi) / (2 * step / (3 * math.pi)))
+    assert expected == pytest.approx(66.65, abs=0.05)
+    assert figures["sfdr_error_db"] == pytest.approx(expected, abs=0.05)
+    assert figures["sfdr_db"] == pytest.approx(expected, abs=1.5)
+    assert figures["spur_bin"] == 3 * model.SINE_CYCLES
+
+
+def test_step_figures_follow_their_size(ideal):
+    small = LevelModel(ideal, lambda codes: 0.5 * (codes >= 512)).sine()["sfdr_error_db"]
+    large = LevelModel(ideal, lambda codes: 1.0 * (codes >= 512)).sine()["sfdr_error_db"]
+    assert small - large == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def reversed_bits(codes):
+    return np.array([int(f"{code:010b}"[::-1], 2) for code in codes])
+
+
+def test_reversed_bit_order(ideal):
+    codes = model.sine_codes()
+    figures = LevelModel(ideal, lambda played: reversed_bits(played) - played).sine()
+    levels = reversed_bits(codes).astype(float)
+    assert figures["sfdr_db"] == pytest.approx(own_sfdr(levels), abs=0.05)
+    assert figures["sfdr_error_db"] == pytest.approx(own_sfdr(levels, codes), abs=0.05)
+    assert figures["sfdr_db"] < 30
+
+
+def test_doubled_lsb(ideal):
+    codes = model.sine_codes()
+    figures = LevelModel(ideal, lambda played: played & 1).sine()
+    levels = (codes + (codes & 1)).astype(float)
+    assert figures["sfdr_db"] == pytest.approx(own_sfdr(levels), abs=0.05)
+    assert figures["sfdr_error_db"] == pytest.approx(own_sfdr(levels, codes), abs=0.05)
+    assert figures["sfdr_error_db"] < figures["sfdr_codes_db"] - 3
+    assert figures["sfdr_codes_db"] == pytest.approx(own_sfdr(codes.astype(float)), abs=0.05)
+
+
+def test_clipped_sine_table(ideal):
+    # a table whose top entries are cut at 400 of its 455 clips the peaks
+    codes = model.sine_codes()
+    clipped = np.clip(codes, 511 - 400, 512 + 400)
+    figures = model.Model(ideal).sine(clipped)
+    assert figures["sfdr_db"] == pytest.approx(own_sfdr(clipped.astype(float)), abs=0.05)
+    assert figures["sfdr_db"] < 40
+
+
+def test_truncated_sine_record_fails(ideal):
+    dac = model.Model(ideal)
+    for length in (4095, 2048):
+        with pytest.raises(ValueError):
+            dac.sine(model.sine_codes()[:length])
+
+
+def test_garbled_sine_record_fails(ideal):
+    dac = model.Model(ideal)
+    codes = model.sine_codes()
+    for wrong in (1024, -1):
+        garbled = codes.copy()
+        garbled[100] = wrong
+        with pytest.raises(model.ModelError):
+            dac.sine(garbled)
+    samples = dac.settled_samples(codes, cyclic=True)
+    samples[7] = np.nan
+    with pytest.raises(ValueError):
+        model.sine_figures(samples, codes)
 
 
 def test_agreement_picks_the_worst_in_both_orders(ideal):
@@ -123,6 +242,29 @@ def test_agreement_picks_the_worst_in_both_orders(ideal):
         result = model.agreement(dac, measured, codes)
         assert result["err_lsb"] == pytest.approx(0.3, abs=1e-6)
         assert result["err_code"] == (512 if second == -0.3 else 100)
+
+
+def row_limit(name):
+    with open(pathlib.Path(__file__).parent.parent / "signoff" / "cenrad.toml", "rb") as file:
+        rows = tomllib.load(file)["spec"]
+    return next(row for row in rows if row["name"] == name)
+
+
+def test_agreement_sees_a_model_that_ignores_mismatch(ideal):
+    # the "transistors" are a ladder with 0.05 % mismatch in every resistance, and the
+    # model builds its ladder from the mean units
+    generator = np.random.default_rng(4)
+    mismatched = dict(ideal)
+    names = ([f"series{k}_ohm" for k in range(1, 10)] + [f"leg_{side}{k}_ohm" for side in "pn" for k in range(10)]
+             + ["termination_ohm"])
+    for name in names:
+        mismatched[name] = ideal[name] * (1 + 0.0005 * generator.standard_normal())
+    measured = model.Model(mismatched).settled_samples(np.array(stimulus.CARRY_SEQUENCE))
+    limit = row_limit("agree_line")
+    assert limit["figure"] == "agree.err_line_lsb"
+    blind = model.agreement(model.Model(ideal), measured)
+    assert blind["err_line_lsb"] > limit["max"]
+    assert model.agreement(model.Model(mismatched), measured)["err_line_lsb"] < 1e-6
 
 
 def test_agreement_refuses_a_short_record(ideal):
@@ -202,11 +344,51 @@ def test_ladder_fit_recovers_unequal_resistances():
     assert np.max(np.abs(left)) < 1e-12
 
 
+def test_ladder_fit_that_does_not_converge_fails():
+    ladder = blocks.ladder_from(np.array([16.2e3] * 9 + [32.9e3] * 21), 1.4)
+    points = [blocks.CORE_POINTS[index] for index in blocks.FIT_POINTS]
+    codes = np.array([point[0] for point in points])
+    steps = np.array([point[1] for point in points])
+    current_p, current_n = blocks.ladder_currents(ladder, codes, steps)
+    with pytest.raises(blocks.BlockError, match="did not converge"):
+        blocks.fit_ladder(codes, steps, current_p, current_n, 1.4, evaluations=4)
+
+
+def ramps(first, second):
+    """A record that moves 0.5 V at each edge at the given rates, in V/us."""
+    time = np.linspace(0, 5e-6, 5001)
+    value = np.full(len(time), 0.9)
+    value -= np.clip((time - 1e-6) * first * 1e6, 0, 0.5)
+    value += np.clip((time - 3e-6) * second * 1e6, 0, 0.5)
+    return time, value
+
+
 def test_slew_rate_takes_the_slower_edge_in_both_orders():
-    time = np.arange(6) * 1e-6
-    rise_fast = [0, 2, 2, 1, 1, 1]
-    fall_fast = [2, 0, 0, 1, 1, 1]
-    assert blocks.slew_rate(time, rise_fast) == pytest.approx(1e6)
-    assert blocks.slew_rate(time, fall_fast) == pytest.approx(1e6)
+    assert blocks.slew_rate(*ramps(2.0, 1.0)) == pytest.approx(1e6, rel=0.01)
+    assert blocks.slew_rate(*ramps(1.0, 2.0)) == pytest.approx(1e6, rel=0.01)
+
+
+def test_slew_rate_of_a_step_that_does_not_move_fails():
+    time, value = ramps(2.0, 1.0)
     with pytest.raises(blocks.BlockError):
-        blocks.slew_rate(time, [0, 1, 2, 3, 4, 5])
+        blocks.slew_rate(time, np.full(len(time), 0.9))
+    with pytest.raises(blocks.BlockError):
+        blocks.slew_rate(time[:3000], value[:3000])
+
+
+def test_step_from_response_matches_known_networks():
+    frequency = np.geomspace(1, 200e6, 333)
+    s = 2j * np.pi * frequency
+    tau = 100e-9
+    times = blocks.STEP_TIMES
+    one_pole = blocks.step_from_response(frequency, 1 / (1 + s * tau), times)
+    assert one_pole == pytest.approx(1 - np.exp(-times / tau), abs=2e-4)
+    w0 = 2 * np.pi * 1.3e6
+    two_pole = blocks.step_from_response(frequency, 1 / (1 + 2 * 0.4 * s / w0 + (s / w0) ** 2), times)
+    assert two_pole == pytest.approx(model.step_response(1.3e6, 0.4, times), abs=2e-4)
+
+
+def test_step_from_response_refuses_a_short_sweep():
+    frequency = np.geomspace(1, 1e6, 100)
+    with pytest.raises(blocks.BlockError):
+        blocks.step_from_response(frequency, 1 / (1 + 2j * np.pi * frequency * 100e-9), blocks.STEP_TIMES)

@@ -2,18 +2,20 @@ Cenrad model block: the converters and the servo in the whole circuit
 
 * Operating points at codes 256 and 768 give each converter's offset, the
 * servo's residual vgp - vgn, the reference at the core and the feedback wires, and
-* the DC gain from the move of vgp. An AC current into each virtual ground at the two
-* codes of the half-scale step gives each converter's closed-loop response with its
-* real source (the ladder and switches at that code), Cf and load. A code step
-* switches the legs' currents at the virtual grounds, not at vref, so the ladder's
-* own delay from vref is left out.
+* the DC gain from the move of vgp. An AC current into vgp and the same current out
+* of vgn, as a code step moves them, gives each converter's closed-loop response at
+* the two codes of the half-scale step with its real source (the ladder and switches
+* at that code), Cf, load and the coupling through the ladder, from 1 Hz, below the
+* servo's loop, whose slow correction follows every step. A code step switches
+* the legs' currents at the virtual grounds, not at vref, so the ladder's own delay
+* from vref is left out.
 .include ../environment.inc
 .include ../../spice/cenrad_taps.sp
 .include ../static_code.inc
 * ngspice names the flattened nodes xdac.vgp and xdac.vgn, so these sources reach
 * the star taps without a change to the top level.
 iac_p 0 xdac.vgp dc 0 ac 1u
-iac_n 0 xdac.vgn dc 0 ac 1u
+iac_n 0 xdac.vgn dc 0 ac 1u 180
 .save v(outp) v(outn) v(xdac.vgp) v(xdac.vgn) v(vcm) v(xdac.vref_core) v(xdac.outp_rf) v(xdac.outn_rf)
 
 .control
@@ -38,7 +40,7 @@ let wire_p_uv = (v(xdac.outp_rf) - v(outp))*1e6
 echo "wire_p_uv_256 = $&wire_p_uv"
 let wire_n_uv = (v(xdac.outn_rf) - v(outn))*1e6
 echo "wire_n_uv_256 = $&wire_n_uv"
-ac dec 20 10k 100meg
+ac dec 40 1 200meg
 let outp = v(outp)
 let outn = v(outn)
 wrdata converters_ac_256.txt outp outn
@@ -60,7 +62,7 @@ let wire_p_uv = (v(xdac.outp_rf) - v(outp))*1e6
 echo "wire_p_uv_768 = $&wire_p_uv"
 let wire_n_uv = (v(xdac.outn_rf) - v(outn))*1e6
 echo "wire_n_uv_768 = $&wire_n_uv"
-ac dec 20 10k 100meg
+ac dec 40 1 200meg
 let outp = v(outp)
 let outn = v(outn)
 wrdata converters_ac_768.txt outp outn
