@@ -103,13 +103,11 @@ def plot_noise(out, folder, label):
 
 def plot_model(out, folder, label):
     """The model's settled sine, solved again from the block results that the model
-    bench left in its run folder (blocks.txt)."""
-    results = blocks.read_results(pathlib.Path(folder) / "blocks.txt")
-    settled = model.Model(results).settled_samples(model.sine_codes())
-    # the first period has no code before its first sample, as in the model's figure
-    samples = settled[model.SINE_PERIOD:2 * model.SINE_PERIOD]
-    cycles = model.SINE_CYCLES * model.SINE_PERIOD // model.SINE_SAMPLES
-    plot_spectrum(out, samples, cycles, "Model, sine of 9.77 kHz at -1 dBFS", label)
+    bench left in its run folder (blocks.txt and the converters' step responses)."""
+    folder = pathlib.Path(folder)
+    dac = model.Model(blocks.read_results(folder / "blocks.txt"), blocks.read_steps(folder / blocks.STEPS_FILE))
+    samples = dac.settled_samples(model.sine_codes(), cyclic=True)
+    plot_spectrum(out, samples, model.SINE_CYCLES, "Model, sine of 10.13 kHz at -1 dBFS", label)
 
 
 def worst_run(folder, bench, row, largest=True):
