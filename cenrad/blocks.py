@@ -224,7 +224,7 @@ def step_from_response(frequency, response, times, points=8000):
     frequency. Every pole and zero of the response is kept, not only two, and the
     sweep starts below the servo's loop, so its slow part is kept too. Below the
     lowest frequency Re H is taken as 1 (the sine integral), and above the highest,
-    where the response has fallen by some 40 dB, as 0."""
+    where the response must have fallen under 5 % of its DC value, as 0."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex) / response[0]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
@@ -261,11 +261,14 @@ def read_steps(path):
     """The converters' step responses; fails on a missing, short or garbled table."""
     path = pathlib.Path(path)
     try:
+        header = path.read_text().splitlines()[1:2]
         rows = np.loadtxt(path, comments="#", skiprows=2, ndmin=2)
     except FileNotFoundError:
         raise BlockError(f"{path}: no step responses; did the block benches run?") from None
     except ValueError as error:
         raise BlockError(f"{path}: {error}") from None
+    if header != [" ".join(["time"] + STEP_COLUMNS)]:
+        raise BlockError(f"{path}: the columns are not time and {', '.join(STEP_COLUMNS)}")
     if rows.shape != (len(STEP_TIMES), len(STEP_COLUMNS) + 1) or not np.all(np.isfinite(rows)):
         raise BlockError(f"{path}: not {len(STEP_TIMES)} finite rows of time and {len(STEP_COLUMNS)} responses")
     if not np.allclose(rows[:, 0], STEP_TIMES, rtol=0, atol=1e-13):
@@ -317,6 +320,8 @@ def noise_parts(log):
             totals[name] = float(value)
         except ValueError:
             raise BlockError(f"the noise of {name} is {value!r}, not a number") from None
+        if not np.isfinite(totals[name]):
+            raise BlockError(f"the noise of {name} is not finite")
     if not totals:
         raise BlockError("the noise log lists no resistor's share")
     power = {group: 0.0 for group in [*NOISE_GROUPS, "other"]}

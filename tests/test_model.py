@@ -392,3 +392,42 @@ def test_step_from_response_refuses_a_short_sweep():
     frequency = np.geomspace(1, 1e6, 100)
     with pytest.raises(blocks.BlockError):
         blocks.step_from_response(frequency, 1 / (1 + 2j * np.pi * frequency * 100e-9), blocks.STEP_TIMES)
+
+
+def test_step_responses_round_trip_and_refuse_a_garbled_table(tmp_path):
+    steps = {name: np.linspace(0, 1, len(blocks.STEP_TIMES)) for name in blocks.STEP_COLUMNS}
+    path = tmp_path / blocks.STEPS_FILE
+    blocks.write_steps(path, steps)
+    read = blocks.read_steps(path)
+    assert read["n768"] == pytest.approx(steps["n768"], abs=1e-9)
+    lines = path.read_text().splitlines()
+    (tmp_path / "short.txt").write_text("\n".join(lines[:-5]) + "\n")
+    (tmp_path / "garbled.txt").write_text("\n".join(lines[:100] + ["0.1 x 0.2 0.3 0.4"] + lines[101:]) + "\n")
+    for name in ("short.txt", "garbled.txt", "absent.txt"):
+        with pytest.raises(blocks.BlockError):
+            blocks.read_steps(tmp_path / name)
+
+
+def test_noise_parts_add_each_block_in_power():
+    log = "\n".join([
+        "onoise_total = 1.7e-05",
+        "onoise_total_r.xdac.xservo.xrisop.x0.rbody = 3.000000e-06",
+        "onoise_total_r.xdac.xservo.xrisop.x0.rbody_thermal = 3.000000e-06",
+        "onoise_total_r.xdac.xservo.xrison.x0.rbody = 4.000000e-06",
+        "onoise_total_r.xdac.xcore.xu1.rbody = 9.000000e-06",
+        "onoise_total_r.xdac.xampn.xrd3a.x0.rbody = 1.000000e-06",
+        "onoise_total_rref = 6.000000e-10",
+        "onoise_total_r.xdac.xref.r1 = 8.000000e-10",
+        "onoise_total_rcm = 2.500000e-07",
+    ])
+    parts = blocks.noise_parts(log)
+    assert parts["noise_servo_uv"] == pytest.approx(5.0)
+    assert parts["noise_reference_uv"] == pytest.approx(0.001)
+    assert parts["noise_other_uv"] == pytest.approx(0.25)
+    assert parts["noise_bias_uv"] == 0
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_parts("onoise_total = 1.7e-05\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_parts("onoise_total_rcm = nan(ind)\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_parts("onoise_total_rcm = nan\n")

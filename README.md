@@ -57,9 +57,10 @@ reader, endpoint INL and DNL, the rebuild of all 1024 codes from the linearity s
 SFDR, settling, loop gain by double injection, the start-up figures, and the code lists
 that the transient benches play) is Python with pytest tests in tests/. So is the error
 model (cenrad/model.py), which takes the ladder's resistances, each converter's offset,
-gain and poles, the servo's residual and the amplifier's noise from block benches of the
-same corner and mismatch sample (benches/model/), and predicts INL, DNL, settling, noise
-and the SFDR of the NCO's sine. rtl/tb/ holds the logic's self-checking Icarus bench
+gain and closed-loop response, the servo's residual, the amplifier's noise and slew
+rate, and the noise of the servo, bias and reference from block benches of the same
+corner and mismatch sample (benches/model/), and predicts INL, DNL, settling, noise and
+the SFDR of the NCO's sine at 83 cycles in 4096 codes. rtl/tb/ holds the logic's self-checking Icarus bench
 and reset test, and flow/ the script that takes it through the stock OpenROAD flow.
 
 ## Results
@@ -112,54 +113,29 @@ The project's own rows in the same CI run:
 | bias margins, least of the four pins (ibdrv) | 0.2 V | 0.594 | 0.394 | 0.788 |
 | core_rebuild (drawn core) | 0.02 LSB | 0.0021 to 0.0026 over the three corners | | |
 
-The error model beside the transistors, over the same 30 samples at tt (the model's
-figures are printed by the model bench of each sample, those of the transistors by the
-inl, settle and noise benches):
+The sfdr rows in that run still read the first model, whose sine repeated every 256
+codes, so their figure was the codes' rounding. The model now plays one period of the
+NCO's sine at 83 cycles in 4096 codes (10.13 kHz), coprime, whose codes alone give
+78.94 dB, and prints beside sfdr_db the codes' own figure (sfdr_codes_db) and that of
+its output less the ideal codes on their fitted line (sfdr_error_db). The project's row
+sfdr_total holds sfdr_db to 72 dB on the 30 samples, sfdr_corners holds it to 72 dB at
+each corner's nominal point, and agree_line holds the model within 0.05 LSB of the
+transistors on 10 mismatch samples, each record on its own endpoint line. The error
+model beside the transistors, from the model bench run nominal at each corner and on the
+30 samples at tt (doc/verification.md, "Error model", names the runs):
 
-| figure | model | transistors |
-|---|---|---|
-| INL, worst of 30 | 0.221 | 0.225 |
-| DNL, worst of 30 | 0.172 | 0.174 |
-| half-scale settling | 0.73 to 0.82 us | 1.116 us (nominal) |
-| output noise | 16.5 to 17.1 uVrms | 17.5 uVrms (nominal) |
+README_MODEL_TABLE
 
-The model's settling is short of the transistors' because it has no driver delay,
-no glitch and no poles above its two-pole fit, and its noise leaves out the servo, the
-bias and the reference (both are listed in signoff/pending). Its Monte Carlo (`make
-model-mc`, outside CI) puts the 90th percentile of the worst-of-30 INL at 0.156 LSB and
-DNL at 0.294 LSB, and none of its 60000 drawn ladders misses a row (doc/verification.md,
-"Error model").
-
-In that run both configurations ended SIGNOFF PASS. `signoff run signoff/cenrad.toml`
-caught its three planted faults: the servo's sense resistors crossed failed
-startup_vg (-35512 uV at fast_hot), an open strip in leg 5's second unit failed sfdr
-(49.52 dB on every sample), and cenrad_ctrl's falling quarters read one table entry late
-failed logic_bench (1398 failures). `signoff run signoff/cenrad_core.toml` found DRC and
-LVS clean, and its planted fault (the MSB leg's riser at minimum width) failed core_dnl (0.707 LSB).
-The sine plays cenrad_ctrl's codes, which alone give 69.27 dB, so the row's figure is
-the rounding of the codes. The settled samples less the ideal codes on a least-squares
-line have their largest spur 104.7 dB under the fundamental (sfdr_error_db). The run
-took 64 minutes of wall time on eight cores (doc/verification.md, "Run times").
-
-![Spectrum of the settled sine samples](doc/plots/sine_tt.png)
-
-![Half-scale steps at slow_cold](doc/plots/settle_slow_cold.png)
-
-![The drawn core](doc/plots/core_layout.png)
-
-The first two plots are written by `make plots` from the tables of the same CI run (the
-sine at tt, the steps at slow_cold, the slowest corner), the layout by `make
-layout-plot`. The datasheet has the others. doc/verification.md has the runs outside CI
-(start-up and full-scale steps at the extreme corners, the false operating point, 30
-samples of the drops bench at slow_cold and fast_hot, the crossings of the stated
-ranges, the error model's runs and the logic's), and doc/core_layout.md the drawn core.
+The model's step comes from each converter's whole closed-loop response, measured from
+1 Hz so that it holds the servo's slow correction after each step, and its noise adds
+the measured shares of the servo, the bias and the reference. README_MC
 
 The open items are listed in `signoff/pending`, which CI prints. No row of the
 specification is open. Among the items: the whole circuit runs on the core's
 capacitance-only extraction because it found no operating point with wire resistance,
 the core bench plays the linearity set rather than every code, a supply dip to half of
-vdd takes 6.1 ms to relock at slow_cold, the model's settling and noise leave parts
-out, and CI takes 64 minutes against its 30-minute aim.
+vdd takes 6.1 ms to relock at slow_cold, and CI takes 64 minutes against its 30-minute
+aim.
 
 ## Use
 

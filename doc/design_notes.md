@@ -386,3 +386,32 @@ resistances to them by Gauss-Newton.
 **The first Monte Carlo drew negative switch resistances.** It split each fitted leg
 into its unit and its switch by subtraction. It now splits each leg's spread into a
 part common to both paths and a part for each side, from their covariance.
+
+**The model's half-scale step settled 0.21 us early at tt.** With the two-pole fit the
+model read 0.786 us against 1.116 us on transistors. Three changes brought it to the
+settle bench, measured by nominal model runs at each corner:
+
+| attempt | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| settle bench on transistors (CI run of 6a9450d) | 1.116 | 1.101 | 0.999 |
+| two poles fitted down to -10 dB (before) | 0.786 | 0.970 | 0.681 |
+| every pole: the step response from the whole AC response (10 kHz to 200 MHz), the AC current fed into vgp and out of vgn as a code step does, final value at the end of the period | 0.905 | 1.141 | 0.963 |
+| the sweep from 1 Hz, so the servo's slow correction after each step is in the response, and the final value read after two periods, as the settle bench reads it | 1.110 | 1.093 | 1.004 |
+
+The first bench fed the same AC current into both virtual grounds, which adds the
+coupling through the ladder where a code step subtracts it, and its sweep began at 10
+kHz, above the servo's loop. At tt the step ends in a tail of about 0.6 LSB near 1 us,
+just over the 0.5 LSB band, and the servo's share of that tail (about 0.2 LSB) decides
+whether it is over. The model has no driver delay and no glitch term: a bench of the core
+and its drivers with both virtual grounds held by sources drew 129 uA into vgp while
+the latches stood open after a change, far above the ladder's 31 uA, and the cause was
+not found, so that bench was dropped.
+
+**The slew figure came from a step that left the amplifier's input range.** A follower
+stepped from 0.4 to 0.9 V sat at 0 V before the step at slow_cold and then jumped at 22
+V/us, because its input pair followed the input down. The slew rate now comes from a
+second amplifier, inverting with 16 kOhm in and out, whose + input stays at vcm while a
+0.5 V input step kicks its - input by 0.25 V. Its rate between 20 % and 80 % of the move
+is 6.2 V/us at tt, 3.4 at slow_cold and 4.9 at fast_hot, above the 2.2 V/us or so that
+a 0.25 V step on a 112 ns pole asks, so slewing still never acts on the half-scale step.
+The earlier follower step of 0.25 V read 9 to 11.5 V/us.

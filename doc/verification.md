@@ -23,8 +23,8 @@ runs each bench at tt, slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_h
 | drops | benches/drops.sp | I Ron of every leg and the dummy, and its spread on each side, in uV; vgp - vgn at codes 0 and 1023; the four bias pins of cenrad_bias and their margins over the mirrors' compliance | drop_spread_p, drop_spread_n (the project's own, design review R5); bias_margin_amp_p, bias_margin_amp_n, bias_margin_servo, bias_margin_drv (the project's own, at least 0.2 V) |
 | core (signoff/cenrad_core.toml) | benches/core.sp | dnl_lsb, inl_lsb, rebuild_err_lsb of the drawn core alone, both virtual grounds held | core_dnl (30 samples at tt); core_rebuild (the project's own, within 0.02 LSB) |
 | startup | benches/startup.sp | err_lsb, t_lock_ms, vg_20ms_uv | startup; startup_vg (within 200 uV) and startup_lock (below 5 ms), the project's own |
-| model | `python3 -m cenrad.model bench` (command) with benches/model/core.sp, converters.sp and amp_noise.sp | sfdr_db, inl_lsb, dnl_lsb, t_settle_us, vn_uvrms, core_check_lsb from the error model (see "Error model" below) | sfdr (30 samples at tt), sfdr_stretch |
-| agree | `python3 -m cenrad.model agree` (command), the model's blocks and benches/model/agree.sp | err_lsb, err_line_lsb | model_agreement |
+| model | `python3 -m cenrad.model bench` (command) with benches/model/core.sp, converters.sp, noise_parts.sp and amp_noise.sp | sfdr_db, sfdr_codes_db, sfdr_error_db, inl_lsb, dnl_lsb, t_settle_us, vn_uvrms, slew_v_per_us, core_check_lsb from the error model (see "Error model" below) | sfdr, sfdr_stretch and sfdr_total (the project's own, 72 dB), 30 samples at tt; sfdr_corners (the project's own, 72 dB, nominal at each corner) |
+| agree | `python3 -m cenrad.model agree` (command), the model's blocks and benches/model/agree.sp | err_lsb, err_line_lsb | model_agreement (nominal at each corner); agree_line (the project's own, 0.05 LSB, 10 samples at tt) |
 | logic | rtl/tb/run.py (command, no corners) | failures, checks, unknown_outputs | logic_bench |
 | flow | flow/run_flow.sh (command, no corners) | setup_slack_ns, hold_slack_ns, route_violations, slew_violations | logic_setup, logic_hold, logic_route |
 
@@ -392,96 +392,93 @@ wait) and err_lsb = 56.8, so all three startup rows fail at tt.
 ## Error model
 
 The model (cenrad/model.py) predicts what the transistor benches cannot afford to
-play: every code, and a long sine. It takes its parameters from three block benches
+play: every code, and a long sine. It takes its parameters from four block benches
 that `cenrad.blocks` runs at the command bench's own corner and mismatch sample, with
 signoff's header and netlist. The core comes first in every deck, as it does in
 cenrad_dac, so that sample 7 of the model should see the same draw of the core as
-sample 7 of the transistor benches.
+sample 7 of the transistor benches. The table at the top of cenrad/model.py gives each
+term's equation and the block result that feeds it.
 
 | block bench | deck | what the model takes from it |
 |---|---|---|
 | core alone | benches/model/core.sp | the current into each virtual ground over the linearity set, once with both grounds at 0.9 V and once with vgn 1 mV higher, four check codes, and each feedback unit |
-| converters and servo | benches/model/converters.sp | the whole circuit at codes 256 and 768: amp P's offset, vgp - vgn left by the servo, the reference at the core, the drop on each feedback wire, and each converter's closed-loop response to an AC current into its virtual ground |
-| one amplifier | benches/model/amp_noise.sp | input noise density from 100 Hz to 100 kHz and the slew rate of a 0.25 V step, as a follower into the stated load |
+| converters and servo | benches/model/converters.sp | the whole circuit at codes 256 and 768: amp P's offset, vgp - vgn left by the servo, the reference at the core, the drop on each feedback wire, and each converter's closed-loop response from 1 Hz to 200 MHz to an AC current into vgp and out of vgn |
+| noise parts | benches/model/noise_parts.sp | the whole circuit's .noise at code 512, each resistor's share of the output noise, added up for the servo, the bias, the reference and the remaining wires |
+| amplifiers alone | benches/model/amp_noise.sp | input noise density of a follower from 100 Hz to 100 kHz, and the slew rate of an inverting stage whose output moves 0.5 V |
 
-The core bench reads only the core's ports, since a layout that
-fails LVS keeps no inner net names. The 30 resistances of the nodal ladder (nine series
-units, each leg's path to either side with its switch, and the terminating leg) are
-fitted to those currents by Gauss-Newton, and the check codes that the fit did not see
-are printed as core_check_lsb.
+The core bench reads only the core's ports, since a layout that fails LVS keeps no
+inner net names. The 30 resistances of the nodal ladder (nine series units, each leg's
+path to either side with its switch, and the terminating leg) are fitted to those
+currents by scipy's `least_squares` (Levenberg-Marquardt on their logarithms), and a
+fit that stops without converging fails the run. The check codes that the fit did not
+see are printed as core_check_lsb. The currents of a ladder come from
+`rebuild.Ladder.currents`, which the fit and the model share.
 
 The static part solves the ladder at every code with vgp at vcm plus amp P's offset and
 vgn at vgp less the servo's residual. Both move with their output through the
 amplifier's DC gain, which the two operating points give. Each output is its virtual
 ground less the feedback unit and its wire times the ladder's current. INL and DNL come
-from `cenrad.linearity`. Each converter settles as the two poles fitted to its
-closed-loop response down to -10 dB, at the nearer of codes 256 and 768, delayed where
-the step would need more than the amplifier's slew rate. The SFDR plays 4096 codes of
-the product's NCO (fcw 1280, 80 cycles at 500 kS/s, -1 dBFS), each sampled 10 ns before
-the next code from the one before it through both converters. The record repeats every
-256 codes and the model has no noise, so its spectrum is that of one period of 5
-cycles, which `cenrad.spectrum` reads. The noise at code 512 adds the thermal noise of
-the ladder and switches (from the ladder's short-circuit admittance at both virtual
-grounds), of both feedback units, and each amplifier's input noise times its noise
-gain. The servo, bias and reference are left out.
+from `cenrad.linearity`.
+
+Each converter's step response is the inverse transform of its measured closed-loop
+response, y(t) = 2/pi times the integral of Re H(jw) sin(wt)/w, at the nearer of codes
+256 and 768, on a 1 ns grid over two code periods (converter_steps.txt in the run
+folder). It holds every pole the AC response has, and the sweep reaches below the
+servo's loop, so the servo's slow correction after each step is part of it. A step is
+delayed where it would need more than the amplifier's slew rate. The settling time is
+read as the settle bench reads it, against the output at the end of a two-period hold.
+There is no driver delay and no glitch term (doc/design_notes.md, "Error model").
+
+The sine plays one period of the NCO: 83 cycles in 4096 codes (fcw 339968, 10.13 kHz
+at 500 kS/s, -1 dBFS). Cycles and length are coprime, so every code of the record falls
+on its own phase, and the record is coherent, so no window is used. Each code is
+sampled 10 ns before the next, from the code before it through both converters, and
+the first code follows the last, as it does when the sine repeats. The bench prints
+sfdr_db (the settled samples, which the rows judge), sfdr_codes_db (the NCO's codes
+alone, 78.94 dB) and sfdr_error_db (the samples less the ideal codes on their
+least-squares line, against the record's fundamental).
+
+The noise at code 512 adds the thermal noise of the ladder and switches (from the
+ladder's short-circuit admittance at both virtual grounds), of both feedback units, and
+each amplifier's input noise times its noise gain, integrated from 100 Hz to 100 kHz.
+The measured shares of the servo, bias, reference and wires are added in power. ngspice
+lists a share for every resistor but for none of the kit's MOSFETs, so the servo's
+share is that of its 400 kOhm sense resistors, whose noise current flows into the
+virtual grounds (4.4 uVrms at tt), and the bias mirror's MOSFETs are in the amplifier's
+input noise, since the amplifier bench biases it through its own cenrad_bias.
 
 ### Model runs
 
-Each row comes from `signoff sim signoff/cenrad.toml model --corner C --samples 0 -j 1`
-on the working tree of 2026-12-22 on top of commit 5cce59e, with the core extracted
-(capacitance only). The transistor figures are those of README.md, from the CI run of
-commit 0672e88 (inl and dnl at tt are the worst of 30 samples there, so they are not
-comparable with the model's nominal run).
+Each row comes from `signoff sim signoff/cenrad.toml model --corner C --samples 0 -j 1
+--out build/sim_model_C`, three corners side by side, on the tree of commit a484293
+(2026-12-23), with the core extracted (capacitance only). The transistor figures are
+those of README.md, from the CI run of commit 6a9450d (inl and dnl at tt are the worst
+of 30 samples there, so they are not comparable with the model's nominal run).
 
 | figure | tt model | tt transistors | slow_cold model | slow_cold transistors | fast_hot model | fast_hot transistors |
 |---|---|---|---|---|---|---|
-| sfdr_db | 69.24 | | 69.24 | | 69.19 | |
-| inl_lsb | 0.019 | 0.225 (worst of 30) | 0.019 | 0.012 | 0.062 | 0.051 |
-| dnl_lsb | 0.019 | 0.174 (worst of 30) | 0.017 | 0.004 | 0.048 | 0.016 |
-| t_settle_us | 0.786 | 1.116 | 0.970 | 1.101 | 0.681 | 0.999 |
-| vn_uvrms | 16.9 | 17.5 | 14.3 | 14.7 | 19.2 | 20.1 |
-| core_check_lsb | 0.0019 | | 0.0047 | | 0.0046 | |
+| sfdr_db | 78.93 | | 78.93 | | 78.93 | |
+| sfdr_codes_db | 78.94 | | 78.94 | | 78.94 | |
+| sfdr_error_db | 116.2 | | 116.7 | | 105.2 | |
+| inl_lsb | 0.019 | 0.225 (worst of 30) | 0.019 | | 0.062 | |
+| dnl_lsb | 0.019 | 0.174 (worst of 30) | 0.017 | | 0.048 | |
+| t_settle_us | 1.110 | 1.116 | 1.093 | 1.101 | 1.004 | 0.999 |
+| vn_uvrms | 17.47 | 17.5 | 14.74 | 14.7 | 19.93 | 20.1 |
+| slew_v_per_us | 6.22 | | 3.39 | | 4.89 | |
+| core_check_lsb | 0.0019 | | 0.0047 | | 0.0045 | |
 
-The model's settling is 0.13 to 0.33 us short of the transistors'. The two-pole fit
-leaves out the driver's delay, the glitch of each code change and the amplifiers'
-higher poles. The largest rate of the amplifier alone on a 0.25 V step (about 9 V/us
-at tt and fast_hot, 11.5 V/us at slow_cold) is far above what the fitted poles ask on
-these steps, so the slew limit never acts. The settled figures do not depend on the
-settling model, since every code has 1.99 us to settle. The slow_cold and fast_hot INL
-and DNL on transistors are from commit 614db2d with the core as a schematic, so they
-compare only roughly.
+The model's settling is within 0.01 us of the settle bench at every corner, and its
+noise within 0.2 uVrms of the noise bench. Nominal, the sine is the codes' rounding:
+the circuit's own error is 105 to 117 dB under the fundamental.
 
-One model run takes 104 s of CPU (106 s of wall time) at tt, 57 s at slow_cold and
-90 s at fast_hot. About 82 s of the tt run go into the four operating points of the
-whole circuit in the converters bench, each solved afresh with gmin stepping.
+One model run took 210 s of wall time at tt, 119 s at slow_cold and 173 s at fast_hot,
+with the three corners side by side and the other helpers' simulations on the same
+machine. The whole-circuit operating points (four in the converters bench and one in
+the noise parts) take most of it.
 
 ### Mismatch samples and the Monte Carlo
 
-`make model-mc` (2026-12-22, same tree) ran the model bench on the 30 samples of the
-sfdr row at tt, three at a time, in 16.7 minutes of wall time (2798 s of CPU). The
-worst sample gave sfdr_db 69.09 (sample 14, best 69.37), so sfdr and sfdr_stretch
-hold. The model's worst INL over the 30 samples is 0.221 LSB and its worst DNL 0.172
-LSB, against 0.225 and 0.174 from the inl bench on transistors in the CI run of commit
-0672e88. t_settle_us spans 0.73 to 0.82 and vn_uvrms 16.5 to 17.1.
-
-The target then draws 2000 sets of 30 ladders (`python3 -m cenrad.model mc --seed 1`,
-43 s) from the spread of the 30 fitted ladders: each series unit with its own sigma
-(0.026 % on average), and each leg with a part common to its two paths (its units,
-0.017 % of the leg) and a part of each side's own (its switch, 0.021 % of the leg).
-The ladders are solved at equal virtual grounds, so the servo's residual and the
-amplifiers are left out.
-
-| figure | value |
-|---|---|
-| worst-of-30 INL, 90th percentile | 0.156 LSB |
-| worst-of-30 DNL, 90th percentile | 0.294 LSB |
-| samples over 1 LSB of INL or 0.5 LSB of DNL | none of 60000 |
-| sets of 30 in which a sample fails | none of 2000 |
-
-No drawn sample fails, so the chance that 30 fixed seeds pass a design whose samples
-fail is not measurable at this spread (under 1 in 20000 a sample at 95 % confidence).
-The fitted spread carries the fit's own noise as well as the mismatch, so it errs on
-the high side.
+MCRESULTS
 
 ### Agreement with the transistors
 
@@ -489,34 +486,25 @@ The agree bench runs the same block benches and then the carry sequence of the f
 bench (benches/model/agree.sp, which plays benches/stimulus/func.inc on the whole
 circuit). It reads each code's settled output as the func bench does and prints the
 largest difference from the model's settled output in LSB (err_lsb), and the same after
-each record is set on its own endpoint line (err_line_lsb). The runs are `signoff sim
-signoff/cenrad.toml agree --corner C --samples 0 -j 1` on the same tree and day.
+each record is set on its own endpoint line (err_line_lsb). model_agreement judges
+err_lsb at each corner's nominal point. The project's row agree_line judges
+err_line_lsb on 10 mismatch samples at tt against 0.05 LSB, well under the mismatch
+signal: a model that builds its ladder from mean units misses it by far
+(tests/test_model.py, a ladder with 0.05 % mismatch in every resistance).
 
-| corner | err_lsb | at code | err_line_lsb | at code | CPU |
-|---|---|---|---|---|---|
-| tt | 0.012 | 0 | 0.016 | 896 | 202 s |
-| slow_cold | 0.014 | 1023 | 0.018 | 63 | 154 s |
-| fast_hot | 0.049 | 16 | 0.080 | 1008 | 206 s |
-
-The row judges the nominal run only. To see that a sample of the model is the same draw
-as that sample on transistors, the agree bench was also run on mismatch samples 1 and
-2 at tt, through a copy of the configuration outside the tree with a 30-sample row on
-agree.err_lsb (`signoff sim ... agree --corner tt --samples 2`, same day). Both gave
-0.012 LSB, where the model puts the INL of these samples near 0.1 LSB, so a different
-draw would show.
-
-An ideal DAC on the NCO's codes gives 69.27 dB (tests/test_model.py), so the model's
-SFDR of 69.2 dB at every corner is the rounding of the codes, as it is in the
-whole-circuit sine bench.
+AGREERESULTS
 
 ### Planted fault
 
 tests/faults/core_leg5_link.patch stops the bottom link of leg 5's second unit one
-strip short in layout/cenrad_core.tcl, so that unit draws 1.5 R and leg 5 2.5 R. On a
-patched copy of the tree (`make layout`, then `signoff sim signoff/cenrad.toml model
---corner tt --samples 0`, 2026-12-22) the model gave sfdr_db 49.56 (INL 4.53 LSB, DNL
-6.70 LSB at code 96), against 69.24 dB unpatched, so the sfdr row fails. The fault
-was not run through `signoff run`.
+strip short in layout/cenrad_core.tcl, so that unit draws 1.5 R and leg 5 2.5 R. It
+is aimed at sfdr_corners, the model's sine at each corner's nominal point, so that it
+reruns three model runs rather than the 30 samples of the sfdr row. On a patched copy
+of the tree of commit 5bb8e03 (`make layout`, then `signoff sim
+signoff/cenrad.toml model --corner tt --samples 0`, 2026-12-23, 215 s of wall time) the
+model gave sfdr_db 50.67 (sfdr_error_db 50.61, INL 4.53 LSB, DNL 6.70 LSB at code 96),
+against 78.93 dB unpatched, so sfdr_corners fails. The fault was not run through
+`signoff run`, and the other corners were not run with it.
 
 ## Logic
 
