@@ -7,10 +7,10 @@
 | outputs | out = vg - (Rf + Rwire) i | core alone: feedback_p_ohm, feedback_n_ohm; converters: op_wire_p_uv, op_wire_n_uv |
 | INL, DNL | endpoint line through the 1024 levels | the three rows above |
 | step | out(t) = out0 + step y(t - t_slew), y from Re H(jw) of the closed loop | converters: AC current into vgp and out of vgn at 256 and 768 (converter_steps.txt) |
-| slewing | t_slew = step / SR - step / (step max dy/dt) where the linear rate is above SR | one amplifier: slew_v_per_us from a 0.5 V follower step |
+| slewing | t_slew = step / SR - step / (step max dy/dt) where the linear rate is above SR | amplifiers alone: slew_v_per_us from an inverting stage whose output moves 0.5 V |
 | settled sample | sample = out - step (1 - y(1.99 us - t_slew)) | the step and slewing rows |
 | sine | SFDR of the settled samples of 83 cycles in 4096 NCO codes, of the codes alone, and of the samples less the codes on their fitted line | every row above |
-| noise | 4kT (Rp^2 Y_pp + Rn^2 Y_nn - 2 Rp Rn Y_pn) + 4kT (Rp + Rn) + e_n^2 ((1 + Rp Y_pp)^2 + (1 + Rn Y_nn)^2), integrated from 100 Hz to 100 kHz, plus the measured shares | ladder admittance Y from the fitted ladder; one amplifier: en_{f}hz_v; noise parts: noise_servo_uv, noise_bias_uv, noise_reference_uv, noise_other_uv |
+| noise | 4kT (Rp^2 Y_pp + Rn^2 Y_nn - 2 Rp Rn Y_pn) + 4kT (Rp + Rn) + e_n^2 ((1 + Rp Y_pp)^2 + (1 + Rn Y_nn)^2), integrated from 100 Hz to 100 kHz, plus the measured shares | ladder admittance Y from the fitted ladder; amplifiers alone: en_{f}hz_v; noise parts: noise_servo_uv, noise_bias_uv, noise_reference_uv, noise_other_uv |
 
 Run as `python3 -m cenrad.model bench` (the model bench), `agree` (the model
 against a transistor run of the carry sequence), `figures FOLDER` (the figures again

@@ -124,11 +124,23 @@ transistors on 10 mismatch samples, each record on its own endpoint line. The er
 model beside the transistors, from the model bench run nominal at each corner and on the
 30 samples at tt (doc/verification.md, "Error model", names the runs):
 
-README_MODEL_TABLE
+| figure | model | transistors |
+|---|---|---|
+| sfdr_db, worst of 30 | 76.41 (sample 29) | |
+| sfdr_error_db, worst of 30 | 79.82 (sample 28) | |
+| INL, worst of 30 | 0.221 | 0.225 |
+| DNL, worst of 30 | 0.172 | 0.174 |
+| half-scale settling, nominal, tt, slow_cold and fast_hot | 1.110, 1.093 and 1.004 us | 1.116, 1.101 and 0.999 us |
+| output noise, nominal, tt, slow_cold and fast_hot | 17.47, 14.74 and 19.93 uVrms | 17.5, 14.7 and 20.1 uVrms |
+| carry sequence, model less transistors on their endpoint lines, worst of 10 samples (agree_line) | 0.0168 LSB | |
 
 The model's step comes from each converter's whole closed-loop response, measured from
 1 Hz so that it holds the servo's slow correction after each step, and its noise adds
-the measured shares of the servo, the bias and the reference. README_MC
+the measured shares of the servo, the bias and the reference. Its Monte Carlo (`make
+model-mc`, outside CI) puts the 90th percentile of the worst-of-30 INL at 0.156 LSB and
+DNL at 0.293 LSB, and none of its 60000 drawn ladders misses a row. The planted open
+strip on leg 5 now fails sfdr_corners (50.67 dB at tt on a patched copy), so it reruns
+one model run a corner rather than the 30 samples.
 
 The open items are listed in `signoff/pending`, which CI prints. No row of the
 specification is open. Among the items: the whole circuit runs on the core's
@@ -154,7 +166,7 @@ and OpenROAD, and the stock OpenROAD flow under $FLOW_HOME.
 | `make rtl` | compiles cenrad_ctrl for d_cosim into build/rtl/cenrad_ctrl.vvp |
 | `make logic`, `make flow` | the logic's Icarus benches, and the stock OpenROAD flow on it (about 6 minutes), as signoff runs them |
 | `make bench BENCH=settle CORNER=slow_cold` | one bench at one corner while designing |
-| `make model-mc` | the error model on 30 mismatch samples at tt, then its Monte Carlo of 2000 sets of 30 ladders (about 17 minutes on three cores) |
+| `make model-mc` | the error model on 30 mismatch samples at tt, then its Monte Carlo of 2000 sets of 30 ladders (about 25 minutes on three cores) |
 | `make inl-full CORNER=tt` | the reference .dc sweep through all 1024 codes, in eight parts side by side, outside CI (`SAMPLES=2` adds mismatch samples 1 and 2) |
 | `make datasheet plots` | rewrites the datasheet's generated tables and its plots from the folders of the two sign-off runs (`WHOLE=` and `CORE=` name them) |
 | `make layout-plot` | redraws doc/plots/core_layout.png with KLayout |

@@ -403,9 +403,11 @@ coupling through the ladder where a code step subtracts it, and its sweep began 
 kHz, above the servo's loop. At tt the step ends in a tail of about 0.6 LSB near 1 us,
 just over the 0.5 LSB band, and the servo's share of that tail (about 0.2 LSB) decides
 whether it is over. The model has no driver delay and no glitch term: a bench of the core
-and its drivers with both virtual grounds held by sources drew 129 uA into vgp while
-the latches stood open after a change, far above the ladder's 31 uA, and the cause was
-not found, so that bench was dropped.
+and its drivers with both virtual grounds and both outputs held by sources drew 129 to
+442 uA into vgp's source while the latches stood open after a change, far above the
+ladder's 31 uA, with every gate line of legs 8 and 9 at its rail and vdd taking 190 uA
+back. The reference still gave its 31 uA. The cause was not found in the time there
+was, so that bench was dropped.
 
 **The slew figure came from a step that left the amplifier's input range.** A follower
 stepped from 0.4 to 0.9 V sat at 0 V before the step at slow_cold and then jumped at 22

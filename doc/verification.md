@@ -478,7 +478,34 @@ the noise parts) take most of it.
 
 ### Mismatch samples and the Monte Carlo
 
-MCRESULTS
+`make model-mc MC_OUT=build/sim_model_mc` (tree of commit 112b226, 2026-12-23) ran the
+model bench on the 30 samples of the sfdr rows and the nominal point at tt, three at a
+time, and then the Monte Carlo, in 25 minutes of wall time (1499 s). The worst sample
+gave sfdr_db 76.41 (sample 29, its largest spur the 5th harmonic at bin 415), the best
+78.98, so sfdr, sfdr_stretch and sfdr_total hold. The circuit's own error
+(sfdr_error_db) lies 79.8 dB (sample 28) to 96.7 dB under the fundamental. The model's
+worst INL over the 30 samples is 0.221 LSB (sample 16) and its worst DNL 0.172 LSB
+(sample 1), against 0.225 and 0.174 from the inl bench on transistors in the CI run of
+commit 6a9450d. t_settle_us spans 1.047 to 1.157 and vn_uvrms 17.05 to 17.83.
+
+The target then draws 2000 sets of 30 ladders (`python3 -m cenrad.model mc --seed 1`)
+from the spread of the 30 fitted ladders: each series unit with its own sigma (0.025 %
+on average), and each leg with a part common to its two paths (its units, 0.017 % of
+the leg) and a part of each side's own (its switch, 0.020 % of the leg). The ladders
+are solved at equal virtual grounds, so the servo's residual and the amplifiers are
+left out.
+
+| figure | value |
+|---|---|
+| worst-of-30 INL, 90th percentile | 0.156 LSB |
+| worst-of-30 DNL, 90th percentile | 0.293 LSB |
+| samples over 1 LSB of INL or 0.5 LSB of DNL | none of 60000 |
+| sets of 30 in which a sample fails | none of 2000 |
+
+No drawn sample fails, so the chance that 30 fixed seeds pass a design whose samples
+fail is not measurable at this spread (under 1 in 20000 a sample at 95 % confidence).
+The fitted spread carries the fit's own noise as well as the mismatch, so it errs on
+the high side.
 
 ### Agreement with the transistors
 
@@ -492,7 +519,39 @@ err_line_lsb on 10 mismatch samples at tt against 0.05 LSB, well under the misma
 signal: a model that builds its ladder from mean units misses it by far
 (tests/test_model.py, a ladder with 0.05 % mismatch in every resistance).
 
-AGREERESULTS
+`signoff sim signoff/cenrad.toml agree --corner tt --samples 10 -j 3 --out
+build/sim_agree` (2026-12-23) ran the nominal point and the 10 samples three at a time
+in 40 minutes of wall time (2416 s), with other simulations on the machine. It started
+on the tree of commit c326708, and the runs that started after the next commit
+(112b226, which only adds checks of a garbled step table or noise log) ran its code. Every sample holds agree_line, and the nominal point
+model_agreement. The INL and DNL columns are the model's figures of the same sample, from
+the block results that the agree runs left (`python3 -m cenrad.model figures`).
+
+| sample | err_lsb | at code | err_line_lsb | at code | model inl_lsb | model dnl_lsb | mean ladder, err_line_lsb |
+|---|---|---|---|---|---|---|---|
+| nominal | 0.0125 | 0 | 0.0162 | 896 | | | |
+| 1 | 0.0124 | 0 | 0.0157 | 960 | 0.102 | 0.172 | 0.065 |
+| 2 | 0.0124 | 0 | 0.0161 | 896 | 0.129 | 0.147 | 0.063 |
+| 3 | 0.0125 | 0 | 0.0163 | 896 | 0.066 | 0.024 | 0.025 |
+| 4 | 0.0124 | 0 | 0.0163 | 896 | 0.093 | 0.069 | 0.084 |
+| 5 | 0.0124 | 0 | 0.0158 | 960 | 0.176 | 0.122 | 0.039 |
+| 6 | 0.0126 | 0 | 0.0161 | 960 | 0.089 | 0.034 | 0.071 |
+| 7 | 0.0126 | 0 | 0.0168 | 896 | 0.090 | 0.164 | 0.065 |
+| 8 | 0.0126 | 0 | 0.0156 | 960 | 0.085 | 0.058 | 0.030 |
+| 9 | 0.0124 | 0 | 0.0163 | 896 | 0.068 | 0.096 | 0.066 |
+| 10 | 0.0126 | 0 | 0.0166 | 896 | 0.144 | 0.038 | 0.012 |
+
+The model's line-referred difference is the same on every sample (0.0156 to 0.0168
+LSB at codes 896 and 960), so it is a systematic part of the model and not the draw.
+The last column is a model built with each sample's own offsets and responses but the
+ladder's 30 resistances replaced by their mean over the 10 samples, against the same
+transistor records (computed from the run folders with `cenrad.model`'s own functions).
+It misses 0.05 LSB on six samples of ten, so the row sees a model that ignores the
+ladder's mismatch.
+
+The earlier nominal runs of the first model (2026-12-22) read err_lsb 0.014 at
+slow_cold and 0.049 at fast_hot, and err_line_lsb 0.018 and 0.080. The new model was
+not run through the agree bench at those corners.
 
 ### Planted fault
 
