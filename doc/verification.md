@@ -438,6 +438,12 @@ sfdr_db (the settled samples, which the rows judge), sfdr_codes_db (the NCO's co
 alone, 78.94 dB) and sfdr_error_db (the samples less the ideal codes on their
 least-squares line, against the record's fundamental).
 
+tests/test_model.py drives that path with errors of known size through the model's own
+levels: a step of 1 LSB at code 512 (its 3rd harmonic, 2/(3 pi) LSB, gives 66.65 dB,
+and half the step 6.02 dB more), the bits in reverse order, a doubled LSB and a table
+clipped at its peaks, each against a transform the test sums itself. A record cut short
+or holding a code outside 0 to 1023 or a sample that is not finite fails.
+
 The noise at code 512 adds the thermal noise of the ladder and switches (from the
 ladder's short-circuit admittance at both virtual grounds), of both feedback units, and
 each amplifier's input noise times its noise gain, integrated from 100 Hz to 100 kHz.
@@ -549,9 +555,14 @@ transistor records (computed from the run folders with `cenrad.model`'s own func
 It misses 0.05 LSB on six samples of ten, so the row sees a model that ignores the
 ladder's mismatch.
 
-The earlier nominal runs of the first model (2026-12-22) read err_lsb 0.014 at
-slow_cold and 0.049 at fast_hot, and err_line_lsb 0.018 and 0.080. The new model was
-not run through the agree bench at those corners.
+At the other corners, `signoff sim signoff/cenrad.toml agree --corner C --samples 0
+-j 1` (tree of commit d6e3bc8, two corners side by side) read err_lsb 0.0144 at code
+1023 and err_line_lsb 0.0183 at code 63 at slow_cold (323 s of wall time), and err_lsb
+0.0485 at code 16 and err_line_lsb 0.0796 at code 1008 at fast_hot (403 s). The line
+figure at fast_hot is over 0.05 LSB, which agree_line does not judge there, since it runs
+its samples at tt alone. The first model read nearly the same (0.049 and 0.080), so the
+fast_hot difference comes from a part the model shares with it, not from the new
+dynamics; its cause has not been looked for.
 
 ### Planted fault
 
