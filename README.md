@@ -57,12 +57,13 @@ reader, endpoint INL and DNL, the rebuild of all 1024 codes from the linearity s
 SFDR, settling, loop gain by double injection, the start-up figures, and the code lists
 that the transient benches play) is Python with pytest tests in tests/. So is the error
 model (cenrad/model.py), which takes the ladder's resistances, each converter's offset,
-gain and poles, the servo's residual and the amplifier's noise from block benches of the
-same corner and mismatch sample (benches/model/), and predicts INL, DNL, settling, noise
-and the SFDR of the NCO's sine. rtl/tb/ holds the logic's self-checking Icarus bench,
-its reset test and a bench that dumps the codes for their SFDR (cenrad/nco.py is the
-bit-exact reference of those codes), and flow/ the script that takes the logic through
-the stock OpenROAD flow.
+gain and closed-loop response, the servo's residual, the amplifier's noise and slew
+rate, and the noise of the servo, bias and reference from block benches of the same
+corner and mismatch sample (benches/model/), and predicts INL, DNL, settling, noise and
+the SFDR of the NCO's sine at 83 cycles in 4096 codes. rtl/tb/ holds the logic's
+self-checking Icarus bench, its reset test and a bench that dumps the codes for their
+SFDR (cenrad/nco.py is the bit-exact reference of those codes), and flow/ the script
+that takes the logic through the stock OpenROAD flow.
 
 ## Results
 
@@ -122,23 +123,34 @@ the rebuild), but not one that starts at 193 to 255 or at 641 to 767: such a ste
 rebuilt at 256 or 768 with its size kept, and no check code moves (pending row
 rebuild_pair_form, doc/verification.md "Linearity set").
 
-The error model beside the transistors, over the same 30 samples at tt (the model's
-figures are printed by the model bench of each sample, those of the transistors by the
-inl, settle and noise benches):
+The sfdr rows in that run still read the first model, whose sine repeated every 256
+codes, so their figure was the codes' rounding. The model now plays one period of the
+NCO's sine at 83 cycles in 4096 codes (10.13 kHz), coprime, whose codes alone give
+78.94 dB, and prints beside sfdr_db the codes' own figure (sfdr_codes_db) and that of
+its output less the ideal codes on their fitted line (sfdr_error_db). The project's row
+sfdr_total holds sfdr_db to 72 dB on the 30 samples, sfdr_corners holds it to 72 dB at
+each corner's nominal point, and agree_line holds the model within 0.05 LSB of the
+transistors on 10 mismatch samples, each record on its own endpoint line. The error
+model beside the transistors, from the model bench run nominal at each corner and on the
+30 samples at tt (doc/verification.md, "Error model", names the runs):
 
 | figure | model | transistors |
 |---|---|---|
+| sfdr_db, worst of 30 | 76.41 (sample 29) | |
+| sfdr_error_db, worst of 30 | 79.82 (sample 28) | |
 | INL, worst of 30 | 0.221 | 0.225 |
 | DNL, worst of 30 | 0.172 | 0.174 |
-| half-scale settling | 0.73 to 0.82 us | 1.116 us (nominal) |
-| output noise | 16.5 to 17.1 uVrms | 17.5 uVrms (nominal) |
+| half-scale settling, nominal, tt, slow_cold and fast_hot | 1.110, 1.093 and 1.004 us | 1.116, 1.101 and 0.999 us |
+| output noise, nominal, tt, slow_cold and fast_hot | 17.47, 14.74 and 19.93 uVrms | 17.5, 14.7 and 20.1 uVrms |
+| carry sequence, model less transistors on their endpoint lines, worst of 10 samples (agree_line) | 0.0168 LSB | |
 
-The model's settling is short of the transistors' because it has no driver delay,
-no glitch and no poles above its two-pole fit, and its noise leaves out the servo, the
-bias and the reference (both are listed in signoff/pending). Its Monte Carlo (`make
+The model's step comes from each converter's whole closed-loop response, measured from
+1 Hz so that it holds the servo's slow correction after each step, and its noise adds
+the measured shares of the servo, the bias and the reference. Its Monte Carlo (`make
 model-mc`, outside CI) puts the 90th percentile of the worst-of-30 INL at 0.156 LSB and
-DNL at 0.294 LSB, and none of its 60000 drawn ladders misses a row (doc/verification.md,
-"Error model").
+DNL at 0.293 LSB, and none of its 60000 drawn ladders misses a row. The planted open
+strip on leg 5 now fails sfdr_corners (50.67 dB at tt on a patched copy), so it reruns
+one model run a corner rather than the 30 samples.
 
 In that run both configurations ended SIGNOFF PASS. `signoff run signoff/cenrad.toml`
 caught its three planted faults: the servo's sense resistors crossed failed
@@ -173,8 +185,8 @@ The open items are listed in `signoff/pending`, which CI prints. No row of the
 specification is open. Among the items: the whole circuit runs on the core's
 capacitance-only extraction because it found no operating point with wire resistance,
 the core bench plays the linearity set rather than every code, a supply dip to half of
-vdd takes 6.1 ms to relock at slow_cold, the model's settling and noise leave parts
-out, and CI takes 64 minutes against its 30-minute aim.
+vdd takes 6.1 ms to relock at slow_cold, and CI takes 64 minutes against its 30-minute
+aim.
 
 ## Use
 
@@ -193,7 +205,7 @@ and OpenROAD, and the stock OpenROAD flow under $FLOW_HOME.
 | `make rtl` | compiles cenrad_ctrl for d_cosim into build/rtl/cenrad_ctrl.vvp |
 | `make logic`, `make flow` | the logic's Icarus benches with the SFDR of its codes (about 15 s), and the stock OpenROAD flow on it (about 13 minutes), as signoff runs them |
 | `make bench BENCH=settle CORNER=slow_cold` | one bench at one corner while designing |
-| `make model-mc` | the error model on 30 mismatch samples at tt, then its Monte Carlo of 2000 sets of 30 ladders (about 17 minutes on three cores) |
+| `make model-mc` | the error model on 30 mismatch samples at tt, then its Monte Carlo of 2000 sets of 30 ladders (about 25 minutes on three cores) |
 | `make inl-full CORNER=tt` | the reference .dc sweep through all 1024 codes, in eight parts side by side, outside CI (`SAMPLES=2` adds mismatch samples 1 and 2) |
 | `make datasheet plots` | rewrites the datasheet's generated tables and its plots from the folders of the two sign-off runs (`WHOLE=` and `CORE=` name them) |
 | `make layout-plot` | redraws doc/plots/core_layout.png with KLayout |
