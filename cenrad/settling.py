@@ -50,6 +50,17 @@ def settling_time(time, value, start, window, final, band):
     return float(t[last] + share * (t[last + 1] - t[last]) - start)
 
 
+def code_changes(codes):
+    """Each change of code in a list: its place, and the last place that holds the code."""
+    for k in range(1, len(codes)):
+        if codes[k] == codes[k - 1]:
+            continue
+        last = k
+        while last + 1 < len(codes) and codes[last + 1] == codes[k]:
+            last += 1
+        yield k, last
+
+
 def step_sizes(time, value, codes):
     """Check that every change of code in a step list moves the output as far as it
     should, and return the record's own LSB.
@@ -69,12 +80,7 @@ def step_sizes(time, value, codes):
         raise SettlingError(
             f"the record's LSB is {lsb * 1e3:.4g} mV, not within {STEP_TOLERANCE:.0%} of {LSB_V * 1e3:.4g} mV"
         )
-    for k in range(1, len(codes)):
-        if codes[k] == codes[k - 1]:
-            continue
-        last = k
-        while last + 1 < len(codes) and codes[last + 1] == codes[k]:
-            last += 1
+    for k, last in code_changes(codes):
         expected = (codes[k] - codes[k - 1]) * lsb
         moved = levels[last] - levels[k - 1]
         if abs(moved - expected) > STEP_TOLERANCE * abs(expected):
@@ -95,12 +101,7 @@ def step_settling(time, value, codes=None, band_lsb=0.5):
     codes = stimulus.STEP_CODES if codes is None else codes
     step_sizes(time, value, codes)
     worst = None
-    for k in range(1, len(codes)):
-        if codes[k] == codes[k - 1]:
-            continue
-        last = k
-        while last + 1 < len(codes) and codes[last + 1] == codes[k]:
-            last += 1
+    for k, last in code_changes(codes):
         if last == k:
             raise SettlingError(f"code {codes[k]} at place {k} is held for one period only")
         final = value_at(time, value, stimulus.sample_time(last))
