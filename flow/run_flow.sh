@@ -12,6 +12,11 @@ mkdir -p "$work"
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 cd "$work"
 
+# The stock flow must not join the job server of a make that calls us (make check runs
+# the sign-off under make -j 2): there its top-level rules race, and 2_1_floorplan.sdc
+# was reported as having no rule.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # One thread by default, since signoff counts the flow as one job beside the
 # simulations. FLOW_CORES gives it more.
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \

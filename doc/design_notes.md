@@ -439,3 +439,12 @@ second amplifier, inverting with 16 kOhm in and out, whose + input stays at vcm 
 is 6.2 V/us at tt, 3.4 at slow_cold and 4.9 at fast_hot, above the 2.2 V/us or so that
 a 0.25 V step on a 112 ns pole asks, so slewing still never acts on the half-scale step.
 The earlier follower step of 0.25 V read 9 to 11.5 V/us.
+
+**The stock flow stopped at once under make check.** `make check` was changed to run
+pytest beside the sign-off under `make -j 2`. signoff passed that make's MAKEFLAGS (with
+its job server) down to flow/run_flow.sh, and the stock flow's own make then raced its
+top-level rules: it reported no rule for 2_1_floorplan.sdc and stopped, so the CI run of
+6e92299 had no flow figures. Run alone, the flow had routed the same RTL. The script now
+clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, so it always runs as a
+make of its own. Run under `make -j 2` the script failed the same way before the change
+and routed the logic after it.
