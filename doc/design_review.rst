@@ -181,7 +181,8 @@ will make it.
      - ``logic`` bench: the SFDR of 2^16 codes dumped from the RTL in Icarus, worst
        of six words from 100 Hz to 98 kHz (``codes_sfdr_db``), held at 78 dB by the
        project's row ``logic_codes_sfdr``. ``model`` bench at 83 cycles in 4096 (rows
-       ``sfdr_total`` and ``sfdr_corners``). Figures come with the next CI run.
+       ``sfdr_total`` and ``sfdr_corners``). In the CI run of commit 6e92299: 78.94 dB
+       for the codes, 76.41 dB worst of 30 on the model, 78.93 dB nominal at every corner.
    * - S2
      - The sfdr rows measured the codes' rounding. The worst of 30 samples read
        69.09 dB against 69.27 dB for the codes alone, a doubled LSB still read
@@ -192,7 +193,8 @@ will make it.
        ideal codes (``sfdr_error_db``) and of the codes alone (``sfdr_codes_db``)
        beside the total. A row of the project's own holds the total at 72 dB.
      - ``model`` bench on 30 samples at tt (row ``sfdr_total``, 72 dB) and nominal at
-       every corner (row ``sfdr_corners``, 72 dB), in the next CI run.
+       every corner (row ``sfdr_corners``, 72 dB): 76.41 and 78.93 dB in the CI run of
+       commit 6e92299, with sfdr_error_db 79.8 dB on the worst sample.
        ``tests/test_model.py`` (a doubled LSB, a single-code step).
    * - S3
      - The SFDR script had none of the four injected errors that the specification
@@ -217,7 +219,8 @@ will make it.
      - The agreement is also judged on mismatch samples at tt, each record on its own
        endpoint line, against a limit well under the mismatch signal.
      - ``agree`` bench on 10 samples at tt (the project's row ``agree_line``,
-       0.05 LSB), in the next CI run. ``tests/test_model.py``
+       0.05 LSB): 0.0168 LSB worst of 10 in the CI run of commit 6e92299.
+       ``tests/test_model.py``
        (``test_agreement_sees_a_model_that_ignores_mismatch``).
    * - S5
      - A flat output, or a step of 3 LSB, gave ``t_settle_us`` = 0 and passed the
@@ -272,7 +275,9 @@ will make it.
      - 78 dB at every word with at most 12 trailing zero bits (a period of 4096 codes
        or more). The datasheet gives the rounding limit of shorter periods.
      - ``logic`` bench's ``codes_sfdr_db`` at six such words (row
-       ``logic_codes_sfdr``, 78 dB), in the next CI run. The datasheet's curve of the
+       ``logic_codes_sfdr``, 78 dB): 78.94 dB in the CI run of commit 6e92299. Words
+       within a bin of a simple fraction of the clock fall under 78 dB through the
+       rounding alone (pending row ``codes_sfdr_near_fractions``). The datasheet's curve of the
        codes' SFDR against frequency (``python3 -m cenrad.plots nco``).
    * - P4
      - Stopping at the next wrap never stops when fcw is 0 (d frozen at up to code 967,
@@ -294,5 +299,6 @@ will make it.
        the logic bench (``-DRELEASE_SLOTS``) take it. The agree bench drives its codes
        from its own sources, with no reset to wait for.
      - ``func`` bench at every corner (row ``function``) and ``sine`` bench at tt (row
-       ``function_sine``), in the next CI run; ``tests/test_stimulus.py``
+       ``function_sine``): 0.034 LSB at worst and 68.65 dB in the CI run of commit
+       6e92299; ``tests/test_stimulus.py``
        (``test_reset_slots_follow_the_logic_release``).

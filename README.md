@@ -80,9 +80,15 @@ extraction. The sfdr rows come from the error model, fed by block benches of the
 netlist, corner and sample.
 
 Unless a row says otherwise, the figures come from `.ci/run` (that is, `make check`) on
-a clean clone of commit 6a9450d with an empty HOME (2026-12-22 23:21 to 2026-12-23 00:28 UTC), the run that CI
-makes. Rows with 30 samples are judged at tt on 30 fixed-seed mismatch samples, and the
-figure is the worst of them.
+a clean clone of commit 6e92299 with an empty HOME (2026-12-23 05:33 to 06:58 UTC), the
+run that CI makes. That run ended SIGNOFF FAIL on the whole circuit for one reason: the
+stock flow, started by signoff under the `make -j 2` that `make check` now uses, joined
+that make's job server and stopped at once ("no rule to make target
+2_1_floorplan.sdc"), so the five flow rows got no value. Every other row of both
+configurations passed, and all four planted faults were caught. flow/run_flow.sh now
+clears the caller's make flags; under `make -j 2` it then routes the logic (see the
+logic rows below, whose figures come from runs outside CI). Rows with 30 samples are
+judged at tt on 30 fixed-seed mismatch samples, and the figure is the worst of them.
 
 | row | limit | tt | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -92,16 +98,21 @@ figure is the worst of them.
 | settling, 256 to 768 and back, to 0.5 LSB | 1.5 us | 1.116 | 1.101 | 0.999 | whole circuit, core extracted (C) | met |
 | phase margin, lowest of amp N at code 0, amp P at code 1023, the servo and both tail replica loops | 55 deg | 75.8 | 83.1 | 65.9 | whole circuit, core extracted (C) | met |
 | output noise, 100 Hz to 100 kHz, code 512 (from .noise, an estimate for a clocked circuit) | 40 uVrms | 17.5 | 14.7 | 20.1 | whole circuit, core extracted (C) | met |
-| sfdr: 9.77 kHz sine at -1 dBFS, 4096 codes of the NCO | 60 dB | 69.09 (worst of 30) | | | error model | met |
+| sfdr: 10.13 kHz sine at -1 dBFS, 83 cycles in 4096 codes of the NCO | 60 dB | 76.41 (worst of 30) | | | error model | met |
 | supply power (vdd and the reference input) | 2.6 mW (tt) | 2.04 | | | whole circuit, core extracted (C) | met |
 | function: carry sequence through cenrad_ctrl, largest settled error from the endpoint line | 1 LSB | 0.006 | 0.007 | 0.034 | whole circuit, core extracted (C) | met |
-| function_sine: cenrad_ctrl's NCO through the whole circuit, SFDR of the settled samples | 60 dB (tt) | 69.27 | | | whole circuit, core extracted (C) | met |
+| function_sine: cenrad_ctrl's NCO through the whole circuit, 5 cycles in 256 codes, SFDR of the settled samples | 60 dB (tt) | 68.65 | | | whole circuit, core extracted (C) | met |
 | startup: power-up from 0 V, settled error 20 ms later | 1 LSB | 0.022 | 0.123 | 0.047 | whole circuit, core extracted (C) | met |
 | model_agreement: model against transistors on the carry sequence | 0.25 LSB | 0.012 | 0.014 | 0.049 | error model and whole circuit | met |
-| logic_bench: failed checks and unknown outputs after reset | 0 | 0 (of 4114 checks) | | | RTL in Icarus | met |
-| logic_setup and logic_hold: worst slack at the slow and fast libraries, 5 % derate | 0 ns | 895.3 setup, 0.132 hold | | | routed logic, stock OpenROAD flow | met |
-| logic_route: routing violations | 0 | 0 | | | routed logic | met |
-| inl_stretch and sfdr_stretch | 0.5 LSB and 66 dB | 0.225 and 69.09 (worst of 30) | | | as above | met (stretch) |
+| logic_bench: failed checks and unknown outputs after reset | 0 | 0 (of 7731 checks) | | | RTL in Icarus | met |
+| logic_setup and logic_hold: worst slack at the slow and fast libraries, 5 % derate | 0 ns | 896.5 setup, 0.091 hold (outside CI) | | | routed logic, stock OpenROAD flow | not measured in the CI run |
+| logic_route: routing violations | 0 | 0 (outside CI) | | | routed logic | not measured in the CI run |
+| inl_stretch and sfdr_stretch | 0.5 LSB and 66 dB | 0.225 and 76.41 (worst of 30) | | | as above | met (stretch) |
+
+The logic's flow figures come from `signoff sim signoff/cenrad.toml flow --corner tt` on
+the new RTL (2026-12-23, before the run above) and from flow/run_flow.sh run under
+`make -j 2` after the change to it (the tree committed as f7c76af, 11.5 minutes on one core, the same figures); both are named in
+doc/verification.md, "Logic".
 
 The project's own rows in the same CI run:
 
@@ -114,6 +125,18 @@ The project's own rows in the same CI run:
 | drop_spread_p and drop_spread_n: I Ron spread on each side | 20 uV | 0.03 / 0.34 | 0.57 / 1.52 | 0.87 / 2.70 |
 | bias margins, least of the four pins (ibdrv) | 0.2 V | 0.594 | 0.394 | 0.788 |
 | core_rebuild (drawn core) | 0.02 LSB | 0.0021 to 0.0026 over the three corners | | |
+| logic_codes_sfdr: SFDR of 2^16 RTL codes, worst of six words from 100 Hz to 98 kHz | 78 dB | 78.94 | | |
+| sfdr_total: the model's sine, worst of 30 | 72 dB | 76.41 | | |
+| sfdr_corners: the model's sine, nominal | 72 dB | 78.93 | 78.93 | 78.93 |
+| agree_line: model less transistors on the carry sequence, each on its own endpoint line | 0.05 LSB | 0.0168 (worst of 10) | | |
+| logic_slew and logic_cap: the flow's slew and capacitance violations | 0 | 0 and 0 (outside CI) | | |
+
+Printed beside them and not judged: the sine bench's sfdr_error_db (the settled samples
+less the ideal codes, 105.1 dB) and sfdr_period_error_db (the output averaged over each
+code period, less a three-tap fit to the codes, 63.4 dB at bin 95, with the first two
+periods after reset left out as a start-up transient), and agree's line-referred
+difference at the other corners (0.018 LSB at slow_cold, 0.080 LSB at fast_hot, on the
+pending list).
 
 The inl rows rest on the rebuild, which sees only errors of bit-pair form. A step that
 starts between two codes of the linearity set is rebuilt at the next code of the set
@@ -123,8 +146,8 @@ the rebuild), but not one that starts at 193 to 255 or at 641 to 767: such a ste
 rebuilt at 256 or 768 with its size kept, and no check code moves (pending row
 rebuild_pair_form, doc/verification.md "Linearity set").
 
-The sfdr rows in that run still read the first model, whose sine repeated every 256
-codes, so their figure was the codes' rounding. The model now plays one period of the
+The sfdr rows once read a model whose sine repeated every 256 codes, so their figure
+was the codes' rounding. The model now plays one period of the
 NCO's sine at 83 cycles in 4096 codes (10.13 kHz), coprime, whose codes alone give
 78.94 dB, and prints beside sfdr_db the codes' own figure (sfdr_codes_db) and that of
 its output less the ideal codes on their fitted line (sfdr_error_db). The project's row
@@ -132,7 +155,7 @@ sfdr_total holds sfdr_db to 72 dB on the 30 samples, sfdr_corners holds it to 72
 each corner's nominal point, and agree_line holds the model within 0.05 LSB of the
 transistors on 10 mismatch samples, each record on its own endpoint line. The error
 model beside the transistors, from the model bench run nominal at each corner and on the
-30 samples at tt (doc/verification.md, "Error model", names the runs):
+30 samples at tt in the same CI run:
 
 | figure | model | transistors |
 |---|---|---|
@@ -149,24 +172,21 @@ The model's step comes from each converter's whole closed-loop response, measure
 the measured shares of the servo, the bias and the reference. Its Monte Carlo (`make
 model-mc`, outside CI) puts the 90th percentile of the worst-of-30 INL at 0.156 LSB and
 DNL at 0.293 LSB, and none of its 60000 drawn ladders misses a row. The planted open
-strip on leg 5 now fails sfdr_corners (50.67 dB at tt on a patched copy), so it reruns
+strip on leg 5 now fails sfdr_corners (50.64 dB at fast_hot in the CI run), so it reruns
 one model run a corner rather than the 30 samples.
 
-In that run both configurations ended SIGNOFF PASS. `signoff run signoff/cenrad.toml`
-caught its three planted faults: the servo's sense resistors crossed failed
-startup_vg (-35512 uV at fast_hot), an open strip in leg 5's second unit failed sfdr
-(49.52 dB on every sample), and cenrad_ctrl's falling quarters read one table entry late
-failed logic_bench (1398 failures). `signoff run signoff/cenrad_core.toml` found DRC and
-LVS clean, and its planted fault (the MSB leg's riser at minimum width) failed core_dnl (0.707 LSB).
-The sine plays cenrad_ctrl's codes, which alone give 69.27 dB, so the row's figure is
-the rounding of the codes. The settled samples less the ideal codes on a least-squares
-line have their largest spur 104.7 dB under the fundamental (sfdr_error_db). The
-electrode sees more: the output averaged over each code period, less a fit to the code
-and the two codes before it, has its largest spur 61.6 dB under the fundamental (bin
-85, sfdr_period_error_db, printed and not judged; a run of the same tree at tt outside
-CI, 2026-12-23), and 63.4 dB (bin 95) with the interpolating NCO. That is the
-switches' glitch energy, which later work cuts. The run
-took 64 minutes of wall time on eight cores (doc/verification.md, "Run times").
+In that run `signoff run signoff/cenrad.toml` caught its three planted faults: the
+servo's sense resistors crossed failed startup_vg (-35512 uV at fast_hot), an open strip
+in leg 5's second unit failed sfdr_corners (50.64 dB at fast_hot, 50.65 to 50.75 dB over
+the corners), and cenrad_ctrl's falling quarters read through the negated distance
+failed logic_bench (72 failures). `signoff run signoff/cenrad_core.toml` ended SIGNOFF
+PASS with DRC and LVS clean, and its planted fault (the MSB leg's riser at minimum width)
+failed core_dnl (0.707 LSB). The whole-circuit sine plays 5 cycles in 256 codes, whose
+codes alone give 68.66 dB, so function_sine reads the rounding of a 256-code period. The
+settled samples less the ideal codes have their largest spur 105.1 dB under the
+fundamental. The electrode sees more: the period average leaves 63.4 dB (bin 95), which
+is the switches' glitch energy, and later work cuts it. The run took 85 minutes of wall
+time on eight cores (5097 s, doc/verification.md, "Run times"), against an aim of 40.
 
 ![Spectrum of the settled sine samples](doc/plots/sine_tt.png)
 

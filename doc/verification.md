@@ -761,6 +761,7 @@ the first NCO (1084 violations after the first), and the flow took 13 minutes ag
 | setup slack | 896.5 ns | `make flow` (flow/run_flow.sh in build/flow, one thread) on commit 51e831c's RTL, 2026-12-23, 13 min 18 s of wall time (the first NCO took 5 min 49 s) |
 | hold slack | 0.091 ns | same run |
 | routing, slew and capacitance violations | 0, 0 and 0 | same run |
+| setup and hold slack, routing, slew and capacitance violations | 896.5 ns, 0.091 ns, 0, 0 and 0 | flow/run_flow.sh run from a make under `make -j 2`, as make check runs it, on the tree committed as f7c76af (the script clears the caller's make flags), 2026-12-23, 11 min 33 s on one core; before that change the same call stopped at once, as in the CI run of 6e92299 |
 | func err_lsb, p_mw at tt | 0.0056 LSB, 2.038 mW | `signoff sim signoff/cenrad.toml func --corner tt --out build/sim_func` on the working tree of commit 51e831c with the ports wired (committed as 1375e97), whole circuit, core extracted (C), 2026-12-23, 7 min 52 s beside the sine and other runs |
 | func err_lsb, p_mw at fast_hot | 0.0342 LSB, 2.440 mW | the same at `--corner fast_hot`, 8 min 40 s |
 | sine sfdr_db, sfdr_error_db | 68.65 dB (the codes alone 68.66 dB), 105.1 dB (bin 1) | `signoff sim signoff/cenrad.toml sine --corner tt --out build/sim_sine`, same tree, 19 min 51 s on a loaded machine |
@@ -772,10 +773,29 @@ reset.
 
 The planted fault (tests/faults/ctrl_phase_wrap.patch) reads the upper point of each
 quarter's last interval as entry 0 instead of the peak, so near each peak the codes run
-on towards full scale (0 and 1023). The func bench at slow_cold has not been run with
-the new logic.
+on towards full scale (0 and 1023). In the CI run of commit 6e92299 the func bench
+read 0.0056, 0.0072 and 0.034 LSB at tt, slow_cold and fast_hot, and the sine 68.65 dB.
 
 ## Run times
+
+`.ci/run` on a clean clone of commit 6e92299 with an empty HOME, on this 8-core machine
+from 05:33 UTC on 2026-12-23 with nothing else running, took 85 minutes of wall time
+(5095 s in `make check`) and exited 1. `make check` now runs pytest beside the sign-off
+under `make -j 2`, the whole circuit with seven cores and the core with one. The stock
+flow inherited that make's job server through MAKEFLAGS and stopped at once ("no rule
+to make target 2_1_floorplan.sdc"), so the five flow rows got no value and the whole
+circuit ended SIGNOFF FAIL. Every other row passed and all three of its faults were
+caught (320 s). flow/run_flow.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL before it
+calls the flow. The same failure was seen with the script run under `make -j 2` before
+that change, and not after it (doc/design_notes.md). `signoff run
+signoff/cenrad_core.toml` ended SIGNOFF PASS in about 39 minutes on its one core (LVS
+18 s, DRC 86 s, the R and C extraction 148 s, the rows 1115 s, the fault 973 s).
+`signoff run signoff/cenrad.toml` spent 4771 s on its rows: the 30 inl samples
+(05:39 to 06:06 UTC), the model bench's 30 samples and three corners (06:05 to 06:29),
+the func, loop, startup and other benches, the sine at tt (06:18 to 06:36), and last the
+agree bench's three corners and 10 samples (06:29 to 06:52, about 6 minutes a run),
+which were queued behind the model bench and ran with few other runs beside them.
+The aim of 40 minutes is missed (pending row inl_ci_time).
 
 `.ci/run` on a clean clone of commit 6a9450d with an empty HOME, on this 8-core machine
 from 23:21 UTC on 2026-12-22 with nothing else running, took 64 minutes of wall time (3829 s in `make
