@@ -205,8 +205,11 @@ The open items are listed in `signoff/pending`, which CI prints. No row of the
 specification is open. Among the items: the whole circuit runs on the core's
 capacitance-only extraction because it found no operating point with wire resistance,
 the core bench plays the linearity set rather than every code, a supply dip to half of
-vdd takes 6.1 ms to relock at slow_cold, and CI takes 64 minutes against its 30-minute
-aim.
+vdd takes 6.1 ms to relock at slow_cold, CI takes 85 minutes against its 40-minute aim,
+the NCO's codes fall under 78 dB within a bin of simple fractions of the clock, the
+rebuild cannot see a step that starts at codes 193 to 255 or 641 to 767, the model
+differs from the transistors by 0.080 LSB on the endpoint line at fast_hot, the core
+has no tap ring yet, and the amplifier and the servo are not drawn yet.
 
 ## Use
 
