@@ -177,9 +177,9 @@ one model run a corner rather than the 30 samples.
 
 In that run `signoff run signoff/cenrad.toml` caught its three planted faults: the
 servo's sense resistors crossed failed startup_vg (-35512 uV at fast_hot), an open strip
-in leg 5's second unit failed sfdr_corners (50.64 dB at fast_hot, 50.65 to 50.75 dB over
-the corners), and cenrad_ctrl's falling quarters read through the negated distance
-failed logic_bench (72 failures). `signoff run signoff/cenrad_core.toml` ended SIGNOFF
+in leg 5's second unit failed sfdr_corners (50.64 dB at fast_hot, 50.64 to 50.75 dB over
+the corners), and cenrad_ctrl's last table interval read towards entry 0 instead of
+the peak failed logic_bench (72 failures). `signoff run signoff/cenrad_core.toml` ended SIGNOFF
 PASS with DRC and LVS clean, and its planted fault (the MSB leg's riser at minimum width)
 failed core_dnl (0.707 LSB). The whole-circuit sine plays 5 cycles in 256 codes, whose
 codes alone give 68.66 dB, so function_sine reads the rounding of a 256-code period. The
