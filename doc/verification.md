@@ -762,6 +762,7 @@ the first NCO (1084 violations after the first), and the flow took 13 minutes ag
 | hold slack | 0.091 ns | same run |
 | routing, slew and capacitance violations | 0, 0 and 0 | same run |
 | setup and hold slack, routing, slew and capacitance violations | 896.5 ns, 0.091 ns, 0, 0 and 0 | flow/run_flow.sh run from a make under `make -j 2`, as make check runs it, on the tree committed as f7c76af (the script clears the caller's make flags), 2026-12-23, 11 min 33 s on one core; before that change the same call stopped at once, as in the CI run of 6e92299 |
+| the same five figures | 896.5 ns, 0.091 ns, 0, 0 and 0, every flow row met | `signoff sim signoff/cenrad.toml flow --corner tt` from a make under `make -j 2`, on a clean clone of commit 78699df with an empty HOME, 2026-12-23, 12 minutes |
 | func err_lsb, p_mw at tt | 0.0056 LSB, 2.038 mW | `signoff sim signoff/cenrad.toml func --corner tt --out build/sim_func` on the working tree of commit 51e831c with the ports wired (committed as 1375e97), whole circuit, core extracted (C), 2026-12-23, 7 min 52 s beside the sine and other runs |
 | func err_lsb, p_mw at fast_hot | 0.0342 LSB, 2.440 mW | the same at `--corner fast_hot`, 8 min 40 s |
 | sine sfdr_db, sfdr_error_db | 68.65 dB (the codes alone 68.66 dB), 105.1 dB (bin 1) | `signoff sim signoff/cenrad.toml sine --corner tt --out build/sim_sine`, same tree, 19 min 51 s on a loaded machine |
