@@ -337,8 +337,8 @@ def noise_parts(log):
 
 
 def run_amplifier(folder, header, netlist):
-    """Input-referred noise density and slew rate of one amplifier alone, as a
-    follower."""
+    """Input-referred noise density of one amplifier alone as a follower, and the
+    slew rate of a second one as an inverting stage."""
     run_deck("amp_noise", folder, header, netlist)
     table = read_table(folder / "amp_noise.txt", ["density"])
     np.savetxt(folder / "amp_noise_density.txt", np.column_stack([table["frequency"], table["density"]]))

@@ -95,6 +95,11 @@ def nco_codes(fcw, samples, phase=0, offset=0):
     return [sine_code((start + n * fcw) & mask, table_points) for n in range(samples)]
 
 
+def record_cycles(fcw, samples):
+    """Cycles of the sine that a record of `samples` codes holds at a word."""
+    return fcw * samples / (1 << PHASE_BITS)
+
+
 def period(fcw):
     """Codes before the phase repeats: 2^(24 - t) for a word with t trailing zero bits."""
     check_int("fcw", fcw, 1, (1 << PHASE_BITS) - 1)

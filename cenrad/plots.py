@@ -166,7 +166,7 @@ NCO_ROW_DB = 78
 def nco_sfdr(word, samples=NCO_RECORD):
     """SFDR of the reference NCO's codes over one record at a word."""
     codes = nco.nco_codes(word, samples)
-    return spectrum.tone_sfdr_db(codes, word * samples / (1 << nco.PHASE_BITS))
+    return spectrum.tone_sfdr_db(codes, nco.record_cycles(word, samples))
 
 
 def word_frequency(word):

@@ -110,10 +110,6 @@ def ideal_codes(word, samples=RECORD):
             for n in range(samples)]
 
 
-def cycles_in_record(word, samples=RECORD):
-    return word * samples / (1 << nco.PHASE_BITS)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the logic's Icarus benches and the codes' spectrum.")
     parser.add_argument("--benches", action="store_true", help="the self-checking benches alone, without the codes")
@@ -126,8 +122,8 @@ def main(argv=None):
             dumps = {}
         else:
             dumps = dump_codes(ROW_WORDS + LISTED_WORDS, folder)
-        sfdr = {word: spectrum.tone_sfdr_db(codes, cycles_in_record(word)) for word, codes in dumps.items()}
-        ideal = {word: spectrum.tone_sfdr_db(ideal_codes(word), cycles_in_record(word)) for word in dumps
+        sfdr = {word: spectrum.tone_sfdr_db(codes, nco.record_cycles(word, RECORD)) for word, codes in dumps.items()}
+        ideal = {word: spectrum.tone_sfdr_db(ideal_codes(word), nco.record_cycles(word, RECORD)) for word in dumps
                  if word in LISTED_WORDS}
     except (RuntimeError, spectrum.SpectrumError) as error:
         print(f"logic: {error}", file=sys.stderr)
