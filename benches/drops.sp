@@ -3,6 +3,10 @@ Cenrad switch drops (I*Ron of every leg and of the terminating dummy), servo res
 .include ../spice/cenrad_taps.sp
 .include static_code.inc
 
+* KLU solves the whole circuit's matrix about a fifth faster than ngspice's default
+* SPARSE 1.3, with the same equations (2026-12-23, inl and func at tt).
+.options klu
+
 .control
 set num_threads=1
 

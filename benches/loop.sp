@@ -6,6 +6,10 @@ Cenrad loop gains: amp N at code 0, amp P at code 1023, the servo and the tail r
 .include loop_taps.sp
 .include static_code.inc
 
+* KLU solves the whole circuit's matrix about a fifth faster than ngspice's default
+* SPARSE 1.3, with the same equations (2026-12-23, inl and func at tt).
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

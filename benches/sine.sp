@@ -40,6 +40,10 @@ rd8 d8_source d8 50
 rd9 d9_source d9 50
 rsync sync 0 1meg
 
+* KLU solves the whole circuit's matrix about a fifth faster than ngspice's default
+* SPARSE 1.3, with the same equations (2026-12-23, inl and func at tt).
+.options klu
+
 .control
 set num_threads=1
 * XSPICE devices cut trtol to 1, which doubled the func bench's run time; 7 is

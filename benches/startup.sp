@@ -27,6 +27,10 @@ cload_n outn 0 50p
 
 .save v(outp) v(outn) v(xdac.vgp) v(xdac.vgn) v(xdac.null_ampn) v(xdac.xservo.hold)
 
+* KLU solves the whole circuit's matrix about a fifth faster than ngspice's default
+* SPARSE 1.3, with the same equations (2026-12-23, inl and func at tt).
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -385,8 +385,10 @@ def slew_rate(time, value, edges=SLEW_EDGES, hold=SLEW_HOLD):
     return float(min(rates))
 
 
-def run_all(folder=None):
-    """Every block bench at the command bench's corner and sample."""
+def run_all(folder=None, noise=True):
+    """Every block bench at the command bench's corner and sample. Without `noise` the
+    noise parts are left out (the agree bench reads only settled samples), and the
+    block results lack them."""
     try:
         folder = pathlib.Path(folder or os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -396,7 +398,8 @@ def run_all(folder=None):
     results = {"temp_c": float(os.environ.get("SIGNOFF_TEMP", "27"))}
     results.update(run_core(folder, header, netlist))
     results.update(run_converters(folder, header, netlist))
-    results.update(run_noise_parts(folder, header, netlist))
+    if noise:
+        results.update(run_noise_parts(folder, header, netlist))
     results.update(run_amplifier(folder, header, netlist))
     write_results(folder / "blocks.txt", results)
     return results

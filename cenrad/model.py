@@ -413,7 +413,7 @@ def main(argv=None):
     arguments = parser.parse_intermixed_args(argv)
     try:
         if arguments.action in ("bench", "agree"):
-            results = blocks.run_all()
+            results = blocks.run_all(noise=arguments.action == "bench")
             folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
             model = Model(results, blocks.read_steps(folder / blocks.STEPS_FILE))
             if arguments.action == "bench":

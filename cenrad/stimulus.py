@@ -138,8 +138,8 @@ Cenrad INL and DNL, every code played in rising order with the clock held low, p
 * every part's first code.
 .nodeset v(xdac.null)=0.9
 
-* Gear, as in the inl bench
-.options method=gear
+* Gear and KLU, as in the inl bench
+.options method=gear klu
 
 {sources}
 .control

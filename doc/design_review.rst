@@ -120,7 +120,9 @@ will make it.
        DNL row.
      - ``signoff/cenrad_core.toml`` simulates the core's R and C extraction, and its
        planted fault (``tests/faults/core_msb_riser.patch``, the MSB stack and riser
-       at minimum width) fails ``core_dnl`` at 0.744 LSB. The whole-circuit benches use
+       at minimum width) failed ``core_dnl`` at 0.744 LSB, and is now aimed at
+       ``core_dnl_corners`` (the same limit at each corner's nominal point), which it
+       fails at tt and fast_hot (0.517 and 0.582 LSB). The whole-circuit benches use
        the capacitance-only extraction, because with R and C the whole circuit found
        no operating point in 26 minutes (pending row ``wire_resistance``).
    * - V1

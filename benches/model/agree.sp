@@ -7,6 +7,10 @@ Cenrad model agreement: the carry sequence through the whole circuit
 .include ../stimulus/func.inc
 .save v(outp) v(outn)
 
+* KLU solves the whole circuit's matrix about a fifth faster than ngspice's default
+* SPARSE 1.3, with the same equations (2026-12-23, inl and func at tt).
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

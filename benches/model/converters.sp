@@ -18,6 +18,10 @@ iac_p 0 xdac.vgp dc 0 ac 1u
 iac_n 0 xdac.vgn dc 0 ac 1u 180
 .save v(outp) v(outn) v(xdac.vgp) v(xdac.vgn) v(vcm) v(xdac.vref_core) v(xdac.outp_rf) v(xdac.outn_rf)
 
+* KLU solves the whole circuit's matrix about a fifth faster than ngspice's default
+* SPARSE 1.3, with the same equations (2026-12-23, inl and func at tt).
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -198,7 +198,11 @@ code. No mismatch sample has been swept in full.
 tests/faults/core_msb_riser.patch draws the MSB leg's terminal stack and riser at
 minimum width with single vias, the slip of a wire copied from a gate line. On the
 nominal extracted core at tt it moves the DNL at 512 from 0.056 to 0.507 LSB, and over
-the 30 samples the row reads 0.744 LSB.
+the 30 samples the row reads 0.744 LSB. It is aimed at core_dnl_corners, the same DNL
+limit at each corner's nominal point, which needs three core runs instead of the 30
+samples: with the fault that row read 0.517, 0.460 and 0.582 LSB at tt, slow_cold and
+fast_hot (`signoff sim signoff/cenrad_core.toml core --corner C --samples 0` on a copy
+with the patch applied, 2026-12-23), so it fails at tt and fast_hot.
 
 ## In the whole circuit
 

@@ -834,6 +834,23 @@ sfdr_error_db fell from 118.0 to 90.6 dB, so the step limit stays at 50 ns.
 
 ### Where the time goes
 
+ngspice 45 here solves with SPARSE 1.3 unless a deck asks for KLU. Every whole-circuit
+deck but the noise decks (where KLU breaks .noise) now sets `.options klu`. Run by hand
+on copies of the CI run's decks of commit 6e92299, four at a time (2026-12-23), the inl
+bench's sample 1 took 155 s with KLU against 188 s without, and the func bench at tt
+209 s against 257 s, with the same number of time points. With KLU, `signoff sim
+signoff/cenrad.toml BENCH --corner tt -j 1` with seven to nine simulations on the
+machine took: sine 626 s (1086 s in the CI run of 6e92299), agree 307 s (570 to 860
+s), func 267 s, loop 100 s, model 98 s (148 s), startup 65 s and settle 60 s, and two
+inl samples side by side 236 s. Every figure printed matched that CI run's to its
+printed digits, except startup's err_lsb at tt (0.0245 against 0.022 LSB), a long
+transient with the servo in it. The agree bench no longer runs the model's noise parts
+(about 30 s a run), which it does not read. The core's planted fault now fails a
+nominal row at the three corners (core_dnl_corners) instead of rerunning the 30
+samples of core_dnl (973 s on one core in that CI run).
+
+#### Order and cores
+
 signoff runs a configuration's rows in the order they stand, the locked file's first,
 each row's corners and samples in turn, and makes a run that two rows share once. With
 `-j N` it keeps N runs going, first come first served. The planted faults come last,
