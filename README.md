@@ -80,15 +80,14 @@ extraction. The sfdr rows come from the error model, fed by block benches of the
 netlist, corner and sample.
 
 Unless a row says otherwise, the figures come from `.ci/run` (that is, `make check`) on
-a clean clone of commit 6e92299 with an empty HOME (2026-12-23 05:33 to 06:58 UTC), the
-run that CI makes. That run ended SIGNOFF FAIL on the whole circuit for one reason: the
-stock flow, started by signoff under the `make -j 2` that `make check` now uses, joined
-that make's job server and stopped at once ("no rule to make target
-2_1_floorplan.sdc"), so the five flow rows got no value. Every other row of both
-configurations passed, and all four planted faults were caught. flow/run_flow.sh now
-clears the caller's make flags; under `make -j 2` it then routes the logic (see the
-logic rows below, whose figures come from runs outside CI). Rows with 30 samples are
-judged at tt on 30 fixed-seed mismatch samples, and the figure is the worst of them.
+a clean clone of commit 2c91066 with an empty HOME (2026-12-23, 12:04 to 12:39 UTC), the
+run that CI makes. Every row of both configurations passed there but one of the
+project's own, agree_line, which read 3.989 LSB on mismatch sample 9 because one of the
+drivers' latches kept bit 2 on its old side (see below). That row is now on the pending
+list (commit 6ff4022), and doc/verification.md, "Run times", records the CI runs made
+since. All four planted faults were caught. Rows with 30
+samples are judged at tt on 30 fixed-seed mismatch samples, and the figure is the worst
+of them.
 
 | row | limit | tt | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -102,17 +101,13 @@ judged at tt on 30 fixed-seed mismatch samples, and the figure is the worst of t
 | supply power (vdd and the reference input) | 2.6 mW (tt) | 2.04 | | | whole circuit, core extracted (C) | met |
 | function: carry sequence through cenrad_ctrl, largest settled error from the endpoint line | 1 LSB | 0.006 | 0.007 | 0.034 | whole circuit, core extracted (C) | met |
 | function_sine: cenrad_ctrl's NCO through the whole circuit, 5 cycles in 256 codes, SFDR of the settled samples | 60 dB (tt) | 68.65 | | | whole circuit, core extracted (C) | met |
-| startup: power-up from 0 V, settled error 20 ms later | 1 LSB | 0.022 | 0.123 | 0.047 | whole circuit, core extracted (C) | met |
+| startup: power-up from 0 V, settled error 20 ms later | 1 LSB | 0.025 | 0.123 | 0.047 | whole circuit, core extracted (C) | met |
 | model_agreement: model against transistors on the carry sequence | 0.25 LSB | 0.012 | 0.014 | 0.049 | error model and whole circuit | met |
 | logic_bench: failed checks and unknown outputs after reset | 0 | 0 (of 7731 checks) | | | RTL in Icarus | met |
-| logic_setup and logic_hold: worst slack at the slow and fast libraries, 5 % derate | 0 ns | 896.5 setup, 0.091 hold (outside CI) | | | routed logic, stock OpenROAD flow | not measured in the CI run |
-| logic_route: routing violations | 0 | 0 (outside CI) | | | routed logic | not measured in the CI run |
+| logic_setup and logic_hold: worst slack at the slow and fast libraries, 5 % derate | 0 ns | 896.5 setup, 0.091 hold | | | routed logic, stock OpenROAD flow | met |
+| logic_route: routing violations | 0 | 0 | | | routed logic | met |
 | inl_stretch and sfdr_stretch | 0.5 LSB and 66 dB | 0.225 and 76.41 (worst of 30) | | | as above | met (stretch) |
 
-The logic's flow figures come from `signoff sim signoff/cenrad.toml flow --corner tt` on
-the new RTL (2026-12-23, before the run above) and from flow/run_flow.sh run under
-`make -j 2` after the change to it (the tree committed as f7c76af, 11.5 minutes on one core, the same figures); both are named in
-doc/verification.md, "Logic".
 
 The project's own rows in the same CI run:
 
@@ -128,8 +123,8 @@ The project's own rows in the same CI run:
 | logic_codes_sfdr: SFDR of 2^16 RTL codes, worst of six words from 100 Hz to 98 kHz | 78 dB | 78.94 | | |
 | sfdr_total: the model's sine, worst of 30 | 72 dB | 76.41 | | |
 | sfdr_corners: the model's sine, nominal | 72 dB | 78.93 | 78.93 | 78.93 |
-| agree_line: model less transistors on the carry sequence, each on its own endpoint line | 0.05 LSB | 0.0168 (worst of 10) | | |
-| logic_slew and logic_cap: the flow's slew and capacitance violations | 0 | 0 and 0 (outside CI) | | |
+| agree_line: model less transistors on the carry sequence, each on its own endpoint line | 0.05 LSB | 3.989 (sample 9; the other nine 0.0156 to 0.0168), unmet, pending | | |
+| logic_slew and logic_cap: the flow's slew and capacitance violations | 0 | 0 and 0 | | |
 
 Printed beside them and not judged: the sine bench's sfdr_error_db (the settled samples
 less the ideal codes, 105.1 dB) and sfdr_period_error_db (the output averaged over each
@@ -165,7 +160,7 @@ model beside the transistors, from the model bench run nominal at each corner an
 | DNL, worst of 30 | 0.172 | 0.174 |
 | half-scale settling, nominal, tt, slow_cold and fast_hot | 1.110, 1.093 and 1.004 us | 1.116, 1.101 and 0.999 us |
 | output noise, nominal, tt, slow_cold and fast_hot | 17.47, 14.74 and 19.93 uVrms | 17.5, 14.7 and 20.1 uVrms |
-| carry sequence, model less transistors on their endpoint lines, worst of 10 samples (agree_line) | 0.0168 LSB | |
+| carry sequence, model less transistors on their endpoint lines, samples 1 to 10 but 9 (agree_line) | 0.0168 LSB | |
 
 The model's step comes from each converter's whole closed-loop response, measured from
 1 Hz so that it holds the servo's slow correction after each step, and its noise adds
@@ -181,12 +176,21 @@ in leg 5's second unit failed sfdr_corners (50.64 dB at fast_hot, 50.64 to 50.75
 the corners), and cenrad_ctrl's last table interval read towards entry 0 instead of
 the peak failed logic_bench (72 failures). `signoff run signoff/cenrad_core.toml` ended SIGNOFF
 PASS with DRC and LVS clean, and its planted fault (the MSB leg's riser at minimum width)
-failed core_dnl (0.707 LSB). The whole-circuit sine plays 5 cycles in 256 codes, whose
+failed core_dnl_corners, the locked DNL limit at each corner's nominal point, which
+needs three core runs rather than 30 samples. The whole-circuit sine plays 5 cycles in 256 codes, whose
 codes alone give 68.66 dB, so function_sine reads the rounding of a 256-code period. The
 settled samples less the ideal codes have their largest spur 105.1 dB under the
 fundamental. The electrode sees more: the period average leaves 63.4 dB (bin 95), which
-is the switches' glitch energy, and later work cuts it. The run took 85 minutes of wall
-time on eight cores (5097 s, doc/verification.md, "Run times"), against an aim of 40.
+is the switches' glitch energy, and later work cuts it. The run took 35 minutes of wall
+time on eight cores (2070 s in `make check`, doc/verification.md, "Run times"), against
+an aim of 40, now that every whole-circuit deck but the noise decks solves with KLU.
+
+In sample 9 of the agree bench's carry sequence, code 4 read as code 0: bit 2's latch
+kept its old state through the clock edge. The same sample read 0.0156 LSB in the CI
+run of 6e92299, before the decks asked for KLU, and sine runs at fast_hot outside CI
+(on the schematic core) showed the same kind of upset, legs falling back for one code.
+The drivers' latches are therefore on the pending list (drv_latch) until their margin
+is found and fixed.
 
 ![Spectrum of the settled sine samples](doc/plots/sine_tt.png)
 
@@ -205,8 +209,8 @@ The open items are listed in `signoff/pending`, which CI prints. No row of the
 specification is open. Among the items: the whole circuit runs on the core's
 capacitance-only extraction because it found no operating point with wire resistance,
 the core bench plays the linearity set rather than every code, a supply dip to half of
-vdd takes 6.1 ms to relock at slow_cold, CI takes 85 minutes against its 40-minute aim,
-the NCO's codes fall under 78 dB within a bin of simple fractions of the clock, the
+vdd takes 6.1 ms to relock at slow_cold, the drivers' latches can lose a bit at a clock
+edge (agree_line misses on one sample), the NCO's codes fall under 78 dB within a bin of simple fractions of the clock, the
 rebuild cannot see a step that starts at codes 193 to 255 or 641 to 767, the model
 differs from the transistors by 0.080 LSB on the endpoint line at fast_hot, the core
 has no tap ring yet, and the amplifier and the servo are not drawn yet.

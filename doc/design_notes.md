@@ -448,3 +448,16 @@ top-level rules: it reported no rule for 2_1_floorplan.sdc and stopped, so the C
 clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, so it always runs as a
 make of its own. Run under `make -j 2` the script failed the same way before the change
 and routed the logic after it.
+
+**A driver's latch kept bit 2 through a clock edge in the agree bench.** In the CI run of
+2c91066 the agree bench's mismatch sample 9 at tt read code 4 of the carry sequence as
+code 0 (agree_line 3.989 LSB against 0.05), while the other nine samples read 0.0156 to
+0.0168 LSB. The same sample had read 0.0156 LSB in the CI run of 6e92299, whose decks
+used ngspice's default SPARSE solver, so a change of solver alone was enough to flip
+the latch. Sine runs at fast_hot outside CI, on the schematic core of 2c91066, showed
+the same kind of event: legs left their side at the clock's rising edge with d steady
+and came back a microsecond later, the sample of that code falling by hundreds of LSB.
+A latch whose state turns on the solver's rounding has too little margin at that edge,
+whatever part of it is numerical. The cause in spice/cenrad_drv.sp has not been found,
+so agree_line and the latch stand on the pending list (cenrad:spec:agree_line and
+drv_latch) rather than the decks going back to the slower solver.

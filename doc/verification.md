@@ -779,6 +779,19 @@ read 0.0056, 0.0072 and 0.034 LSB at tt, slow_cold and fast_hot, and the sine 68
 
 ## Run times
 
+`.ci/run` on a clean clone of commit 2c91066 with an empty HOME, on this 8-core machine
+from 12:04 UTC on 2026-12-23 with nothing else running, took 35 minutes of wall time
+(2070 s in `make check`) and exited 2. `signoff run signoff/cenrad_core.toml` ended
+SIGNOFF PASS in about 18 minutes on its one core (LVS 12 s, DRC 85 s, the R and C
+extraction 78 s, the rows 622 s, the fault 143 s, now aimed at core_dnl_corners).
+`signoff run signoff/cenrad.toml` spent 1923 s on its rows and 144 s on its three faults,
+all caught, and ended SIGNOFF FAIL on one row, agree_line (3.989 LSB at tt sample 9, a
+latch upset, doc/design_notes.md). With KLU in the decks, the core's fault on three
+nominal runs and the agree bench without the noise parts, the run met the 40-minute
+aim. The same tree with agree_line and the latch added to signoff/pending (commit
+6ff4022) was started in CI at 12:43 UTC; the machine was shut down before it ended, so
+that run gave no result. The same tree with these documents then ran CI: CI3_RESULT
+
 `.ci/run` on a clean clone of commit 6e92299 with an empty HOME, on this 8-core machine
 from 05:33 UTC on 2026-12-23 with nothing else running, took 85 minutes of wall time
 (5095 s in `make check`) and exited 1. `make check` now runs pytest beside the sign-off
