@@ -385,10 +385,46 @@ def slew_rate(time, value, edges=SLEW_EDGES, hold=SLEW_HOLD):
     return float(min(rates))
 
 
+# Transitions whose period-averaged area the model reads: each bit up from code 0
+# and back down, and the major carries both ways, which check the superposition
+GLITCH_SINGLES = [(0, 1 << bit) for bit in range(BITS)] + [(1 << bit, 0) for bit in range(BITS)]
+GLITCH_CARRIES = [pair for low in (255, 511, 767) for pair in ((low, low + 1), (low + 1, low))]
+GLITCH_COLUMNS = ["vout"]
+
+
+def glitch_key(old, new):
+    return f"glitch_{old}_{new}_lsb"
+
+
+def run_glitch(folder, header, netlist):
+    """Area of each transition of the glitch deck in the whole circuit, in LSB: the
+    output averaged over the period after the change, less the new code's settled
+    level."""
+    from cenrad import glitch
+
+    run_deck("glitch", folder, header, netlist)
+    table = read_table(folder / "glitch.txt", GLITCH_COLUMNS, last=stimulus.stop_time(len(glitch.codes())))
+    return glitch_results(glitch.TRANSITIONS, glitch.areas(table["time"], table["vout"]))
+
+
+def glitch_results(transitions, areas):
+    """Block results keyed by transition; fails unless every transition that the model
+    reads was measured, once."""
+    areas = np.asarray(areas, dtype=float)
+    if len(transitions) != len(areas) or len(set(transitions)) != len(transitions):
+        raise BlockError(f"{len(areas)} glitch areas for {len(transitions)} transitions")
+    missing = [pair for pair in GLITCH_SINGLES + GLITCH_CARRIES if pair not in transitions]
+    if missing:
+        raise BlockError(f"the glitch deck does not play {missing[0][0]} to {missing[0][1]}")
+    if not np.all(np.isfinite(areas)):
+        raise BlockError("a glitch area is not finite")
+    return {glitch_key(*pair): float(area) for pair, area in zip(transitions, areas)}
+
+
 def run_all(folder=None, noise=True):
     """Every block bench at the command bench's corner and sample. Without `noise` the
-    noise parts are left out (the agree bench reads only settled samples), and the
-    block results lack them."""
+    noise parts and the glitch areas are left out (the agree bench reads only settled
+    samples), and the block results lack them."""
     try:
         folder = pathlib.Path(folder or os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -400,6 +436,7 @@ def run_all(folder=None, noise=True):
     results.update(run_converters(folder, header, netlist))
     if noise:
         results.update(run_noise_parts(folder, header, netlist))
+        results.update(run_glitch(folder, header, netlist))
     results.update(run_amplifier(folder, header, netlist))
     write_results(folder / "blocks.txt", results)
     return results
@@ -421,6 +458,7 @@ REQUIRED = (
     + [f"en_{frequency:g}hz_v" for frequency in NOISE_FREQUENCIES]
     + ["slew_v_per_us"]
     + [f"noise_{group}_uv" for group in [*NOISE_GROUPS, "other"]]
+    + [glitch_key(*pair) for pair in GLITCH_SINGLES + GLITCH_CARRIES]
 )
 
 

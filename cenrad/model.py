@@ -9,7 +9,8 @@
 | step | out(t) = out0 + step y(t - t_slew), y from Re H(jw) of the closed loop | converters: AC current into vgp and out of vgn at 256 and 768 (converter_steps.txt) |
 | slewing | t_slew = step / SR - step / (step max dy/dt) where the linear rate is above SR | amplifiers alone: slew_v_per_us from an inverting stage whose output moves 0.5 V |
 | settled sample | sample = out - step (1 - y(1.99 us - t_slew)) | the step and slewing rows |
-| sine | SFDR of the settled samples of 83 cycles in 4096 NCO codes, of the codes alone, and of the samples less the codes on their fitted line | every row above |
+| glitch | period average = settled sample + settling area + sum of each changed bit's charge, the bit's measured area less the model's own settling area of that step | glitch deck in the whole circuit: glitch_{old}_{new}_lsb for each bit up from 0 and down, and the major carries |
+| sine | SFDR of the period averages of 83 cycles in 4096 NCO codes (sfdr_db), of the settled samples (sfdr_settled_db), of the codes alone (sfdr_codes_db), and of the settled samples less the codes on their fitted line (sfdr_error_db); the rms of the averages less the three-tap fit on that record (glitch_rms_lsb) and on the sine bench's 256 codes (glitch_rms_256_lsb) | every row above |
 | noise | 4kT (Rp^2 Y_pp + Rn^2 Y_nn - 2 Rp Rn Y_pn) + 4kT (Rp + Rn) + e_n^2 ((1 + Rp Y_pp)^2 + (1 + Rn Y_nn)^2), integrated from 100 Hz to 100 kHz, plus the measured shares | ladder admittance Y from the fitted ladder; amplifiers alone: en_{f}hz_v; noise parts: noise_servo_uv, noise_bias_uv, noise_reference_uv, noise_other_uv |
 
 Run as `python3 -m cenrad.model bench` (the model bench), `agree` (the model
@@ -27,7 +28,7 @@ import sys
 
 import numpy as np
 
-from cenrad import blocks, linearity, nco, rebuild, settling, spectrum, stimulus
+from cenrad import blocks, linearity, nco, period, post, rebuild, settling, spectrum, stimulus
 from cenrad.waveform import read_table
 
 BITS = linearity.BITS
@@ -40,6 +41,8 @@ SINE_FCW = SINE_CYCLES * (1 << nco.PHASE_BITS) // SINE_SAMPLES
 NOISE_BAND = (100.0, 100e3)
 NOISE_PARTS = ("servo", "bias", "reference", "other")
 SETTLE_BAND_LSB = 0.5
+# time points of one code period for the settling area
+AREA_POINTS = 2001
 
 
 class ModelError(ValueError):
@@ -54,16 +57,26 @@ def sine_codes():
     return np.array(nco.nco_codes(SINE_FCW, SINE_SAMPLES))
 
 
-def sine_figures(samples, codes, cycles=SINE_CYCLES):
-    """SFDR of the settled samples, of the codes alone, and of the samples less the
-    ideal codes on their fitted line."""
-    if len(codes) != SINE_SAMPLES or len(samples) != SINE_SAMPLES:
+def sine_figures(samples, codes, averages=None, cycles=SINE_CYCLES):
+    """SFDR of the period averages, of the settled samples, of the codes alone, and of
+    the samples less the ideal codes on their fitted line, and what the three-tap fit
+    leaves of the averages. Without averages the settled samples stand in for them."""
+    codes = np.asarray(codes)
+    averages = samples if averages is None else averages
+    if len(codes) != SINE_SAMPLES or len(samples) != SINE_SAMPLES or len(averages) != SINE_SAMPLES:
         raise ModelError(f"a sine record holds {SINE_SAMPLES} codes, not {len(codes)} codes and {len(samples)} samples")
+    # the record repeats, so the two codes before the first are the last two
+    taps = np.concatenate([codes[-(period.TAPS - 1):], codes])
+    first = period.TAPS - 1
     return {
-        "sfdr_db": spectrum.sfdr_db(samples, cycles),
+        "sfdr_db": spectrum.sfdr_db(averages, cycles),
+        "spur_bin": spectrum.worst_spur_bin(averages, cycles),
+        "sfdr_settled_db": spectrum.sfdr_db(samples, cycles),
         "sfdr_codes_db": spectrum.sfdr_db(codes, cycles),
         "sfdr_error_db": spectrum.error_sfdr_db(samples, codes, cycles),
-        "spur_bin": spectrum.worst_spur_bin(samples, cycles),
+        "sfdr_period_error_db": period.period_error_sfdr_db(averages, taps, first, 0, cycles),
+        "period_error_spur_bin": period.period_error_spur_bin(averages, taps, first, 0, cycles),
+        "glitch_rms_lsb": period.period_error_rms(averages, taps, first, 0) / settling.LSB_V,
     }
 
 
@@ -83,6 +96,9 @@ class Model:
         self.results = results
         self.steps = steps
         self.steepest_rate = {}
+        self.charges = None
+        self.all_outputs = None
+        self.area_shares = {}
         r = results
         self.ladder = blocks.ladder_from(
             [r[f"series{k}_ohm"] for k in range(1, BITS)]
@@ -153,13 +169,16 @@ class Model:
         """Share of a step of `step` volts that a converter has made after `time`
         seconds. Where the linear response would move faster than the amplifier can
         slew, the step is delayed by the time that the slewing loses."""
+        delay = self.slew_delay(side, code, step)
+        return self.response(side, code, np.maximum(np.asarray(time, dtype=float) - delay, 0.0))
+
+    def slew_delay(self, side, code, step):
         rate = self.results["slew_v_per_us"] * 1e6
         key = (side, nearest_converter_code(code))
         if key not in self.steepest_rate:
             self.steepest_rate[key] = self.steepest(side, code)
         peak = abs(step) * self.steepest_rate[key]
-        delay = abs(step) / rate - abs(step) / peak if peak > rate else 0.0
-        return self.response(side, code, np.maximum(np.asarray(time, dtype=float) - delay, 0.0))
+        return abs(step) / rate - abs(step) / peak if peak > rate else 0.0
 
     def settled_samples(self, codes, hold=stimulus.PERIOD - stimulus.SAMPLE_LEAD, cyclic=False):
         """Each code's output when it is sampled, from the code before it through each
@@ -192,6 +211,93 @@ class Model:
             took = settling.settling_time(time, vout, 0.0, stimulus.PERIOD * 0.999, final, band_lsb * settling.LSB_V)
             worst = max(worst, took)
         return worst
+
+    # Glitch term: what each change adds to its period's average
+
+    def settling_area(self, old, new):
+        """Period average less the settled sample of a step from `old` to `new`, in LSB,
+        from the converters' step responses with slewing."""
+        if self.all_outputs is None:
+            self.all_outputs = self.outputs(np.arange(CODES))
+        area = 0.0
+        for side, sign, out in (("p", 1, self.all_outputs[0]), ("n", -1, self.all_outputs[1])):
+            step = out[new] - out[old]
+            if step != 0:
+                area += sign * step * self.area_share(side, new, step)
+        return area / settling.LSB_V
+
+    def area_share(self, side, code, step):
+        """Period average less the sample at the end, of a unit step that has made
+        step_fraction of its move. Without slewing this does not depend on the step, so
+        it is kept for each converter and slewing delay."""
+        key = (side, nearest_converter_code(code), self.slew_delay(side, code, step))
+        if key not in self.area_shares:
+            time = np.linspace(0, stimulus.PERIOD, AREA_POINTS)
+            fraction = self.response(side, code, np.maximum(time - key[2], 0.0))
+            end = np.interp(stimulus.PERIOD - stimulus.SAMPLE_LEAD, time, fraction)
+            self.area_shares[key] = np.trapezoid(fraction, time) / stimulus.PERIOD - end
+        return self.area_shares[key]
+
+    def bit_charges(self):
+        """Each bit's charge up and down, in LSB of period average: its measured area
+        from code 0 and back, less the model's own settling area of that step. Whatever
+        of the settling the model misses in proportion to the step stays here, and the
+        three-tap fit takes it out again."""
+        if self.charges is None:
+            try:
+                measured = {pair: self.results[blocks.glitch_key(*pair)] for pair in blocks.GLITCH_SINGLES}
+            except KeyError as missing:
+                raise ModelError(f"no glitch area {missing.args[0]}; did the glitch deck run?") from None
+            up = np.array([measured[(0, 1 << bit)] - self.settling_area(0, 1 << bit) for bit in range(BITS)])
+            down = np.array([measured[(1 << bit, 0)] - self.settling_area(1 << bit, 0) for bit in range(BITS)])
+            self.charges = up, down
+        return self.charges
+
+    def charge(self, old, new):
+        """Charge of a change, by superposition of its bits' charges, in LSB."""
+        up, down = self.bit_charges()
+        rising = np.array([(new & ~old) >> bit & 1 for bit in range(BITS)])
+        falling = np.array([(old & ~new) >> bit & 1 for bit in range(BITS)])
+        return float(rising @ up + falling @ down)
+
+    def transition_area(self, old, new):
+        return self.settling_area(old, new) + self.charge(old, new)
+
+    def superposition(self):
+        """Each major carry's measured area less the area composed from the single bits,
+        in LSB, keyed by (old, new)."""
+        return {pair: self.results[blocks.glitch_key(*pair)] - self.transition_area(*pair)
+                for pair in blocks.GLITCH_CARRIES}
+
+    def period_averages(self, codes, cyclic=False):
+        """Each code's output averaged over its period: the settled sample plus the area
+        of the change that brought the code. The first code has held from the start, or
+        with `cyclic` follows the last."""
+        codes = np.asarray(codes)
+        averages = self.settled_samples(codes, cyclic=cyclic)
+        areas = {}
+        for index in range(0 if cyclic else 1, len(codes)):
+            pair = (int(codes[index - 1]), int(codes[index]))
+            if pair[0] == pair[1]:
+                continue
+            if pair not in areas:
+                areas[pair] = self.transition_area(*pair)
+            averages[index] += areas[pair] * settling.LSB_V
+        return averages
+
+    def sine_bench_figures(self):
+        """The sine bench's record (reset codes, then 5 cycles in 256 NCO codes) through
+        the same period averages and fit as the bench."""
+        played = np.array(stimulus.sine_logic_codes())
+        first = stimulus.RESET_SLOTS
+        averages = self.period_averages(played)[first:]
+        cycles = stimulus.SINE_CYCLES
+        skip = post.SINE_START_PERIODS
+        return {
+            "glitch_rms_256_lsb": period.period_error_rms(averages, played, first, skip) / settling.LSB_V,
+            "sfdr_period_error_256_db": period.period_error_sfdr_db(averages, played, first, skip, cycles),
+            "period_error_256_spur_bin": period.period_error_spur_bin(averages, played, first, skip, cycles),
+        }
 
     # Noise
 
@@ -233,18 +339,22 @@ class Model:
 
     # The figures of the model bench
 
-    def sine(self, codes=None):
+    def sine(self, codes=None, glitch=True):
         """The sine's figures. The record is one period of a sine that repeats, so the
-        code before the first is the last."""
+        code before the first is the last. Without `glitch` the settled samples stand
+        in for the period averages."""
         codes = sine_codes() if codes is None else np.asarray(codes, dtype=int)
         samples = self.settled_samples(codes, cyclic=True)
-        return sine_figures(samples, codes)
+        averages = self.period_averages(codes, cyclic=True) if glitch else None
+        return sine_figures(samples, codes, averages)
 
     def figures(self):
         levels = self.levels()
         summary = linearity.summary(levels)
         return {
             **self.sine(),
+            **self.sine_bench_figures(),
+            "glitch_superposition_lsb": max(abs(value) for value in self.superposition().values()),
             "inl_lsb": summary["inl_lsb"],
             "inl_code": summary["inl_code"],
             "dnl_lsb": summary["dnl_lsb"],

@@ -431,3 +431,120 @@ def test_noise_parts_add_each_block_in_power():
         blocks.noise_parts("onoise_total_rcm = nan(ind)\n")
     with pytest.raises(blocks.BlockError):
         blocks.noise_parts("onoise_total_rcm = nan\n")
+
+
+# The glitch term. A synthetic charge is put on each single bit's measured area, over
+# the model's own settling, and the carries are composed from the bits.
+
+UNIT_GATES = [32, 16, 8, 4, 2, 4, 2, 4, 8, 16]
+GATE_CHARGE_LSB = 2 * 1.7 / 122
+
+
+def with_charges(results, up, down, carry_offsets=None):
+    plain = model.Model(results)
+    charged = dict(results)
+    for bit in range(10):
+        charged[blocks.glitch_key(0, 1 << bit)] = plain.settling_area(0, 1 << bit) + up[bit]
+        charged[blocks.glitch_key(1 << bit, 0)] = plain.settling_area(1 << bit, 0) + down[bit]
+    composed = model.Model(charged)
+    for pair in blocks.GLITCH_CARRIES:
+        offset = (carry_offsets or {}).get(pair, 0.0)
+        charged[blocks.glitch_key(*pair)] = composed.transition_area(*pair) + offset
+    return charged
+
+
+def own_fit_rms(error, codes, first):
+    """rms of an error left after a least-squares fit to the code, the two codes before
+    it and a constant, from place `first` of the codes on."""
+    codes = np.asarray(codes, dtype=float)
+    rows = np.arange(first, len(codes))
+    design = np.column_stack([codes[rows], codes[rows - 1], codes[rows - 2], np.ones(len(rows))])
+    weights, *_ = np.linalg.lstsq(design, error, rcond=None)
+    return math.sqrt(np.mean((error - design @ weights) ** 2))
+
+
+def test_even_lsb_charge_gives_its_own_rms(ideal):
+    # 0.3 LSB each time bit 0 moves, either way. Bit 0 moves on about half the codes
+    # and the fit takes the mean out, so the rms is near 0.3 times 0.5.
+    charge = 0.3
+    up = np.zeros(10)
+    up[0] = charge
+    figures = model.Model(with_charges(ideal, up, up)).sine()
+    codes = model.sine_codes()
+    toggles = charge * np.abs(np.diff(codes & 1, prepend=codes[-1] & 1)).astype(float)
+    expected = own_fit_rms(toggles, np.concatenate([codes[-2:], codes]), 2)
+    assert expected == pytest.approx(charge * 0.5, rel=0.05)
+    assert figures["glitch_rms_lsb"] == pytest.approx(expected, rel=1e-6)
+    assert figures["sfdr_settled_db"] == pytest.approx(figures["sfdr_codes_db"], abs=0.01)
+
+
+def test_sine_bench_record_gives_its_own_rms(ideal):
+    charge = 0.3
+    up = np.zeros(10)
+    up[0] = charge
+    figures = model.Model(with_charges(ideal, up, up)).sine_bench_figures()
+    played = np.array(stimulus.sine_logic_codes())
+    toggles = charge * np.abs(np.diff(played & 1, prepend=played[0] & 1)).astype(float)
+    # the bench keeps the first two codes after the reset out of its fit
+    first = stimulus.RESET_SLOTS + 2
+    expected = own_fit_rms(toggles[first:], played, first)
+    assert figures["glitch_rms_256_lsb"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_binary_weighted_charge_leaves_no_glitch(ideal):
+    weight = 2.0 ** np.arange(10)
+    figures = model.Model(with_charges(ideal, 0.01 * weight, -0.01 * weight)).sine()
+    assert figures["glitch_rms_lsb"] < 1e-6
+    assert figures["sfdr_period_error_db"] > 150
+
+
+def test_unit_gate_charge_reads_as_the_review_found(ideal):
+    # about 1.7 fC a unit gate into each virtual ground, 122 fC to the LSB: near -70 dBc
+    # on the coprime 4096-code record, some 0.7 LSB rms
+    charge = GATE_CHARGE_LSB * np.array(UNIT_GATES)
+    dac = model.Model(with_charges(ideal, charge, -charge))
+    figures = {**dac.sine(), **dac.sine_bench_figures()}
+    assert figures["sfdr_db"] == pytest.approx(69.9, abs=1.0)
+    assert figures["sfdr_db"] < figures["sfdr_settled_db"] - 5
+    assert 0.6 < figures["glitch_rms_lsb"] < 0.9
+    assert 0.6 < figures["glitch_rms_256_lsb"] < 0.9
+    # without legs 0 and 1's charge the glitch falls away
+    charge[:2] = 0
+    trimmed = model.Model(with_charges(ideal, charge, -charge)).sine()
+    assert trimmed["glitch_rms_lsb"] < figures["glitch_rms_lsb"] / 2
+
+
+def test_superposition_holds_for_composed_carries(ideal):
+    charge = GATE_CHARGE_LSB * np.array(UNIT_GATES)
+    dac = model.Model(with_charges(ideal, charge, -charge))
+    assert max(abs(value) for value in dac.superposition().values()) < 1e-9
+
+
+def test_superposition_shows_a_carry_that_breaks_it(ideal):
+    charge = GATE_CHARGE_LSB * np.array(UNIT_GATES)
+    dac = model.Model(with_charges(ideal, charge, -charge, {(511, 512): 0.2, (768, 767): -0.05}))
+    left = dac.superposition()
+    assert left[(511, 512)] == pytest.approx(0.2, abs=1e-9)
+    assert left[(768, 767)] == pytest.approx(-0.05, abs=1e-9)
+    assert left[(255, 256)] == pytest.approx(0, abs=1e-9)
+
+
+def test_model_without_glitch_areas_fails(ideal):
+    for pair in blocks.GLITCH_SINGLES:
+        del ideal[blocks.glitch_key(*pair)]
+    with pytest.raises(model.ModelError, match="glitch"):
+        model.Model(ideal).sine()
+
+
+def test_glitch_results_need_every_transition():
+    transitions = blocks.GLITCH_SINGLES + blocks.GLITCH_CARRIES
+    areas = np.linspace(-1, 1, len(transitions))
+    results = blocks.glitch_results(transitions, areas)
+    assert results["glitch_511_512_lsb"] == pytest.approx(areas[transitions.index((511, 512))])
+    with pytest.raises(blocks.BlockError, match="767 to 768"):
+        blocks.glitch_results(transitions[:-2], areas[:-2])
+    with pytest.raises(blocks.BlockError):
+        blocks.glitch_results(transitions, areas[:-1])
+    areas[3] = np.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.glitch_results(transitions, areas)
