@@ -109,3 +109,15 @@ def period_error_rms(averages, codes, first, skip):
     """rms of the averages less the three-tap fit, over the periods that the fit saw."""
     error = period_error(averages, codes, first, skip)[skip:]
     return float(np.sqrt(np.mean(error ** 2)))
+
+
+def period_error_harmonic_db(averages, codes, first, skip, cycles, order=3):
+    """The error's power at harmonic `order` of the fundamental, in dB under the
+    record's fundamental. A harmonic past N/2 folds back, as sampling folds it."""
+    signal, power = period_error_spectrum(averages, codes, first, skip, cycles)
+    count = len(np.asarray(averages))
+    place = (order * cycles) % count
+    place = min(place, count - place)
+    if power[place] <= 0:
+        return float("inf")
+    return float(10 * np.log10(signal / power[place]))

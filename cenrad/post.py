@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from cenrad import linearity, loopgain, period, rebuild, settling, spectrum, startup, stimulus
+from cenrad import glitch, linearity, loopgain, period, rebuild, settling, spectrum, startup, stimulus
 from cenrad.waveform import WaveformError, read_table
 
 
@@ -306,7 +306,7 @@ def sine_samples(folder):
 # change from 512 to 517 sent the output about 80 LSB high for 0.5 us at tt (8.6 LSB of
 # period average, where every later period stays within 3 LSB), with a tail into the
 # next period. Those two periods are kept out of the three-tap fit, and their error is
-# not counted.
+# not counted in the rms, the spurs or the 3rd harmonic.
 SINE_START_PERIODS = 2
 
 
@@ -327,9 +327,38 @@ def sine(folder):
         "error_spur_bin": spectrum.error_spur_bin(samples, codes, cycles),
         "sfdr_period_error_db": period.period_error_sfdr_db(averages, played, first, SINE_START_PERIODS, cycles),
         "period_error_spur_bin": period.period_error_spur_bin(averages, played, first, SINE_START_PERIODS, cycles),
+        "h3_period_error_db": period.period_error_harmonic_db(averages, played, first, SINE_START_PERIODS, cycles),
         "glitch_rms_lsb": period.period_error_rms(averages, played, first, SINE_START_PERIODS) / settling.LSB_V,
         "period_fit_left_out": SINE_START_PERIODS,
     }
+
+
+def glitch_name(old, new):
+    if (old, new) in glitch.SINGLE_BITS:
+        return f"b{new.bit_length() - 1}_up"
+    if (new, old) in glitch.SINGLE_BITS:
+        return f"b{old.bit_length() - 1}_down"
+    return f"c{old}_{new}"
+
+
+def glitch_figures(folder):
+    table = transient(folder, "glitch", ["vout"], len(glitch.codes()))
+    values = glitch.areas(table["time"], table["vout"])
+    beyond = glitch.beyond_settling(values)
+    weighted = glitch.non_binary(values)
+    figures = {
+        "settling_slope_lsb": glitch.settling_slope(values),
+        "weighted_slope_lsb": glitch.weighted_slope(values),
+        "beyond_worst_lsb": float(np.max(np.abs(beyond))),
+        "non_binary_worst_lsb": float(np.max(np.abs(weighted))),
+    }
+    for (old, new), area, extra, part in zip(glitch.TRANSITIONS, values, beyond, weighted):
+        name = glitch_name(old, new)
+        if name.startswith("c"):
+            figures[f"area_{name}_lsb"] = area
+        figures[f"beyond_{name}_lsb"] = extra
+        figures[f"non_binary_{name}_lsb"] = part
+    return figures
 
 
 LOOPS = {
@@ -357,7 +386,7 @@ def loop(folder):
     return figures
 
 
-BENCHES = {"settle": settle, "func": func, "sine": sine, "loop": loop, "startup": startup.figures, "inl": inl, "core": core}
+BENCHES = {"settle": settle, "func": func, "sine": sine, "glitch": glitch_figures, "loop": loop, "startup": startup.figures, "inl": inl, "core": core}
 
 
 def main(argv=None):

@@ -176,3 +176,22 @@ def test_garbled_sine_table_fails(tmp_path, capsys, damage, message):
 def test_missing_sine_table_fails(tmp_path, capsys):
     assert post.main(["sine", "--dir", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_third_harmonic_of_the_period_averages(tmp_path, capsys):
+    count = len(PLAYED) - FIRST
+    phase = 2 * np.pi * CYCLES * np.arange(count) / count
+    levels = about_middle(PLAYED)
+    levels[FIRST:] += 0.1 * np.sin(3 * phase + 0.3)
+    write_sine(tmp_path, levels)
+    figures = run(tmp_path, capsys)
+    fundamental = np.sqrt(power(about_middle(PLAYED[FIRST:]))[CYCLES])
+    expected = 20 * np.log10(fundamental / (0.1 * count / 2))
+    assert 70 < expected < 76
+    assert figures["h3_period_error_db"] == pytest.approx(expected, abs=0.3)
+    assert figures["h3_period_error_db"] >= figures["sfdr_period_error_db"] - 0.01
+
+
+def test_third_harmonic_of_an_ideal_output_is_far_down(tmp_path, capsys):
+    write_sine(tmp_path, about_middle(PLAYED))
+    assert run(tmp_path, capsys)["h3_period_error_db"] > 110

@@ -173,3 +173,24 @@ def test_sine_bench_sets_the_word_and_the_mode():
 def test_bad_logic_inputs_fail(codes, mode, fcw):
     with pytest.raises(ValueError):
         stimulus.logic_sources("bad", codes, mode, fcw)
+
+
+def test_transparent_list_changes_each_code_at_its_update_time():
+    codes = stimulus.glitch_codes()
+    text = stimulus.transparent_sources("glitch", codes)
+    assert "vclk clk_source 0 0" in text
+    for k, code in enumerate(codes):
+        start = max(0.0, stimulus.update_time(k))
+        for when in (start + 2 * stimulus.EDGE, stimulus.sample_time(k)):
+            bits = [np.interp(when, *pwl_points(text, bit)) for bit in range(stimulus.BITS)]
+            assert sum(int(round(level)) << bit for bit, level in enumerate(bits)) == code
+    for bit in range(stimulus.BITS):
+        times, _ = pwl_points(text, bit)
+        assert np.all(np.diff(times) > 0)
+    assert f".csparam tstop = {stimulus.stop_time(len(codes)):.9g}" in text
+
+
+def test_glitch_list_starts_with_the_reset_codes():
+    codes, places = stimulus.glitch_plan()
+    assert codes[:stimulus.RESET_SLOTS] == [nco.RESET_CODE] * stimulus.RESET_SLOTS
+    assert min(places) > stimulus.RESET_SLOTS

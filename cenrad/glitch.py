@@ -1,0 +1,81 @@
+"""Glitch areas of the whole circuit: each single bit up and down and the major carries.
+
+Each code of the glitch bench is held one code period. A transition's area is the
+output averaged over the period that follows the change, less the new code's settled
+level, in LSB. A charge of 1 LSB of area is 1 LSB held for a whole period.
+"""
+
+import numpy as np
+
+from cenrad import period, settling, stimulus
+
+CODES, PLACES = stimulus.glitch_plan()
+TRANSITIONS = [(CODES[k - 1], CODES[k]) for k in PLACES]
+BITS = stimulus.BITS
+SINGLE_BITS = [(0, 1 << bit) for bit in range(BITS)]
+CARRIES = stimulus.GLITCH_CARRIES
+
+
+def codes():
+    """Every code that the glitch deck plays, the reset codes first."""
+    return list(CODES)
+
+
+def steps():
+    """The code step of each transition, new code less old."""
+    return np.array([new - old for old, new in TRANSITIONS], dtype=float)
+
+
+def areas(time, vout):
+    """One signed area in LSB for each entry of TRANSITIONS: the output averaged over
+    the code period that starts at the change, less the new code's settled level (its
+    sample SAMPLE_LEAD before that period ends). The linear settling is still in it."""
+    starts = [stimulus.update_time(k) for k in PLACES]
+    averages = period.period_averages(time, vout, starts, stimulus.PERIOD)
+    settled = np.array([settling.value_at(time, vout, stimulus.sample_time(k)) for k in PLACES])
+    return (averages - settled) / settling.LSB_V
+
+
+def index(old, new):
+    return TRANSITIONS.index((old, new))
+
+
+def settling_slope(values):
+    """Area per code of step of the loop's linear settling, in LSB: the mean of bit 9's
+    step up and its step down, each divided by its code step.
+
+    On a step of 512 codes the settling is tens of LSB of area and a switch's charge a
+    few tenths, so this is the settling to within about 1 %. A charge in exact
+    proportion to the code step cannot be told from the settling, and bit 9's own charge
+    per code goes in with it.
+    """
+    values = np.asarray(values, dtype=float)
+    top = 1 << (BITS - 1)
+    return float((values[index(0, top)] - values[index(top, 0)]) / (2 * top))
+
+
+def beyond_settling(values):
+    """Each transition's area less settling_slope times its code step: the charge that
+    the change put into the output, referred to bit 9's charge per code."""
+    values = np.asarray(values, dtype=float)
+    return values - settling_slope(values) * steps()
+
+
+def weighted_slope(values):
+    """Least-squares area per code of step over every transition, through zero.
+
+    This is what a fit of the averages to the codes takes out: the linear settling
+    together with the part of the charge that is in proportion to the code step, and
+    so binary-weighted. Bits 8 and 9 carry most of the weight of the fit.
+    """
+    values = np.asarray(values, dtype=float)
+    step = steps()
+    return float(np.dot(values, step) / np.dot(step, step))
+
+
+def non_binary(values):
+    """Each transition's area less weighted_slope times its code step: the part of the
+    charge that is not binary-weighted, which no fit to the codes takes out. A charge of
+    any size in proportion to the code step gives zero here."""
+    values = np.asarray(values, dtype=float)
+    return values - weighted_slope(values) * steps()
