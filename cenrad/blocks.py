@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 from scipy import interpolate, optimize, special
 
-from cenrad import rebuild, stimulus
+from cenrad import glitch, rebuild, stimulus
 from cenrad.waveform import read_table
 
 BITS = rebuild.BITS
@@ -400,8 +400,6 @@ def run_glitch(folder, header, netlist):
     """Area of each transition of the glitch deck in the whole circuit, in LSB: the
     output averaged over the period after the change, less the new code's settled
     level."""
-    from cenrad import glitch
-
     run_deck("glitch", folder, header, netlist)
     table = read_table(folder / "glitch.txt", GLITCH_COLUMNS, last=stimulus.stop_time(len(glitch.codes())))
     return glitch_results(glitch.TRANSITIONS, glitch.areas(table["time"], table["vout"]))

@@ -58,9 +58,12 @@ def sine_codes():
 
 
 def sine_figures(samples, codes, averages=None, cycles=SINE_CYCLES):
-    """SFDR of the period averages, of the settled samples, of the codes alone, and of
-    the samples less the ideal codes on their fitted line, and what the three-tap fit
-    leaves of the averages. Without averages the settled samples stand in for them."""
+    """The sine's figures. sfdr_db, which the rows judge, is the SFDR of the period
+    averages, what the electrode sees. sfdr_settled_db is that of the settled samples,
+    sfdr_codes_db that of the codes alone, and sfdr_error_db that of the settled samples
+    less the ideal codes on their fitted line. sfdr_period_error_db and glitch_rms_lsb
+    are the spur and the rms of the averages less the sine bench's three-tap fit.
+    Without averages the settled samples stand in for them."""
     codes = np.asarray(codes)
     averages = samples if averages is None else averages
     if len(codes) != SINE_SAMPLES or len(samples) != SINE_SAMPLES or len(averages) != SINE_SAMPLES:
@@ -339,14 +342,12 @@ class Model:
 
     # The figures of the model bench
 
-    def sine(self, codes=None, glitch=True):
+    def sine(self, codes=None):
         """The sine's figures. The record is one period of a sine that repeats, so the
-        code before the first is the last. Without `glitch` the settled samples stand
-        in for the period averages."""
+        code before the first is the last."""
         codes = sine_codes() if codes is None else np.asarray(codes, dtype=int)
         samples = self.settled_samples(codes, cyclic=True)
-        averages = self.period_averages(codes, cyclic=True) if glitch else None
-        return sine_figures(samples, codes, averages)
+        return sine_figures(samples, codes, self.period_averages(codes, cyclic=True))
 
     def figures(self):
         levels = self.levels()
