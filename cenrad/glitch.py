@@ -12,7 +12,6 @@ from cenrad import period, settling, stimulus
 CODES, PLACES = stimulus.glitch_plan()
 TRANSITIONS = [(CODES[k - 1], CODES[k]) for k in PLACES]
 BITS = stimulus.BITS
-SINGLE_BITS = [(0, 1 << bit) for bit in range(BITS)]
 CARRIES = stimulus.GLITCH_CARRIES
 
 
@@ -40,6 +39,21 @@ def index(old, new):
     return TRANSITIONS.index((old, new))
 
 
+def single_bit(old, new):
+    """The bit that a transition flips, or None where it flips more than one."""
+    flipped = old ^ new
+    if flipped & (flipped - 1):
+        return None
+    return flipped.bit_length() - 1
+
+
+def bit_places(bit):
+    """Places in TRANSITIONS of the bit's step up and of its step down."""
+    up = next(j for j, (old, new) in enumerate(TRANSITIONS) if single_bit(old, new) == bit and new > old)
+    down = next(j for j, (old, new) in enumerate(TRANSITIONS) if single_bit(old, new) == bit and new < old)
+    return up, down
+
+
 def settling_slope(values):
     """Area per code of step of the loop's linear settling, in LSB: the mean of bit 9's
     step up and its step down, each divided by its code step.
@@ -50,8 +64,8 @@ def settling_slope(values):
     per code goes in with it.
     """
     values = np.asarray(values, dtype=float)
-    top = 1 << (BITS - 1)
-    return float((values[index(0, top)] - values[index(top, 0)]) / (2 * top))
+    up, down = bit_places(BITS - 1)
+    return float((values[up] - values[down]) / (2 << (BITS - 1)))
 
 
 def beyond_settling(values):

@@ -334,11 +334,10 @@ def sine(folder):
 
 
 def glitch_name(old, new):
-    if (old, new) in glitch.SINGLE_BITS:
-        return f"b{new.bit_length() - 1}_up"
-    if (new, old) in glitch.SINGLE_BITS:
-        return f"b{old.bit_length() - 1}_down"
-    return f"c{old}_{new}"
+    bit = glitch.single_bit(old, new)
+    if bit is None:
+        return f"c{old}_{new}"
+    return f"b{bit}_{'up' if new > old else 'down'}"
 
 
 def glitch_figures(folder):

@@ -291,19 +291,26 @@ def logic_sources(name, codes, mode, fcw):
     return "\n".join(lines) + "\n"
 
 
-# The glitch bench: after the reset codes, each single bit up from code 0 and back,
-# then each major carry up and back. The clock is held low, so the latches pass the
-# data lines straight through, and the data lines move at each code's update time.
+# The glitch bench: after the reset codes, every bit twice to the other side and back,
+# then each single bit from the reset code and back, then each major carry up and back.
+# The clock is held low, so the latches pass the data lines straight through, and the
+# data lines move at each code's update time.
 GLITCH_CARRIES = [(255, 256), (511, 512), (767, 768)]
+
+# The operating point leaves the inner nodes of the series switch stacks (legs 0 to
+# 4) where switching never returns them, and the first change of each stack after it
+# carries several LSB of extra area. Two changes of every bit come first, unmeasured.
+GLITCH_TURNS = 2
 
 
 def glitch_plan():
     """The glitch bench's codes, reset codes first, and the places k of the list whose
     change from code k - 1 is measured."""
-    codes = [nco.RESET_CODE] * RESET_SLOTS + [0]
+    base = nco.RESET_CODE
+    codes = [base] * RESET_SLOTS + [base ^ (CODES - 1), base] * GLITCH_TURNS
     places = []
     for bit in range(BITS):
-        codes += [1 << bit, 0]
+        codes += [base ^ (1 << bit), base]
         places += [len(codes) - 2, len(codes) - 1]
     for low, high in GLITCH_CARRIES:
         codes += [low, high, low]

@@ -58,11 +58,20 @@ def test_plan_plays_every_bit_and_carry_after_the_reset_codes():
     assert PLAYED[:stimulus.RESET_SLOTS] == [stimulus.nco.RESET_CODE] * stimulus.RESET_SLOTS
     assert len(glitch.TRANSITIONS) == 2 * stimulus.BITS + 6
     for bit in range(stimulus.BITS):
-        assert (0, 1 << bit) in glitch.TRANSITIONS and (1 << bit, 0) in glitch.TRANSITIONS
+        up, down = glitch.bit_places(bit)
+        assert glitch.TRANSITIONS[up][1] - glitch.TRANSITIONS[up][0] == 1 << bit
+        assert glitch.TRANSITIONS[down][0] - glitch.TRANSITIONS[down][1] == 1 << bit
     for low, high in [(255, 256), (511, 512), (767, 768)]:
         assert glitch.index(low, high) + 1 == glitch.index(high, low)
     for place, (old, new) in zip(glitch.PLACES, glitch.TRANSITIONS):
         assert (PLAYED[place - 1], PLAYED[place]) == (old, new)
+
+
+def test_every_bit_changes_twice_before_it_is_measured():
+    for bit in range(stimulus.BITS):
+        first = min(glitch.bit_places(bit))
+        changes = sum(((PLAYED[k - 1] ^ PLAYED[k]) >> bit) & 1 for k in range(1, glitch.PLACES[first]))
+        assert changes >= 2 * stimulus.GLITCH_TURNS
 
 
 def test_areas_of_settling_alone():
@@ -95,7 +104,7 @@ def test_unit_gate_charge_on_the_low_legs():
     top = 1 << (stimulus.BITS - 1)
     referred = charges - per_bit[-1] / top * glitch.steps()
     assert glitch.beyond_settling(areas) == pytest.approx(referred, abs=1e-4)
-    assert glitch.beyond_settling(areas)[glitch.index(0, 1)] == pytest.approx(0.32, abs=1e-3)
+    assert glitch.beyond_settling(areas)[glitch.bit_places(0)[0]] == pytest.approx(0.32, abs=1e-3)
     step = glitch.steps()
     slope = np.dot(charges, step) / np.dot(step, step)
     assert glitch.non_binary(areas) == pytest.approx(charges - slope * step, abs=1e-4)
@@ -120,7 +129,7 @@ def write_glitch(folder, charges):
 
 def test_post_prints_each_transition_and_the_worst(tmp_path, capsys):
     charges = np.zeros(len(glitch.TRANSITIONS))
-    charges[glitch.index(0, 1)] = 0.3
+    charges[glitch.bit_places(0)[0]] = 0.3
     charges[glitch.index(511, 512)] = -0.4
     write_glitch(tmp_path, charges)
     assert post.main(["glitch", "--dir", str(tmp_path)]) == 0
