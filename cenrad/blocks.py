@@ -385,10 +385,10 @@ def slew_rate(time, value, edges=SLEW_EDGES, hold=SLEW_HOLD):
     return float(min(rates))
 
 
-# Transitions whose period-averaged area the model reads: each bit up from code 0
-# and back down, and the major carries both ways, which check the superposition
-GLITCH_SINGLES = [(0, 1 << bit) for bit in range(BITS)] + [(1 << bit, 0) for bit in range(BITS)]
-GLITCH_CARRIES = [pair for low in (255, 511, 767) for pair in ((low, low + 1), (low + 1, low))]
+# Transitions whose period-averaged area the model reads: each bit up and down on
+# its own, and the major carries both ways, which check the superposition
+GLITCH_SINGLES = [pair for pair in glitch.TRANSITIONS if glitch.single_bit(*pair) is not None]
+GLITCH_CARRIES = [pair for low, high in glitch.CARRIES for pair in ((low, high), (high, low))]
 GLITCH_COLUMNS = ["vout"]
 
 

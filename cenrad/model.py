@@ -9,7 +9,7 @@
 | step | out(t) = out0 + step y(t - t_slew), y from Re H(jw) of the closed loop | converters: AC current into vgp and out of vgn at 256 and 768 (converter_steps.txt) |
 | slewing | t_slew = step / SR - step / (step max dy/dt) where the linear rate is above SR | amplifiers alone: slew_v_per_us from an inverting stage whose output moves 0.5 V |
 | settled sample | sample = out - step (1 - y(1.99 us - t_slew)) | the step and slewing rows |
-| glitch | period average = settled sample + settling area + sum of each changed bit's charge, the bit's measured area less the model's own settling area of that step | glitch deck in the whole circuit: glitch_{old}_{new}_lsb for each bit up from 0 and down, and the major carries |
+| glitch | period average = settled sample + settling area + sum of each changed bit's charge, the bit's measured area less the model's own settling area of that step | glitch deck in the whole circuit: glitch_{old}_{new}_lsb for each bit up and down from code 512, and the major carries |
 | sine | SFDR of the period averages of 83 cycles in 4096 NCO codes (sfdr_db), of the settled samples (sfdr_settled_db), of the codes alone (sfdr_codes_db), and of the settled samples less the codes on their fitted line (sfdr_error_db); the rms of the averages less the three-tap fit on that record (glitch_rms_lsb) and on the sine bench's 256 codes (glitch_rms_256_lsb) | every row above |
 | noise | 4kT (Rp^2 Y_pp + Rn^2 Y_nn - 2 Rp Rn Y_pn) + 4kT (Rp + Rn) + e_n^2 ((1 + Rp Y_pp)^2 + (1 + Rn Y_nn)^2), integrated from 100 Hz to 100 kHz, plus the measured shares | ladder admittance Y from the fitted ladder; amplifiers alone: en_{f}hz_v; noise parts: noise_servo_uv, noise_bias_uv, noise_reference_uv, noise_other_uv |
 
@@ -242,17 +242,20 @@ class Model:
         return self.area_shares[key]
 
     def bit_charges(self):
-        """Each bit's charge up and down, in LSB of period average: its measured area
-        from code 0 and back, less the model's own settling area of that step. Whatever
-        of the settling the model misses in proportion to the step stays here, and the
-        three-tap fit takes it out again."""
+        """Each bit's charge up and down, in LSB of period average: the measured area of
+        the bit's change on its own, less the model's own settling area of that step.
+        Whatever of the settling the model misses in proportion to the step stays here,
+        and the three-tap fit takes it out again."""
         if self.charges is None:
-            try:
-                measured = {pair: self.results[blocks.glitch_key(*pair)] for pair in blocks.GLITCH_SINGLES}
-            except KeyError as missing:
-                raise ModelError(f"no glitch area {missing.args[0]}; did the glitch deck run?") from None
-            up = np.array([measured[(0, 1 << bit)] - self.settling_area(0, 1 << bit) for bit in range(BITS)])
-            down = np.array([measured[(1 << bit, 0)] - self.settling_area(1 << bit, 0) for bit in range(BITS)])
+            up, down = np.full(BITS, np.nan), np.full(BITS, np.nan)
+            for old, new in blocks.GLITCH_SINGLES:
+                key = blocks.glitch_key(old, new)
+                if key not in self.results:
+                    raise ModelError(f"no glitch area {key}; did the glitch deck run?")
+                charges = up if new > old else down
+                charges[(old ^ new).bit_length() - 1] = self.results[key] - self.settling_area(old, new)
+            if np.any(np.isnan(up)) or np.any(np.isnan(down)):
+                raise ModelError("the glitch areas lack a bit's change up or down")
             self.charges = up, down
         return self.charges
 

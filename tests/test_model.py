@@ -443,9 +443,9 @@ GATE_CHARGE_LSB = 2 * 1.7 / 122
 def with_charges(results, up, down, carry_offsets=None):
     plain = model.Model(results)
     charged = dict(results)
-    for bit in range(10):
-        charged[blocks.glitch_key(0, 1 << bit)] = plain.settling_area(0, 1 << bit) + up[bit]
-        charged[blocks.glitch_key(1 << bit, 0)] = plain.settling_area(1 << bit, 0) + down[bit]
+    for old, new in blocks.GLITCH_SINGLES:
+        bit = (old ^ new).bit_length() - 1
+        charged[blocks.glitch_key(old, new)] = plain.settling_area(old, new) + (up if new > old else down)[bit]
     composed = model.Model(charged)
     for pair in blocks.GLITCH_CARRIES:
         offset = (carry_offsets or {}).get(pair, 0.0)
