@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 from scipy import interpolate, optimize, special
 
-from cenrad import glitch, rebuild, stimulus
+from cenrad import nco, period, rebuild, settling, stimulus
 from cenrad.waveform import read_table
 
 BITS = rebuild.BITS
@@ -385,11 +385,36 @@ def slew_rate(time, value, edges=SLEW_EDGES, hold=SLEW_HOLD):
     return float(min(rates))
 
 
-# Transitions whose period-averaged area the model reads: each bit up and down on
-# its own, and the major carries both ways, which check the superposition
-GLITCH_SINGLES = [pair for pair in glitch.TRANSITIONS if glitch.single_bit(*pair) is not None]
-GLITCH_CARRIES = [pair for low, high in glitch.CARRIES for pair in ((low, high), (high, low))]
-GLITCH_COLUMNS = ["vout"]
+# The model reads each bit's charge from a step of one code across the carry into
+# that bit, which keeps every step as small as the sine's. A single bit's own step of
+# 2^k codes adds nonlinear settling that the sine never sees. The carry 255 to 256 is
+# played too, as a check of the superposition.
+GLITCH_BASE = 512
+GLITCH_CHECK = (255, 256)
+
+
+def glitch_carry(bit):
+    """The lower code of the one-code step across the carry into `bit`."""
+    return GLITCH_BASE - 1 if bit == BITS - 1 else GLITCH_BASE + (1 << bit) - 1
+
+
+GLITCH_STEPS = [pair for bit in range(BITS) for pair in ((glitch_carry(bit), glitch_carry(bit) + 1),
+                                                         (glitch_carry(bit) + 1, glitch_carry(bit)))]
+GLITCH_CHECKS = [GLITCH_CHECK, GLITCH_CHECK[::-1]]
+
+
+def glitch_plan():
+    """The codes of the glitch steps deck, reset codes first, and the places k of the
+    list whose change from code k - 1 is measured. Every bit turns twice first, as in
+    the glitch bench, since the first change of a series switch stack after the
+    operating point carries several LSB of extra area."""
+    codes = [nco.RESET_CODE] * stimulus.RESET_SLOTS
+    codes += [GLITCH_BASE ^ ((1 << BITS) - 1), GLITCH_BASE] * stimulus.GLITCH_TURNS
+    places = []
+    for low, high in GLITCH_STEPS[::2] + GLITCH_CHECKS[:1]:
+        codes += [low, high, low]
+        places += [len(codes) - 2, len(codes) - 1]
+    return codes, places
 
 
 def glitch_key(old, new):
@@ -397,12 +422,17 @@ def glitch_key(old, new):
 
 
 def run_glitch(folder, header, netlist):
-    """Area of each transition of the glitch deck in the whole circuit, in LSB: the
-    output averaged over the period after the change, less the new code's settled
-    level."""
-    run_deck("glitch", folder, header, netlist)
-    table = read_table(folder / "glitch.txt", GLITCH_COLUMNS, last=stimulus.stop_time(len(glitch.codes())))
-    return glitch_results(glitch.TRANSITIONS, glitch.areas(table["time"], table["vout"]))
+    """Area of each one-code step in the whole circuit, in LSB: the output averaged over
+    the period after the change, less the new code's settled level (as in
+    cenrad.glitch)."""
+    codes, places = glitch_plan()
+    sources = stimulus.transparent_sources("glitch steps, written by cenrad.blocks for one run", codes)
+    run_deck("glitch_steps", folder, header, netlist, {"glitch_steps.inc": sources})
+    table = read_table(folder / "glitch_steps.txt", ["vout"], last=stimulus.stop_time(len(codes)))
+    starts = [stimulus.update_time(k) for k in places]
+    averages = period.period_averages(table["time"], table["vout"], starts, stimulus.PERIOD)
+    settled = np.array([settling.value_at(table["time"], table["vout"], stimulus.sample_time(k)) for k in places])
+    return glitch_results([(codes[k - 1], codes[k]) for k in places], (averages - settled) / settling.LSB_V)
 
 
 def glitch_results(transitions, areas):
@@ -411,9 +441,9 @@ def glitch_results(transitions, areas):
     areas = np.asarray(areas, dtype=float)
     if len(transitions) != len(areas) or len(set(transitions)) != len(transitions):
         raise BlockError(f"{len(areas)} glitch areas for {len(transitions)} transitions")
-    missing = [pair for pair in GLITCH_SINGLES + GLITCH_CARRIES if pair not in transitions]
+    missing = [pair for pair in GLITCH_STEPS + GLITCH_CHECKS if pair not in transitions]
     if missing:
-        raise BlockError(f"the glitch deck does not play {missing[0][0]} to {missing[0][1]}")
+        raise BlockError(f"the glitch steps do not play {missing[0][0]} to {missing[0][1]}")
     if not np.all(np.isfinite(areas)):
         raise BlockError("a glitch area is not finite")
     return {glitch_key(*pair): float(area) for pair, area in zip(transitions, areas)}
@@ -456,7 +486,7 @@ REQUIRED = (
     + [f"en_{frequency:g}hz_v" for frequency in NOISE_FREQUENCIES]
     + ["slew_v_per_us"]
     + [f"noise_{group}_uv" for group in [*NOISE_GROUPS, "other"]]
-    + [glitch_key(*pair) for pair in GLITCH_SINGLES + GLITCH_CARRIES]
+    + [glitch_key(*pair) for pair in GLITCH_STEPS + GLITCH_CHECKS]
 )
 
 

@@ -9,7 +9,7 @@
 | step | out(t) = out0 + step y(t - t_slew), y from Re H(jw) of the closed loop | converters: AC current into vgp and out of vgn at 256 and 768 (converter_steps.txt) |
 | slewing | t_slew = step / SR - step / (step max dy/dt) where the linear rate is above SR | amplifiers alone: slew_v_per_us from an inverting stage whose output moves 0.5 V |
 | settled sample | sample = out - step (1 - y(1.99 us - t_slew)) | the step and slewing rows |
-| glitch | period average = settled sample + settling area + sum of each changed bit's charge, the bit's measured area less the model's own settling area of that step | glitch deck in the whole circuit: glitch_{old}_{new}_lsb for each bit up and down from code 512, and the major carries |
+| glitch | period average = settled sample + settling area + sum of each changed bit's charge; bit k's charge = area of the one-code step across its carry - settling area - the lower bits' charges | glitch steps in the whole circuit: glitch_{old}_{new}_lsb for the one-code steps up and down across each bit's carry (blocks.GLITCH_STEPS), and 255 to 256 each way as the check |
 | sine | SFDR of the period averages of 83 cycles in 4096 NCO codes (sfdr_db), of the settled samples (sfdr_settled_db), of the codes alone (sfdr_codes_db), and of the settled samples less the codes on their fitted line (sfdr_error_db); the rms of the averages less the three-tap fit on that record (glitch_rms_lsb) and on the sine bench's 256 codes (glitch_rms_256_lsb) | every row above |
 | noise | 4kT (Rp^2 Y_pp + Rn^2 Y_nn - 2 Rp Rn Y_pn) + 4kT (Rp + Rn) + e_n^2 ((1 + Rp Y_pp)^2 + (1 + Rn Y_nn)^2), integrated from 100 Hz to 100 kHz, plus the measured shares | ladder admittance Y from the fitted ladder; amplifiers alone: en_{f}hz_v; noise parts: noise_servo_uv, noise_bias_uv, noise_reference_uv, noise_other_uv |
 
@@ -242,22 +242,26 @@ class Model:
         return self.area_shares[key]
 
     def bit_charges(self):
-        """Each bit's charge up and down, in LSB of period average: the measured area of
-        the bit's change on its own, less the model's own settling area of that step.
-        Whatever of the settling the model misses in proportion to the step stays here,
-        and the three-tap fit takes it out again."""
+        """Each bit's charge up and down, in LSB of period average, from the one-code
+        steps across the carries: each step's measured area, less the model's own
+        settling area of that step, less the charges of the lower bits that turn the
+        other way. Whatever the model misses of the settling, and whatever the lower
+        bits carry into the higher ones, grows in proportion to the bit's weight, and the
+        three-tap fit takes it out again."""
         if self.charges is None:
-            up, down = np.full(BITS, np.nan), np.full(BITS, np.nan)
-            for old, new in blocks.GLITCH_SINGLES:
-                key = blocks.glitch_key(old, new)
-                if key not in self.results:
-                    raise ModelError(f"no glitch area {key}; did the glitch deck run?")
-                charges = up if new > old else down
-                charges[(old ^ new).bit_length() - 1] = self.results[key] - self.settling_area(old, new)
-            if np.any(np.isnan(up)) or np.any(np.isnan(down)):
-                raise ModelError("the glitch areas lack a bit's change up or down")
+            up, down = np.zeros(BITS), np.zeros(BITS)
+            for bit in range(BITS):
+                low = blocks.glitch_carry(bit)
+                up[bit] = self.beyond_settling(low, low + 1) - down[:bit].sum()
+                down[bit] = self.beyond_settling(low + 1, low) - up[:bit].sum()
             self.charges = up, down
         return self.charges
+
+    def beyond_settling(self, old, new):
+        key = blocks.glitch_key(old, new)
+        if key not in self.results:
+            raise ModelError(f"no glitch area {key}; did the glitch steps deck run?")
+        return self.results[key] - self.settling_area(old, new)
 
     def charge(self, old, new):
         """Charge of a change, by superposition of its bits' charges, in LSB."""
@@ -270,10 +274,9 @@ class Model:
         return self.settling_area(old, new) + self.charge(old, new)
 
     def superposition(self):
-        """Each major carry's measured area less the area composed from the single bits,
-        in LSB, keyed by (old, new)."""
-        return {pair: self.results[blocks.glitch_key(*pair)] - self.transition_area(*pair)
-                for pair in blocks.GLITCH_CARRIES}
+        """The check carry's measured area less the area composed from the bits' charges,
+        in LSB, each way, keyed by (old, new)."""
+        return {pair: self.beyond_settling(*pair) - self.charge(*pair) for pair in blocks.GLITCH_CHECKS}
 
     def period_averages(self, codes, cyclic=False):
         """Each code's output averaged over its period: the settled sample plus the area

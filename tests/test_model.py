@@ -440,15 +440,14 @@ UNIT_GATES = [32, 16, 8, 4, 2, 4, 2, 4, 8, 16]
 GATE_CHARGE_LSB = 2 * 1.7 / 122
 
 
-def with_charges(results, up, down, carry_offsets=None):
-    plain = model.Model(results)
+def with_charges(results, up, down, check_offsets=None):
+    """Block results whose glitch steps carry the given bit charges over the model's own
+    settling, with any offsets added to the check carry."""
     charged = dict(results)
-    for old, new in blocks.GLITCH_SINGLES:
-        bit = (old ^ new).bit_length() - 1
-        charged[blocks.glitch_key(old, new)] = plain.settling_area(old, new) + (up if new > old else down)[bit]
-    composed = model.Model(charged)
-    for pair in blocks.GLITCH_CARRIES:
-        offset = (carry_offsets or {}).get(pair, 0.0)
+    composed = model.Model(results)
+    composed.charges = (np.asarray(up, dtype=float), np.asarray(down, dtype=float))
+    for pair in blocks.GLITCH_STEPS + blocks.GLITCH_CHECKS:
+        offset = (check_offsets or {}).get(pair, 0.0)
         charged[blocks.glitch_key(*pair)] = composed.transition_area(*pair) + offset
     return charged
 
@@ -522,29 +521,40 @@ def test_superposition_holds_for_composed_carries(ideal):
 
 def test_superposition_shows_a_carry_that_breaks_it(ideal):
     charge = GATE_CHARGE_LSB * np.array(UNIT_GATES)
-    dac = model.Model(with_charges(ideal, charge, -charge, {(511, 512): 0.2, (768, 767): -0.05}))
+    dac = model.Model(with_charges(ideal, charge, -charge, {(256, 255): -0.2}))
     left = dac.superposition()
-    assert left[(511, 512)] == pytest.approx(0.2, abs=1e-9)
-    assert left[(768, 767)] == pytest.approx(-0.05, abs=1e-9)
+    assert left[(256, 255)] == pytest.approx(-0.2, abs=1e-9)
     assert left[(255, 256)] == pytest.approx(0, abs=1e-9)
 
 
 def test_model_without_glitch_areas_fails(ideal):
-    for pair in blocks.GLITCH_SINGLES:
+    for pair in blocks.GLITCH_STEPS:
         del ideal[blocks.glitch_key(*pair)]
     with pytest.raises(model.ModelError, match="glitch"):
         model.Model(ideal).sine()
 
 
 def test_glitch_results_need_every_transition():
-    transitions = blocks.GLITCH_SINGLES + blocks.GLITCH_CARRIES
+    transitions = blocks.GLITCH_STEPS + blocks.GLITCH_CHECKS
     areas = np.linspace(-1, 1, len(transitions))
     results = blocks.glitch_results(transitions, areas)
     assert results["glitch_511_512_lsb"] == pytest.approx(areas[transitions.index((511, 512))])
-    with pytest.raises(blocks.BlockError, match="767 to 768"):
+    with pytest.raises(blocks.BlockError, match="255 to 256"):
         blocks.glitch_results(transitions[:-2], areas[:-2])
     with pytest.raises(blocks.BlockError):
         blocks.glitch_results(transitions, areas[:-1])
     areas[3] = np.nan
     with pytest.raises(blocks.BlockError):
         blocks.glitch_results(transitions, areas)
+
+
+def test_glitch_plan_measures_one_code_steps_after_the_turns():
+    codes, places = blocks.glitch_plan()
+    measured = [(codes[k - 1], codes[k]) for k in places]
+    assert measured == blocks.GLITCH_STEPS + blocks.GLITCH_CHECKS
+    assert all(abs(new - old) == 1 for old, new in measured)
+    for bit in range(10):
+        old, new = measured[2 * bit]
+        assert (old ^ new) >> bit == 1
+    turns = codes[stimulus.RESET_SLOTS:places[0] - 1]
+    assert turns == [511, 512] * stimulus.GLITCH_TURNS
