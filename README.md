@@ -58,9 +58,10 @@ SFDR, settling, loop gain by double injection, the start-up figures, and the cod
 that the transient benches play) is Python with pytest tests in tests/. So is the error
 model (cenrad/model.py), which takes the ladder's resistances, each converter's offset,
 gain and closed-loop response, the servo's residual, the amplifier's noise and slew
-rate, and the noise of the servo, bias and reference from block benches of the same
-corner and mismatch sample (benches/model/), and predicts INL, DNL, settling, noise and
-the SFDR of the NCO's sine at 83 cycles in 4096 codes. rtl/tb/ holds the logic's
+rate, the noise of the servo, bias and reference, and the charge of each bit's
+change from block benches of the same corner and mismatch sample (benches/model/), and
+predicts INL, DNL, settling, noise and the SFDR of the NCO's sine at 83 cycles in 4096
+codes, averaged over each code period. rtl/tb/ holds the logic's
 self-checking Icarus bench, its reset test and a bench that dumps the codes for their
 SFDR (cenrad/nco.py is the bit-exact reference of those codes), and flow/ the script
 that takes the logic through the stock OpenROAD flow.

@@ -448,3 +448,27 @@ top-level rules: it reported no rule for 2_1_floorplan.sdc and stopped, so the C
 clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, so it always runs as a
 make of its own. Run under `make -j 2` the script failed the same way before the change
 and routed the logic after it.
+
+## Error model's glitch term
+
+**Single bits did not compose into the sine.** The model first took each bit's charge
+from the glitch bench's single-bit steps. From code 0, with no turn of the bits before,
+bit 0 up read 6.9 LSB of area (the output ran 67 LSB high for about 200 ns), and the
+composed major carries missed the measured ones by up to 9.6 LSB. With the bits turned
+twice first and stepped from code 512 the model's 256-code rms was 1.02 LSB against the
+sine bench's 0.680, and 512 to 511 composed to -0.52 LSB against 2.71 measured, since
+the steps of 256 and 512 codes of bits 8 and 9 carry a large-signal part that a sine's
+steps of a few tens of codes never have. The model now plays its own glitch steps
+deck, a one-code step across the carry into each bit, and solves the charges from the
+lowest bit up. It reads 0.753 LSB at tt, 1.11 times the sine bench (doc/verification.md,
+"Glitch term").
+
+**The check carry is still about 1 LSB off.** 255 to 256 composes to -1.64 LSB from the
+bits' charges, which take bit 8 from 767 to 768, against -2.89 measured, and 256 to 255
+is 0.97 LSB off the other way, so a bit's charge moves with the code. A fit of bit
+charges to the sine bench's own areas puts bit 0 at about 0.7 LSB where the one-code
+steps give 1.05 up and -0.77 down. The cause has not been looked for.
+
+**sfdr_corners now misses at every corner.** With the glitch term the model's sine
+reads 70.45, 67.31 and 65.64 dB at slow_cold, tt and fast_hot, against 72 dB. The
+spurs are the switches' charge, which the switch change is to cut, so no row was eased.

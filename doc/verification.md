@@ -465,7 +465,7 @@ wait) and err_lsb = 56.8, so all three startup rows fail at tt.
 ## Error model
 
 The model (cenrad/model.py) predicts what the transistor benches cannot afford to
-play: every code, and a long sine. It takes its parameters from four block benches
+play: every code, and a long sine. It takes its parameters from five block benches
 that `cenrad.blocks` runs at the command bench's own corner and mismatch sample, with
 signoff's header and netlist. The core comes first in every deck, as it does in
 cenrad_dac, so that sample 7 of the model should see the same draw of the core as
@@ -478,6 +478,7 @@ term's equation and the block result that feeds it.
 | converters and servo | benches/model/converters.sp | the whole circuit at codes 256 and 768: amp P's offset, vgp - vgn left by the servo, the reference at the core, the drop on each feedback wire, and each converter's closed-loop response from 1 Hz to 200 MHz to an AC current into vgp and out of vgn |
 | noise parts | benches/model/noise_parts.sp | the whole circuit's .noise at code 512, each resistor's share of the output noise, added up for the servo, the bias, the reference and the remaining wires |
 | amplifiers alone | benches/model/amp_noise.sp | input noise density of a follower from 100 Hz to 100 kHz, and the slew rate of an inverting stage whose output moves 0.5 V |
+| glitch steps | benches/model/glitch_steps.sp | the whole circuit with the clock held low, the area of each one-code step up and down across each bit's carry, and of 255 to 256 each way (see "Glitch term" below) |
 
 The core bench reads only the core's ports, since a layout that fails LVS keeps no
 inner net names. The 30 resistances of the nodal ladder (nine series units, each leg's
@@ -500,16 +501,18 @@ folder). It holds every pole the AC response has, and the sweep reaches below th
 servo's loop, so the servo's slow correction after each step is part of it. A step is
 delayed where it would need more than the amplifier's slew rate. The settling time is
 read as the settle bench reads it, against the output at the end of a two-period hold.
-There is no driver delay and no glitch term (doc/design_notes.md, "Error model").
+There is no driver delay (doc/design_notes.md, "Error model").
 
 The sine plays one period of the NCO: 83 cycles in 4096 codes (fcw 339968, 10.13 kHz
 at 500 kS/s, -1 dBFS). Cycles and length are coprime, so every code of the record falls
 on its own phase, and the record is coherent, so no window is used. Each code is
 sampled 10 ns before the next, from the code before it through both converters, and
-the first code follows the last, as it does when the sine repeats. The bench prints
-sfdr_db (the settled samples, which the rows judge), sfdr_codes_db (the NCO's codes
-alone, 78.94 dB) and sfdr_error_db (the samples less the ideal codes on their
-least-squares line, against the record's fundamental).
+the first code follows the last, as it does when the sine repeats. Each code's period
+average is its settled sample plus the area of the change that brought it (the glitch
+term below). The bench prints sfdr_db (the period averages, which the rows judge),
+sfdr_settled_db (the settled samples), sfdr_codes_db (the NCO's codes alone, 78.94 dB)
+and sfdr_error_db (the settled samples less the ideal codes on their least-squares
+line, against the record's fundamental).
 
 tests/test_model.py drives that path with errors of known size through the model's own
 levels: a step of 1 LSB at code 512 (its 3rd harmonic, 2/(3 pi) LSB, gives 66.65 dB,
@@ -648,6 +651,105 @@ signoff/cenrad.toml model --corner tt --samples 0`, 2026-12-23, 215 s of wall ti
 model gave sfdr_db 50.67 (sfdr_error_db 50.61, INL 4.53 LSB, DNL 6.70 LSB at code 96),
 against 78.93 dB unpatched, so sfdr_corners fails. The fault was not run through
 `signoff run`, and the other corners were not run with it.
+
+### Glitch term
+
+The sine bench's glitch_rms_lsb (see "What the electrode sees") shows that the output
+averaged over each code period carries 0.68 LSB rms that no fit to the codes removes,
+while the settled samples are within 105 dB of the ideal codes. The model therefore
+plays period averages. Each code's average is its settled sample plus the area of the
+change that brought it: the model's own settling area of that step (from the
+converters' step responses, with slewing) and the sum of the charges of the bits that
+moved, each bit with its own charge up and down.
+
+The charges come from the glitch steps block (cenrad.blocks.glitch_plan), which
+plays, with the clock held low, a step of one code up and back across the carry into
+each bit (512 to 513 for bit 0, 513 to 514 for bit 1, and so on to 767 to 768 for bit 8
+and 511 to 512 for bit 9). The area of each step, the period average less the new
+code's settled level as in cenrad/glitch.py, less the model's settling area, less the
+charges of the lower bits that turn the other way, is that bit's charge. Whatever the
+model misses of the settling, and whatever the lower bits add, grows in proportion to
+the bit's weight, which the three-tap fit removes. Every bit turns twice first, since
+the glitch bench found that the first change of a series switch stack after the
+operating point carries several LSB of extra area. The carry 255 to 256 is played
+each way as a check, and glitch_superposition_lsb is the larger of its two
+differences from the composed area.
+
+The bench prints sfdr_db from the 4096 period averages, sfdr_period_error_db and
+glitch_rms_lsb from the averages less the three-tap fit on that record, and
+glitch_rms_256_lsb and sfdr_period_error_256_db from the sine bench's own record
+(reset codes, then 5 cycles in 256 codes) through the same averages and fit
+(cenrad/period.py, the first two periods after reset left out, as in the bench).
+
+tests/test_model.py puts known charges on the steps over the model's settling. A
+charge of 0.3 LSB each time bit 0 moves, either way, gives the rms that the test works
+out with its own fit on both records. A charge in proportion to the bit's weight
+leaves under 1e-6 LSB. Unit-gate charges (2 x 1.7 fC a gate into the two virtual
+grounds, 122 fC an LSB, design review G1) read 69.9 dB within 1 dB on the 4096 codes
+and 0.6 to 0.9 LSB rms, and half that rms once legs 0 and 1 carry none. An offset put
+on the check carry shows up in the superposition figure.
+
+#### Runs at tt
+
+Each model figure below comes from `signoff sim signoff/cenrad.toml model --corner tt
+--samples 0 -j 1 --out /tmp/gmodel/...` on 2026-12-23, drawn core extracted with
+capacitance only. The sine bench's figure comes from `signoff sim signoff/cenrad.toml
+sine --corner tt -j 1` started on the tree of commit 2c91066 (12.5 minutes of wall
+time); its post ran after the merge of the glitch bench (44c2da7), which only adds
+h3_period_error_db. It read glitch_rms_lsb 0.680 LSB and sfdr_period_error_db 63.44 dB
+at bin 95, as on main.
+
+| model | glitch_rms_256_lsb | against the sine bench | glitch_rms_lsb | sfdr_db (bin) | glitch_superposition_lsb |
+|---|---|---|---|---|---|
+| settled samples only (commit 2c91066) | | | | 78.93 (271) | |
+| each bit's own step from code 512 (commit 55d4d30) | 1.021 | 1.50 | 1.055 | 62.88 (166) | 3.22 |
+| one-code steps across each carry (commit 26e63e7) | 0.753 | 1.11 | 0.786 | 67.31 (913) | 1.25 |
+
+With each bit's own step (the glitch bench's plan) the areas of bits 8 and 9, steps of
+256 and 512 codes, hold a large-signal part that the sine never sees: bit 9 read -0.79
+LSB up and -1.80 down beyond the settling, and 512 to 511 composed to -0.52 LSB against
+2.71 measured. The one-code steps keep every step as small as the sine's. The same
+steps played with the code clock running (ngspice on a copy of the tt run's deck with
+the sources of `stimulus.sources` and a 5 ns step limit, 3.9 minutes against 1.4) gave
+0.7528 against 0.7535 LSB, so holding the clock low costs nothing here.
+
+Most of the remaining 11 % is in the areas, not the levels (computed from the two run
+folders with cenrad.model's own functions). The model's settled samples with the sine
+bench's own period areas give 0.678 LSB, and the bench's settled samples with the
+model's areas give 0.756. A least-squares fit of
+twenty bit charges and a settling slope to the sine bench's own 254 areas leaves 0.22
+LSB rms, so superposition describes the sine well, but its bit 0 charge is about 0.72
+LSB up and -0.70 down against 1.05 and -0.77 from the one-code steps. The check carry
+is 1.25 LSB off (255 to 256 composes to -1.64 LSB from the carry at 767 to 768, against
+-2.89 measured), so the bits' charges depend on the code by about that much. Neither
+cause has been looked for.
+
+#### Other corners
+
+Nominal model runs of commit 26e63e7, two corners side by side:
+
+| figure | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| sfdr_db | 70.45 (bin 1909) | 67.31 (913) | 65.64 (913) |
+| sfdr_settled_db | 78.93 | 78.93 | 78.93 |
+| glitch_rms_lsb | 0.635 | 0.786 | 0.939 |
+| glitch_rms_256_lsb | 0.610 | 0.753 | 0.897 |
+| glitch_superposition_lsb | 0.85 | 1.25 | 1.49 |
+
+Every corner now misses the 72 dB of sfdr_corners, and sfdr_total (72 dB on 30
+samples at tt) is expected to miss as well, since the samples share the charges. The
+locked sfdr row (60 dB) holds with room at all three corners. sfdr_stretch (66 dB on
+the 30 samples at tt) holds at tt's nominal point by 1.3 dB. The 30 samples were not
+run. The figure follows the switches' charge (architecture, "Glitch energy"), so these
+rows wait for the switch change, and no limit was changed.
+
+#### Run time
+
+The glitch steps take 41 codes (82 us) and 72 s of a model run at tt. The model run
+took 162 s at tt (commit 26e63e7) against 118 s for commit 2c91066 a few minutes
+earlier, each with four to seven other simulations on the machine, and 160 to 164 s at
+the extremes. CI runs the model bench 33 times, so the glitch steps add about 40 minutes
+of CPU time.
 
 ## Logic
 
