@@ -103,12 +103,13 @@ def plot_noise(out, folder, label):
 
 
 def plot_model(out, folder, label):
-    """The model's settled sine, solved again from the block results that the model
-    bench left in its run folder (blocks.txt and the converters' step responses)."""
+    """The model's sine averaged over each code period, as sfdr_db reads it, solved
+    again from the block results that the model bench left in its run folder
+    (blocks.txt and the converters' step responses)."""
     folder = pathlib.Path(folder)
     dac = model.Model(blocks.read_results(folder / "blocks.txt"), blocks.read_steps(folder / blocks.STEPS_FILE))
-    samples = dac.settled_samples(model.sine_codes(), cyclic=True)
-    plot_spectrum(out, samples, model.SINE_CYCLES, "Model, sine of 10.13 kHz at -1 dBFS", label)
+    averages = dac.period_averages(model.sine_codes(), cyclic=True)
+    plot_spectrum(out, averages, model.SINE_CYCLES, "Model, period-averaged sine of 10.13 kHz at -1 dBFS", label)
 
 
 def worst_run(folder, bench, row, largest=True):

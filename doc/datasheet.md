@@ -242,10 +242,10 @@ playing the codes:
 
 ![Spectrum of the settled sine samples](plots/sine_tt.png)
 
-The error model's spectrum of the same sine for the worst of the 30 mismatch samples of
-the sfdr row. The plot solves the model again from the block results that the model
-bench left in that sample's run folder. The NCO's record repeats every 256 codes, so
-one period of 5 cycles holds every line of the 4096-code record:
+The error model's spectrum of the NCO's sine at 83 cycles in 4096 codes, averaged
+over each code period, for the worst of the 30 mismatch samples of the sfdr row. The
+plot solves the model again from the block results that the model bench left in that
+sample's run folder:
 
 ![The model's sine spectrum](plots/model_spectrum.png)
 

@@ -452,7 +452,8 @@ and routed the logic after it.
 ## Error model's glitch term
 
 **Single bits did not compose into the sine.** The model first took each bit's charge
-from the glitch bench's single-bit steps. From code 0, with no turn of the bits before,
+from the glitch bench's single-bit steps (nominal model runs at tt on 2026-12-23,
+commits 44c2da7 and 55d4d30). From code 0, with no turn of the bits before,
 bit 0 up read 6.9 LSB of area (the output ran 67 LSB high for about 200 ns), and the
 composed major carries missed the measured ones by up to 9.6 LSB. With the bits turned
 twice first and stepped from code 512 the model's 256-code rms was 1.02 LSB against the
@@ -460,7 +461,7 @@ sine bench's 0.680, and 512 to 511 composed to -0.52 LSB against 2.71 measured, 
 the steps of 256 and 512 codes of bits 8 and 9 carry a large-signal part that a sine's
 steps of a few tens of codes never have. The model now plays its own glitch steps
 deck, a one-code step across the carry into each bit, and solves the charges from the
-lowest bit up. It reads 0.753 LSB at tt, 1.11 times the sine bench (doc/verification.md,
+lowest bit up. It reads 0.753 LSB at tt (commit 26e63e7), 1.11 times the sine bench (doc/verification.md,
 "Glitch term").
 
 **The check carry is still about 1 LSB off.** 255 to 256 composes to -1.64 LSB from the
