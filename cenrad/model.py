@@ -230,9 +230,9 @@ class Model:
         return area / settling.LSB_V
 
     def area_share(self, side, code, step):
-        """Period average less the sample at the end, of a unit step that has made
-        step_fraction of its move. Without slewing this does not depend on the step, so
-        it is kept for each converter and slewing delay."""
+        """Area of a unit step on one side: the share of its move made, averaged over the
+        period, less the share made at the sample. Without slewing it does not depend on
+        the step's size, so it is kept for each converter and slewing delay."""
         key = (side, nearest_converter_code(code), self.slew_delay(side, code, step))
         if key not in self.area_shares:
             time = np.linspace(0, stimulus.PERIOD, AREA_POINTS)
