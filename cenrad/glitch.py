@@ -1,8 +1,9 @@
 """Glitch areas of the whole circuit: each single bit up and down and the major carries.
 
-Each code of the glitch bench is held one code period. A transition's area is the
-output averaged over the period that follows the change, less the new code's settled
-level, in LSB. A charge of 1 LSB of area is 1 LSB held for a whole period.
+The glitch bench (benches/model/glitch.sp) holds each code one code period. After the
+reset codes every bit goes twice to the other side and back unmeasured, then each bit
+leaves code 512 and returns, then each major carry goes up and back. An area of 1 LSB
+is 1 LSB held for a whole period, about 122 fC into one virtual ground.
 """
 
 import numpy as np
@@ -58,10 +59,10 @@ def settling_slope(values):
     """Area per code of step of the loop's linear settling, in LSB: the mean of bit 9's
     step up and its step down, each divided by its code step.
 
-    On a step of 512 codes the settling is tens of LSB of area and a switch's charge a
-    few tenths, so this is the settling to within about 1 %. A charge in exact
-    proportion to the code step cannot be told from the settling, and bit 9's own charge
-    per code goes in with it.
+    A step of 512 codes settles with some 37 LSB of area at tt, against a switch charge
+    of about one LSB, so this is the settling to within a few percent. The part of bit
+    9's charge that changes sign with the step goes in with it, since nothing in these
+    steps tells a charge in proportion to the code step from the settling.
     """
     values = np.asarray(values, dtype=float)
     up, down = bit_places(BITS - 1)

@@ -448,3 +448,29 @@ top-level rules: it reported no rule for 2_1_floorplan.sdc and stopped, so the C
 clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, so it always runs as a
 make of its own. Run under `make -j 2` the script failed the same way before the change
 and routed the logic after it.
+
+## Glitch bench
+
+**The first change of a series stack after the operating point carried 7 LSB.** The
+first glitch list stepped each bit from code 0 straight after the reset codes. Bit 0's
+step up read 7.02 LSB of area beyond the settling, bit 1's 3.58 and bit 2's 1.45, and
+the output jumped 73 LSB within 50 ns of bit 0's change, while the carries later in the
+same record sat near 3 LSB. A trial list at tt that stepped bit 0 up again and again
+after holds of 1 to 16 periods (`signoff sim signoff/cenrad.toml glitch --corner tt`
+with that list, 2026-12-23) read 6.94 LSB on the first step up and 0.73 to 0.76 LSB on
+every later one, and -0.97 then -0.69 to -0.70 LSB on the steps down. The operating
+point leaves the inner nodes of the series stacks of legs 0 to 4 where switching never
+returns them, and the first turn-on of each stack empties that difference into a
+virtual ground. The bench now turns every bit over twice (512 to 511 and back, twice)
+before it measures anything. The same charge explains the start-up transient that the
+sine bench keeps out of its fit: with the first NCO, 512 to 517 turned bits 0 and 2 on
+for the first time and sent the output about 80 LSB high. In operation it happens once
+after power-up: once a stack has switched, its next step reads within 0.03 LSB of the
+same area after holds of up to 32 us.
+
+**The switch charge is over the glitch row's limit at every corner.** The worst
+non-binary area is the carry 511 to 512, 3.05 LSB at tt, 2.24 at slow_cold and 3.68 at
+fast_hot against 0.25 (doc/verification.md, Glitch bench). The low legs' stacks of 32
+and 16 unit gates put 0.9 and 0.65 LSB of charge on each change of bits 0 and 1. The fix
+is to cut the charge at its source in the low legs' switches (architecture.md, Glitch
+energy), and glitch_non_binary stays pending until then.

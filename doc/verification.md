@@ -283,6 +283,78 @@ of 2 shows), a doubled LSB, reversed bit order, 1 LSB of wander in bin 2 (below 
 fundamental), and a table that is missing, cut short, cut inside a line or garbled,
 which must fail.
 
+### Glitch bench
+
+The glitch bench (benches/model/glitch.sp, bench glitch of signoff/cenrad.toml) measures
+the charges that make up the sine's period-averaged error one transition at a time, in
+the whole circuit, so the path that an MSB leg opens between the virtual grounds during
+its overlap is in them. The model bench plays the same file through
+cenrad.blocks.run_deck. After the four reset codes every bit goes twice to the other
+side and back (512, 511, 512, 511, 512) without being measured, then each bit steps
+from 512 and back, and then the carries 255 to 256, 511 to 512 and 767 to 768 go up
+and back. Every code is held one period. The clock is held low, so the latches pass the
+data lines straight through, and the data lines move at each code's update time. The
+list comes from `python3 -m cenrad.stimulus` (benches/stimulus/glitch.inc), and
+cenrad/glitch.py reads the output:
+
+| figure | definition |
+|---|---|
+| area_c511_512_lsb and the other carries | the output averaged over the period after the change, less the new code's settled level (its sample 10 ns before the period ends), in LSB |
+| settling_slope_lsb | the linear settling's area per code of step: the mean of bit 9's area down and up, each divided by its step |
+| beyond_b3_up_lsb and the rest | each transition's area less settling_slope_lsb times its step (b3_up is 512 to 520, b3_down 520 to 512) |
+| weighted_slope_lsb | least-squares area per code of step over all 26 transitions, through zero |
+| non_binary_b3_up_lsb and the rest | each area less weighted_slope_lsb times its step, the part that no fit to the codes takes out |
+| beyond_worst_lsb, non_binary_worst_lsb | the largest magnitude of each over the 26 transitions |
+
+An area of 1 LSB is about 122 fC into one virtual ground. Bit 9's two beyond figures
+are equal by construction (they hold the part of its charge that keeps its sign when
+the step turns round). The row glitch_non_binary holds non_binary_worst_lsb to 0.25 LSB
+at every corner. A transition's non-binary area enters the sine's period error as it
+is, and an rms cannot exceed its largest member, so this keeps the rms within the 0.25
+LSB budget wherever the sine meets these transitions.
+
+`signoff sim signoff/cenrad.toml glitch --corner C -j 1` on commit e7395ec, 2026-12-23,
+drawn core extracted with capacitance only, took 99 s of wall time at tt, 80 s at
+slow_cold and 71 s at fast_hot, with other simulations on the machine:
+
+| figure (LSB) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| settling_slope_lsb | -0.0725 | -0.0860 | -0.0593 |
+| weighted_slope_lsb | -0.0728 | -0.0862 | -0.0596 |
+| beyond, bit 0 up / down | 1.049 / -0.774 | 0.762 / -0.627 | 1.263 / -0.932 |
+| bit 1 | 0.767 / -0.538 | 0.586 / -0.462 | 0.897 / -0.637 |
+| bit 2 | 0.428 / -0.308 | 0.379 / -0.302 | 0.470 / -0.363 |
+| bit 3 | 0.182 / -0.184 | 0.168 / -0.170 | 0.218 / -0.229 |
+| bit 4 | 0.033 / -0.125 | 0.032 / -0.110 | 0.042 / -0.150 |
+| bit 5 | 0.026 / -0.233 | 0.025 / -0.195 | -0.016 / -0.260 |
+| bit 6 | -0.277 / -0.120 | -0.249 / -0.087 | -0.330 / -0.133 |
+| bit 7 | -0.559 / -0.201 | -0.442 / -0.159 | -0.680 / -0.215 |
+| bit 8 | -0.937 / -0.363 | -0.589 / -0.268 | -1.035 / -0.399 |
+| bit 9 | -1.295 / -1.295 | -0.785 / -0.785 | -1.632 / -1.632 |
+| area, 255 to 256 / back | -2.779 / 1.445 | -2.170 / 1.349 | -3.394 / 1.634 |
+| area, 511 to 512 / back | -3.118 / 2.707 | -2.324 / 2.171 | -3.740 / 3.059 |
+| area, 767 to 768 / back | -1.873 / 2.444 | -1.530 / 2.022 | -2.251 / 2.794 |
+| beyond_worst_lsb | 3.045 | 2.238 | 3.681 |
+| non_binary_worst_lsb (511 to 512) | 3.045 | 2.238 | 3.680 |
+
+glitch_non_binary fails at every corner, by a factor of 9 to 15 (doc/design_notes.md).
+The carries' non-binary parts lie within 0.09 LSB of their areas. The low legs' charge
+follows their stacks (32, 16, 8 and 4 unit gates in series for bits 0 to 3), and bit
+0's half difference of up and down (0.69, 0.91 and 1.10 LSB) goes as 0.76 : 1 : 1.2
+from slow_cold to fast_hot.
+
+The single bits do not add up to the carries. Summing each flipped bit's area (with
+its settling) gives -4.21 LSB for 511 to 512 and -0.51 LSB for 512 to 511 at tt,
+against -3.12 and 2.71 measured, and -3.49 against -1.87 for 767 to 768. A model of the
+charge must take the carries from their own rows rather than from the bits.
+
+Two checks of the bench at tt, same day and tree. The same codes with the code clock
+running and a 5 ns step limit, as in the func bench (`signoff sim
+long/cenrad_glitch.toml glitch_clocked --corner tt -j 1`, 4 min 46 s), agree with the
+held clock within 0.016 LSB on every area but bit 8's step up, which reads -0.791 LSB
+clocked against -0.937 held. The held deck with a 5 ns step limit in place of 50 ns (4
+min 25 s) moved no area by more than 0.047 LSB (bit 8 down).
+
 ## Start-up, stability and bias
 
 Every figure in this section comes from the schematic (every block as transistors,
