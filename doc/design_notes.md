@@ -472,5 +472,5 @@ same area after holds of up to 32 us.
 non-binary area is the carry 511 to 512, 3.05 LSB at tt, 2.24 at slow_cold and 3.68 at
 fast_hot against 0.25 (doc/verification.md, Glitch bench). The low legs' stacks of 32
 and 16 unit gates put 0.9 and 0.65 LSB of charge on each change of bits 0 and 1. The fix
-is to cut the charge at its source in the low legs' switches (architecture.md, Glitch
+is to cut the charge at its source in the low legs' switches (architecture, Glitch
 energy), and glitch_non_binary stays pending until then.
