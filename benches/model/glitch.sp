@@ -1,7 +1,6 @@
 Cenrad glitch areas: each single bit up and down and the major carries, clock held low
 
-* The same file serves the glitch bench of signoff/cenrad.toml and the model bench,
-* which copies it through cenrad.blocks.run_deck; both resolve these paths from here.
+* The glitch bench of signoff/cenrad.toml; the model bench plays glitch_steps.sp.
 .include ../environment.inc
 .include ../../spice/cenrad_taps.sp
 .include ../stimulus/glitch.inc

@@ -288,8 +288,8 @@ which must fail.
 The glitch bench (benches/model/glitch.sp, bench glitch of signoff/cenrad.toml) measures
 the charges that make up the sine's period-averaged error one transition at a time, in
 the whole circuit, so the path that an MSB leg opens between the virtual grounds during
-its overlap is in them. The model bench plays the same file through
-cenrad.blocks.run_deck. After the four reset codes every bit goes twice to the other
+its overlap is in them. The model bench plays its own list of one-code steps instead
+(see "Glitch term" under "Error model"). After the four reset codes every bit goes twice to the other
 side and back (512, 511, 512, 511, 512) without being measured, then each bit steps
 from 512 and back, and then the carries 255 to 256, 511 to 512 and 767 to 768 go up
 and back. Every code is held one period. The clock is held low, so the latches pass the
