@@ -808,6 +808,16 @@ Nominal model runs of commit 26e63e7, two corners side by side:
 | glitch_rms_256_lsb | 0.610 | 0.753 | 0.897 |
 | glitch_superposition_lsb | 0.85 | 1.25 | 1.49 |
 
+The sine bench at the same two corners (`signoff sim signoff/cenrad.toml sine --corner
+C -j 1`, tree of commit 26e63e7, 11 minutes each, side by side) read glitch_rms_lsb
+0.578 LSB at slow_cold, so the model is 1.06 times the bench there, and 1.051 LSB at
+fast_hot (0.85 times). At fast_hot one code of the record is wrong: code 434, period 27
+after the reset codes, falls 18 LSB at the rising clock edge in the middle of its period
+and is sampled 18 LSB low (sfdr_error_db 69.96 dB at bin 1). That is the latch upset
+that the func bench showed at fast_hot under a 20 ns step limit (doc/design_notes.md),
+and the sine deck runs with 50 ns. Left out of the fit, that period leaves 0.880 LSB,
+and the model reads 1.02 times that.
+
 Every corner now misses the 72 dB of sfdr_corners, and sfdr_total (72 dB on 30
 samples at tt) is expected to miss as well, since the samples share the charges. The
 locked sfdr row (60 dB) holds with room at all three corners. sfdr_stretch (66 dB on
