@@ -449,10 +449,10 @@ def glitch_results(transitions, areas):
     return {glitch_key(*pair): float(area) for pair, area in zip(transitions, areas)}
 
 
-def run_all(folder=None, noise=True):
-    """Every block bench at the command bench's corner and sample. Without `noise` the
-    noise parts and the glitch areas are left out (the agree bench reads only settled
-    samples), and the block results lack them."""
+def run_all(folder=None, noise=True, glitch=True):
+    """Every block bench at the command bench's corner and sample. Without `noise` or
+    `glitch` the noise parts or the glitch steps are left out (the agree bench reads
+    only settled samples), and the block results lack them."""
     try:
         folder = pathlib.Path(folder or os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -464,6 +464,7 @@ def run_all(folder=None, noise=True):
     results.update(run_converters(folder, header, netlist))
     if noise:
         results.update(run_noise_parts(folder, header, netlist))
+    if glitch:
         results.update(run_glitch(folder, header, netlist))
     results.update(run_amplifier(folder, header, netlist))
     write_results(folder / "blocks.txt", results)

@@ -530,7 +530,8 @@ def main(argv=None):
     arguments = parser.parse_intermixed_args(argv)
     try:
         if arguments.action in ("bench", "agree"):
-            results = blocks.run_all(noise=arguments.action == "bench")
+            bench = arguments.action == "bench"
+            results = blocks.run_all(noise=bench, glitch=bench)
             folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
             model = Model(results, blocks.read_steps(folder / blocks.STEPS_FILE))
             if arguments.action == "bench":
