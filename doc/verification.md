@@ -821,8 +821,11 @@ and the model reads 1.02 times that.
 Every corner now misses the 72 dB of sfdr_corners, and sfdr_total (72 dB on 30
 samples at tt) is expected to miss as well, since the samples share the charges. The
 locked sfdr row (60 dB) holds with room at all three corners. sfdr_stretch (66 dB on
-the 30 samples at tt) holds at tt's nominal point by 1.3 dB. The 30 samples were not
-run. The figure follows the switches' charge (architecture, "Glitch energy"), so these
+the 30 samples at tt) holds at tt's nominal point by 1.3 dB. The 30 samples were not run.
+Two mismatch samples (`signoff sim signoff/cenrad.toml model --corner tt --samples 2
+-j 2`, tree of commit bf40743, 6 minutes) read sfdr_db 66.66 and 68.42 dB,
+glitch_rms_lsb 0.754 to 0.788 and glitch_rms_256_lsb 0.725 to 0.756 LSB, so the stretch
+row has 0.7 dB of room on the worse of two and may miss on 30. The figure follows the switches' charge (architecture, "Glitch energy"), so these
 rows wait for the switch change, and no limit was changed.
 
 #### Run time
