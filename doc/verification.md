@@ -283,6 +283,78 @@ of 2 shows), a doubled LSB, reversed bit order, 1 LSB of wander in bin 2 (below 
 fundamental), and a table that is missing, cut short, cut inside a line or garbled,
 which must fail.
 
+### Glitch bench
+
+The glitch bench (benches/model/glitch.sp, bench glitch of signoff/cenrad.toml) measures
+the charges that make up the sine's period-averaged error one transition at a time, in
+the whole circuit, so the path that an MSB leg opens between the virtual grounds during
+its overlap is in them. The model bench plays its own list of one-code steps instead
+(see "Glitch term" under "Error model"). After the four reset codes every bit goes twice to the other
+side and back (512, 511, 512, 511, 512) without being measured, then each bit steps
+from 512 and back, and then the carries 255 to 256, 511 to 512 and 767 to 768 go up
+and back. Every code is held one period. The clock is held low, so the latches pass the
+data lines straight through, and the data lines move at each code's update time. The
+list comes from `python3 -m cenrad.stimulus` (benches/stimulus/glitch.inc), and
+cenrad/glitch.py reads the output:
+
+| figure | definition |
+|---|---|
+| area_c511_512_lsb and the other carries | the output averaged over the period after the change, less the new code's settled level (its sample 10 ns before the period ends), in LSB |
+| settling_slope_lsb | the linear settling's area per code of step: the mean of bit 9's area down and up, each divided by its step |
+| beyond_b3_up_lsb and the rest | each transition's area less settling_slope_lsb times its step (b3_up is 512 to 520, b3_down 520 to 512) |
+| weighted_slope_lsb | least-squares area per code of step over all 26 transitions, through zero |
+| non_binary_b3_up_lsb and the rest | each area less weighted_slope_lsb times its step, the part that no fit to the codes takes out |
+| beyond_worst_lsb, non_binary_worst_lsb | the largest magnitude of each over the 26 transitions |
+
+An area of 1 LSB is about 122 fC into one virtual ground. Bit 9's two beyond figures
+are equal by construction (they hold the part of its charge that keeps its sign when
+the step turns round). The row glitch_non_binary holds non_binary_worst_lsb to 0.25 LSB
+at every corner. A transition's non-binary area enters the sine's period error as it
+is, and an rms cannot exceed its largest member, so this keeps the rms within the 0.25
+LSB budget wherever the sine meets these transitions.
+
+`signoff sim signoff/cenrad.toml glitch --corner C -j 1` on commit e7395ec, 2026-12-23,
+drawn core extracted with capacitance only, took 99 s of wall time at tt, 80 s at
+slow_cold and 71 s at fast_hot, with other simulations on the machine:
+
+| figure (LSB) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| settling_slope_lsb | -0.0725 | -0.0860 | -0.0593 |
+| weighted_slope_lsb | -0.0728 | -0.0862 | -0.0596 |
+| beyond, bit 0 up / down | 1.049 / -0.774 | 0.762 / -0.627 | 1.263 / -0.932 |
+| bit 1 | 0.767 / -0.538 | 0.586 / -0.462 | 0.897 / -0.637 |
+| bit 2 | 0.428 / -0.308 | 0.379 / -0.302 | 0.470 / -0.363 |
+| bit 3 | 0.182 / -0.184 | 0.168 / -0.170 | 0.218 / -0.229 |
+| bit 4 | 0.033 / -0.125 | 0.032 / -0.110 | 0.042 / -0.150 |
+| bit 5 | 0.026 / -0.233 | 0.025 / -0.195 | -0.016 / -0.260 |
+| bit 6 | -0.277 / -0.120 | -0.249 / -0.087 | -0.330 / -0.133 |
+| bit 7 | -0.559 / -0.201 | -0.442 / -0.159 | -0.680 / -0.215 |
+| bit 8 | -0.937 / -0.363 | -0.589 / -0.268 | -1.035 / -0.399 |
+| bit 9 | -1.295 / -1.295 | -0.785 / -0.785 | -1.632 / -1.632 |
+| area, 255 to 256 / back | -2.779 / 1.445 | -2.170 / 1.349 | -3.394 / 1.634 |
+| area, 511 to 512 / back | -3.118 / 2.707 | -2.324 / 2.171 | -3.740 / 3.059 |
+| area, 767 to 768 / back | -1.873 / 2.444 | -1.530 / 2.022 | -2.251 / 2.794 |
+| beyond_worst_lsb | 3.045 | 2.238 | 3.681 |
+| non_binary_worst_lsb (511 to 512) | 3.045 | 2.238 | 3.680 |
+
+glitch_non_binary fails at every corner, by a factor of 9 to 15 (doc/design_notes.md).
+The carries' non-binary parts lie within 0.09 LSB of their areas. The low legs' charge
+follows their stacks (32, 16, 8 and 4 unit gates in series for bits 0 to 3), and bit
+0's half difference of up and down (0.69, 0.91 and 1.10 LSB) goes as 0.76 : 1 : 1.2
+from slow_cold to fast_hot.
+
+The single bits do not add up to the carries. Summing each flipped bit's area (with
+its settling) gives -4.21 LSB for 511 to 512 and -0.51 LSB for 512 to 511 at tt,
+against -3.12 and 2.71 measured, and -3.49 against -1.87 for 767 to 768. A model of the
+charge must take the carries from their own rows rather than from the bits.
+
+Two checks of the bench at tt, same day and tree. The same codes with the code clock
+running and a 5 ns step limit, as in the func bench (`signoff sim
+long/cenrad_glitch.toml glitch_clocked --corner tt -j 1`, 4 min 46 s), agree with the
+held clock within 0.016 LSB on every area but bit 8's step up, which reads -0.791 LSB
+clocked against -0.937 held. The held deck with a 5 ns step limit in place of 50 ns (4
+min 25 s) moved no area by more than 0.047 LSB (bit 8 down).
+
 ## Start-up, stability and bias
 
 Every figure in this section comes from the schematic (every block as transistors,
@@ -465,7 +537,7 @@ wait) and err_lsb = 56.8, so all three startup rows fail at tt.
 ## Error model
 
 The model (cenrad/model.py) predicts what the transistor benches cannot afford to
-play: every code, and a long sine. It takes its parameters from four block benches
+play: every code, and a long sine. It takes its parameters from five block benches
 that `cenrad.blocks` runs at the command bench's own corner and mismatch sample, with
 signoff's header and netlist. The core comes first in every deck, as it does in
 cenrad_dac, so that sample 7 of the model should see the same draw of the core as
@@ -478,6 +550,7 @@ term's equation and the block result that feeds it.
 | converters and servo | benches/model/converters.sp | the whole circuit at codes 256 and 768: amp P's offset, vgp - vgn left by the servo, the reference at the core, the drop on each feedback wire, and each converter's closed-loop response from 1 Hz to 200 MHz to an AC current into vgp and out of vgn |
 | noise parts | benches/model/noise_parts.sp | the whole circuit's .noise at code 512, each resistor's share of the output noise, added up for the servo, the bias, the reference and the remaining wires |
 | amplifiers alone | benches/model/amp_noise.sp | input noise density of a follower from 100 Hz to 100 kHz, and the slew rate of an inverting stage whose output moves 0.5 V |
+| glitch steps | benches/model/glitch_steps.sp | the whole circuit with the clock held low, the area of each one-code step up and down across each bit's carry, and of 255 to 256 each way (see "Glitch term" below) |
 
 The core bench reads only the core's ports, since a layout that fails LVS keeps no
 inner net names. The 30 resistances of the nodal ladder (nine series units, each leg's
@@ -500,16 +573,18 @@ folder). It holds every pole the AC response has, and the sweep reaches below th
 servo's loop, so the servo's slow correction after each step is part of it. A step is
 delayed where it would need more than the amplifier's slew rate. The settling time is
 read as the settle bench reads it, against the output at the end of a two-period hold.
-There is no driver delay and no glitch term (doc/design_notes.md, "Error model").
+There is no driver delay (doc/design_notes.md, "Error model").
 
 The sine plays one period of the NCO: 83 cycles in 4096 codes (fcw 339968, 10.13 kHz
 at 500 kS/s, -1 dBFS). Cycles and length are coprime, so every code of the record falls
 on its own phase, and the record is coherent, so no window is used. Each code is
 sampled 10 ns before the next, from the code before it through both converters, and
-the first code follows the last, as it does when the sine repeats. The bench prints
-sfdr_db (the settled samples, which the rows judge), sfdr_codes_db (the NCO's codes
-alone, 78.94 dB) and sfdr_error_db (the samples less the ideal codes on their
-least-squares line, against the record's fundamental).
+the first code follows the last, as it does when the sine repeats. Each code's period
+average is its settled sample plus the area of the change that brought it (the glitch
+term below). The bench prints sfdr_db (the period averages, which the rows judge),
+sfdr_settled_db (the settled samples), sfdr_codes_db (the NCO's codes alone, 78.94 dB)
+and sfdr_error_db (the settled samples less the ideal codes on their least-squares
+line, against the record's fundamental).
 
 tests/test_model.py drives that path with errors of known size through the model's own
 levels: a step of 1 LSB at code 512 (its 3rd harmonic, 2/(3 pi) LSB, gives 66.65 dB,
@@ -648,6 +723,118 @@ signoff/cenrad.toml model --corner tt --samples 0`, 2026-12-23, 215 s of wall ti
 model gave sfdr_db 50.67 (sfdr_error_db 50.61, INL 4.53 LSB, DNL 6.70 LSB at code 96),
 against 78.93 dB unpatched, so sfdr_corners fails. The fault was not run through
 `signoff run`, and the other corners were not run with it.
+
+### Glitch term
+
+The sine bench's glitch_rms_lsb (see "What the electrode sees") shows that the output
+averaged over each code period carries 0.68 LSB rms that no fit to the codes removes,
+while the settled samples are within 105 dB of the ideal codes. The model therefore
+plays period averages. Each code's average is its settled sample plus the area of the
+change that brought it: the model's own settling area of that step (from the
+converters' step responses, with slewing) and the sum of the charges of the bits that
+moved, each bit with its own charge up and down.
+
+The charges come from the glitch steps block (cenrad.blocks.glitch_plan), which
+plays, with the clock held low, a step of one code up and back across the carry into
+each bit (512 to 513 for bit 0, 513 to 514 for bit 1, and so on to 767 to 768 for bit 8
+and 511 to 512 for bit 9). The area of each step, the period average less the new
+code's settled level as in cenrad/glitch.py, less the model's settling area, less the
+charges of the lower bits that turn the other way, is that bit's charge. Whatever the
+model misses of the settling, and whatever the lower bits add, grows in proportion to
+the bit's weight, which the three-tap fit removes. Every bit turns twice first, since
+the glitch bench found that the first change of a series switch stack after the
+operating point carries several LSB of extra area. The carry 255 to 256 is played
+each way as a check, and glitch_superposition_lsb is the larger of its two
+differences from the composed area.
+
+The bench prints sfdr_db from the 4096 period averages, sfdr_period_error_db and
+glitch_rms_lsb from the averages less the three-tap fit on that record, and
+glitch_rms_256_lsb and sfdr_period_error_256_db from the sine bench's own record
+(reset codes, then 5 cycles in 256 codes) through the same averages and fit
+(cenrad/period.py, the first two periods after reset left out, as in the bench).
+
+tests/test_model.py puts known charges on the steps over the model's settling. A
+charge of 0.3 LSB each time bit 0 moves, either way, gives the rms that the test works
+out with its own fit on both records. A charge in proportion to the bit's weight
+leaves under 1e-6 LSB. Unit-gate charges (2 x 1.7 fC a gate into the two virtual
+grounds, 122 fC an LSB, design review G1) read 69.9 dB within 1 dB on the 4096 codes
+and 0.6 to 0.9 LSB rms, and half that rms once legs 0 and 1 carry none. An offset put
+on the check carry shows up in the superposition figure.
+
+#### Runs at tt
+
+Each model figure below comes from `signoff sim signoff/cenrad.toml model --corner tt
+--samples 0 -j 1 --out /tmp/gmodel/...` on 2026-12-23, drawn core extracted with
+capacitance only. The sine bench's figure comes from `signoff sim signoff/cenrad.toml
+sine --corner tt -j 1` started on the tree of commit 2c91066 (12.5 minutes of wall
+time); its post ran after the merge of the glitch bench (44c2da7), which only adds
+h3_period_error_db. It read glitch_rms_lsb 0.680 LSB and sfdr_period_error_db 63.44 dB
+at bin 95, as on main.
+
+| model | glitch_rms_256_lsb | against the sine bench | glitch_rms_lsb | sfdr_db (bin) | glitch_superposition_lsb |
+|---|---|---|---|---|---|
+| settled samples only (commit 2c91066) | | | | 78.93 (271) | |
+| each bit's own step from code 512 (commit 55d4d30) | 1.021 | 1.50 | 1.055 | 62.88 (166) | 3.22 |
+| one-code steps across each carry (commit 26e63e7) | 0.753 | 1.11 | 0.786 | 67.31 (913) | 1.25 |
+
+With each bit's own step (the glitch bench's plan) the areas of bits 8 and 9, steps of
+256 and 512 codes, hold a large-signal part that the sine never sees: bit 9 read -0.79
+LSB up and -1.80 down beyond the settling, and 512 to 511 composed to -0.52 LSB against
+2.71 measured. The one-code steps keep every step as small as the sine's. The same
+steps played with the code clock running (ngspice on a copy of the tt run's deck with
+the sources of `stimulus.sources` and a 5 ns step limit, 3.9 minutes against 1.4) gave
+0.7528 against 0.7535 LSB, so holding the clock low costs nothing here.
+
+Most of the remaining 11 % is in the areas, not the levels (computed from the two run
+folders with cenrad.model's own functions). The model's settled samples with the sine
+bench's own period areas give 0.678 LSB, and the bench's settled samples with the
+model's areas give 0.756. A least-squares fit of
+twenty bit charges and a settling slope to the sine bench's own 254 areas leaves 0.22
+LSB rms, so superposition describes the sine well, but its bit 0 charge is about 0.72
+LSB up and -0.70 down against 1.05 and -0.77 from the one-code steps. The check carry
+is 1.25 LSB off (255 to 256 composes to -1.64 LSB from the carry at 767 to 768, against
+-2.89 measured), so the bits' charges depend on the code by about that much. Neither
+cause has been looked for.
+
+#### Other corners
+
+Nominal model runs of commit 26e63e7, two corners side by side:
+
+| figure | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| sfdr_db | 70.45 (bin 1909) | 67.31 (913) | 65.64 (913) |
+| sfdr_settled_db | 78.93 | 78.93 | 78.93 |
+| glitch_rms_lsb | 0.635 | 0.786 | 0.939 |
+| glitch_rms_256_lsb | 0.610 | 0.753 | 0.897 |
+| glitch_superposition_lsb | 0.85 | 1.25 | 1.49 |
+
+The sine bench at the same two corners (`signoff sim signoff/cenrad.toml sine --corner
+C -j 1`, tree of commit 26e63e7, 11 minutes each, side by side) read glitch_rms_lsb
+0.578 LSB at slow_cold, so the model is 1.06 times the bench there, and 1.051 LSB at
+fast_hot (0.85 times). At fast_hot one code of the record is wrong: code 434, period 27
+after the reset codes, falls 18 LSB at the rising clock edge in the middle of its period
+and is sampled 18 LSB low (sfdr_error_db 69.96 dB at bin 1). That is the latch upset
+that the func bench showed at fast_hot under a 20 ns step limit (doc/design_notes.md),
+and the sine deck runs with 50 ns. Left out of the fit, that period leaves 0.880 LSB,
+and the model reads 1.02 times that.
+
+Every corner now misses the 72 dB of sfdr_corners, and sfdr_total (72 dB on 30
+samples at tt) is expected to miss as well, since the samples share the charges. The
+locked sfdr row (60 dB) holds with room at all three corners. sfdr_stretch (66 dB on
+the 30 samples at tt) holds at tt's nominal point by 1.3 dB. The 30 samples were not run.
+Two mismatch samples (`signoff sim signoff/cenrad.toml model --corner tt --samples 2
+-j 2`, tree of commit bf40743, 6 minutes) read sfdr_db 66.66 and 68.42 dB,
+glitch_rms_lsb 0.754 to 0.788 and glitch_rms_256_lsb 0.725 to 0.756 LSB, so the stretch
+row has 0.7 dB of room on the worse of two and may miss on 30. The figure follows the switches' charge (architecture, "Glitch energy"), so these
+rows wait for the switch change, and no limit was changed.
+
+#### Run time
+
+The glitch steps take 41 codes (82 us) and 72 s of a model run at tt. The model run
+took 162 s at tt (commit 26e63e7) against 118 s for commit 2c91066 a few minutes
+earlier, each with four to seven other simulations on the machine, and 160 to 164 s at
+the extremes. CI runs the model bench 33 times, so the glitch steps add about 40 minutes
+of CPU time.
 
 ## Logic
 
