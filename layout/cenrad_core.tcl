@@ -62,18 +62,20 @@ set tracks {
 
 # Switch groups: units, arrangement, slot of the riser. Parallel groups tie even
 # columns to the leg and odd ones to the virtual ground; series groups use the two
-# end columns; leg 5 is two stacks of two.
+# end columns; leg 5 is two stacks of two. A string group in the vgn row is the
+# leg's always-on string with the vgn switch as its last unit; the same leg's vgp
+# row holds the vgp switch alone, under that last unit.
 set groups {
     9 16 parallel {}
     8 8 parallel {}
     7 4 parallel 22
     6 2 parallel 24
     5 4 pairs 26
-    4 2 series 27
-    3 4 series 28
-    2 8 series 29
-    1 16 series 30
-    0 32 series 31
+    4 2 string 27
+    3 4 string 28
+    2 8 string 29
+    1 16 string 30
+    0 32 string 31
     t 32 series 34
 }
 
@@ -269,9 +271,14 @@ foreach {leg units arrangement riser_slot} $groups {
         set start [expr {$previous + $GROUP_GAP + 0.51}]
     }
     set end [expr {$start + $span}]
-    # the riser stays inside the group
-    set r1 [expr {max([lindex $riser 0], $start - 0.3)}]
-    set r2 [expr {min([lindex $riser 1], $end + 0.3)}]
+    # the riser stays inside the group, or left of a string's split column
+    if {$arrangement eq "string"} {
+        set r1 [expr {max([lindex $riser 0], $start - 2.0)}]
+        set r2 [expr {min([lindex $riser 1], $end - 1.4)}]
+    } else {
+        set r1 [expr {max([lindex $riser 0], $start - 0.3)}]
+        set r2 [expr {min([lindex $riser 1], $end + 0.3)}]
+    }
     dict set group_x $leg [list $start $end]
     dict set riser_x $leg [list $r1 $r2]
     set previous [expr {$end + 0.51 + 2.5}]
@@ -281,7 +288,11 @@ set row_end [expr {$previous + 3.0}]
 # one switch group: units, columns, buses, gate bars
 proc group {leg units arrangement row_y side} {
     global nswitch pswitch NSWITCH_W UNIT_PITCH group_x riser_x star_levels n_top bar_low bar_high metal4_top
+    global row_p always_on
     lassign [dict get $group_x $leg] start end
+    if {$arrangement eq "switch"} {
+        set start $end
+    }
 
     for {set i 0} {$i < $units} {incr i} {
         set x [expr {$start + $i * $UNIT_PITCH}]
@@ -307,8 +318,13 @@ proc group {leg units arrangement row_y side} {
             parallel {set bus [expr {$c % 2 == 0 ? "A" : "B"}]}
             pairs {set bus [lindex {A - B - A} $c]}
             series {set bus [expr {$c == 0 ? "A" : ($c == $units ? "B" : "-")}]}
+            string {set bus [expr {$c == 0 ? "A" : ($c == $units ? "B" : ($c == $units - 1 ? "S" : "-"))}]}
+            switch {set bus [expr {$c == 0 ? "S" : "B"}]}
         }
-        if {$bus eq "A"} {
+        if {$bus eq "S"} {
+            set split $middle
+        }
+        if {$bus eq "A" || $bus eq "S"} {
             via via1 [expr {$middle - 0.2}] [expr {$row_y + 1.0}] [expr {$middle + 0.2}] [expr {$row_y + 2.5}]
         } elseif {$bus eq "B"} {
             via via1 [expr {$middle - 0.2}] [expr {$row_y - 2.5}] [expr {$middle + 0.2}] [expr {$row_y - 1.0}]
@@ -318,13 +334,38 @@ proc group {leg units arrangement row_y side} {
     # buses: A to the leg riser, B to the star wire
     set left [expr {$start - 0.51}]
     set right [expr {$end + 0.51}]
-    rect metal2 $left [expr {$row_y + 0.5}] $right [expr {$row_y + 3.0}]
     lassign [dict get $riser_x $leg] r1 r2
-    rect metal4 [expr {min($left, $r1)}] [expr {$row_y - 21.0}] [expr {max($right, $r2)}] [expr {$row_y + $metal4_top}]
-    set middle [expr {($left + $right) / 2.0}]
-    rect metal3 $left [expr {$row_y + 0.5}] $right [expr {$row_y + 3.0}]
-    via via2 [expr {$left + 0.2}] [expr {$row_y + 0.8}] [expr {$middle - 0.3}] [expr {$row_y + 2.7}]
-    via via3 [expr {$middle + 0.3}] [expr {$row_y + 0.8}] [expr {$right - 0.2}] [expr {$row_y + 2.7}]
+    if {$arrangement eq "parallel" || $arrangement eq "pairs" || $arrangement eq "series"} {
+        rect metal2 $left [expr {$row_y + 0.5}] $right [expr {$row_y + 3.0}]
+        rect metal4 [expr {min($left, $r1)}] [expr {$row_y - 21.0}] [expr {max($right, $r2)}] [expr {$row_y + $metal4_top}]
+        set middle [expr {($left + $right) / 2.0}]
+        rect metal3 $left [expr {$row_y + 0.5}] $right [expr {$row_y + 3.0}]
+        via via2 [expr {$left + 0.2}] [expr {$row_y + 0.8}] [expr {$middle - 0.3}] [expr {$row_y + 2.7}]
+        via via3 [expr {$middle + 0.3}] [expr {$row_y + 0.8}] [expr {$right - 0.2}] [expr {$row_y + 2.7}]
+    }
+    if {$arrangement eq "string"} {
+        set bus1 [expr {min($left, $r1)}]
+        rect metal2 $bus1 [expr {$row_y + 0.5}] $r2 [expr {$row_y + 3.0}]
+        rect metal3 $bus1 [expr {$row_y + 0.5}] $r2 [expr {$row_y + 3.0}]
+        rect metal4 $r1 [expr {$row_y - 21.0}] $r2 [expr {$row_y + $metal4_top}]
+        set middle [expr {($bus1 + $r2) / 2.0}]
+        via via2 [expr {$bus1 + 0.2}] [expr {$row_y + 0.8}] [expr {$middle - 0.3}] [expr {$row_y + 2.7}]
+        via via3 [expr {max($middle + 0.3, $r1 + 0.2)}] [expr {$row_y + 0.8}] [expr {$r2 - 0.2}] [expr {$row_y + 2.7}]
+    }
+
+    # The split node rises beside the group in metal4 from its column in the vgn
+    # row to the vgp switch, which sits under the same x.
+    if {$arrangement eq "string" || $arrangement eq "switch"} {
+        set strip1 [expr {$right + 2.6}]
+        set strip2 [expr {$right + 4.1}]
+        rect metal2 [expr {$split - 0.3}] [expr {$row_y + 0.7}] [expr {$split + 1.1}] [expr {$row_y + 2.8}]
+        via via2 [expr {$split + 0.5}] [expr {$row_y + 0.8}] [expr {$split + 1.0}] [expr {$row_y + 2.7}]
+        rect metal3 [expr {$split + 0.4}] [expr {$row_y + 0.5}] $strip2 [expr {$row_y + 3.0}]
+        via via3 [expr {$strip1 + 0.2}] [expr {$row_y + 0.8}] [expr {$strip2 - 0.2}] [expr {$row_y + 2.7}]
+        if {$arrangement eq "string"} {
+            rect metal4 $strip1 [expr {$row_y + 0.5}] $strip2 [expr {$row_p + 3.0}]
+        }
+    }
 
     lassign [dict get $star_levels $leg] offset width
     set star1 [expr {$row_y + $offset - $width / 2.0}]
@@ -347,14 +388,25 @@ proc group {leg units arrangement row_y side} {
     }
 
     # gate bars
+    # A string's always-on units get their own bars, taken to vdd (NMOS) and vss
+    # (PMOS) by the metal2 lines drawn after the rows.
     set gate_n [expr {$side eq "n" ? "gn$leg" : "gp$leg"}]
     set gate_p [expr {$side eq "n" ? "gnb$leg" : "gpb$leg"}]
     set bar1 [expr {$row_y + $bar_low}]
     set bar2 [expr {$row_y + $bar_high}]
+    if {$arrangement eq "string"} {
+        set last [expr {$end - $UNIT_PITCH}]
+        rect metal1 [expr {$start - 0.23}] $bar1 [expr {$last + 0.23}] $bar2
+        rect metal1 [expr {$start + 0.03}] [expr {$row_y - 19.5}] [expr {$last + 0.32}] [expr {$row_y - 18.925}]
+        via via1 [expr {$start - 0.2}] [expr {$bar1 + 0.1}] [expr {$start + 0.2}] [expr {$bar2 - 0.1}]
+        via via1 [expr {$start - 0.05}] [expr {$row_y - 19.45}] [expr {$start + 0.35}] [expr {$row_y - 18.975}]
+        lappend always_on [expr {$start - 0.3}] [expr {$start + 0.45}]
+        set start $end
+    }
     rect metal1 [expr {$start - 0.23}] $bar1 [expr {$end + 0.23}] $bar2
     rect metal1 [expr {$start + 0.03}] [expr {$row_y - 19.5}] [expr {$end + 0.32}] [expr {$row_y - 18.925}]
     if {$leg ne "t"} {
-        label_at $gate_n metal1 $start $bar1 $end $bar2
+        label_at $gate_n metal1 [expr {$start - 0.2}] $bar1 [expr {$end + 0.2}] $bar2
         label_at $gate_p metal1 [expr {$start + 0.03}] [expr {$row_y - 19.5}] [expr {$end + 0.32}] [expr {$row_y - 18.925}]
     }
     return [list $star1 $star2 $star_end]
@@ -363,10 +415,15 @@ proc group {leg units arrangement row_y side} {
 # the two rows, their wells, taps and star wires
 set tap_n [list 4.0 12.0]
 set tap_p [list -12.0 -4.0]
+set always_on {}
 foreach row {n p} row_y [list $row_n $row_p] tap [list $tap_n $tap_p] {
     set stars [dict create]
     foreach {leg units arrangement riser_slot} $groups {
         if {$leg eq "t" && $row eq "n"} continue
+        if {$arrangement eq "string" && $row eq "p"} {
+            set units 1
+            set arrangement switch
+        }
         dict set stars $leg [group $leg $units $arrangement $row_y $row]
     }
     rect nwell 14.0 [expr {$row_y - 21.6}] [expr {$row_end + 6.0}] [expr {$row_y + 1.5}]
@@ -423,6 +480,12 @@ foreach row_y [list $row_n $row_p] {
     via via1 [expr {$rail1 + 0.2}] [expr {$row_y + 2.75}] [expr {$rail2 - 0.2}] [expr {$row_y + 3.05}]
 }
 
+# always-on gates of the strings: NMOS bars to the vdd spine, PMOS bars to the vss rail
+set always_left [tcl::mathfunc::min {*}$always_on]
+set always_right [tcl::mathfunc::max {*}$always_on]
+rect metal2 [expr {$always_left - 0.1}] [expr {$row_n + $bar_low}] $spine2 [expr {$row_n + $bar_high}]
+rect metal2 $rail1 [expr {$row_n - 19.55}] [expr {$always_right + 0.1}] [expr {$row_n - 18.875}]
+
 # the dummy PMOS gates' tap joins the vgn row's upper tap strip in metal1
 set strap1 [expr {$spine2 + 4.0}]
 set strap2 [expr {$spine2 + 5.5}]
@@ -431,6 +494,16 @@ rect metal1 $strap1 [expr {$row_n + $upper_tap_low}] $strap2 [expr {$row_p - 19.
 label_at vss metal2 $rail1 200.0 $rail2 210.0
 
 # channel: stubs, risers, taps and tracks
+proc string_leg {net} {
+    global groups
+    foreach {leg units arrangement riser_slot} $groups {
+        if {$net eq "leg$leg" && $arrangement eq "string"} {
+            return 1
+        }
+    }
+    return 0
+}
+
 set extra [dict create]
 foreach {leg units arrangement riser_slot} $groups {
     if {$riser_slot ne ""} {
@@ -474,7 +547,7 @@ dict for {net span} $track_y {
     }
     if {[dict exists $extra $net]} {
         lassign [dict get $extra $net] r1 r2
-        set riser_top [expr {($net eq "vgn" ? $row_n : $row_p) + $metal4_top}]
+        set riser_top [expr {($net eq "vgn" || [string_leg $net] ? $row_n : $row_p) + $metal4_top}]
         rect metal4 $r1 $y1 $r2 $riser_top
     }
 }

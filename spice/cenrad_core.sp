@@ -86,6 +86,10 @@ xbt midt legt vss cenrad_core_unit
 * Each step up doubles the gates in parallel and each step down doubles them in
 * series. Leg 5 is two by two rather than one gate, since a lone unit gate would
 * put about 24 uV of sigma on its drop at slow_cold.
+* Legs 0 to 4 share one string of always-on unit gates between both sides and switch
+* only the last unit of each side. A leg's switch charge follows the gates that
+* toggle, and whole stacks of 32 and 16 toggling gates on legs 0 and 1 put charge
+* into the virtual grounds that is far from binary-weighted.
 
 * leg 9, 16 in parallel
 xswn9_1 leg9 vgn gn9 gnb9 vdd vss cenrad_core_tg
@@ -165,139 +169,82 @@ xswp5_1_2 swp5_1_1 vgp gp5 gpb5 vdd vss cenrad_core_tg
 xswp5_2_1 leg5 swp5_2_1 gp5 gpb5 vdd vss cenrad_core_tg
 xswp5_2_2 swp5_2_1 vgp gp5 gpb5 vdd vss cenrad_core_tg
 
-* leg 4, 2 in series
-xswn4_1 leg4 swn4_1 gn4 gnb4 vdd vss cenrad_core_tg
-xswn4_2 swn4_1 vgn gn4 gnb4 vdd vss cenrad_core_tg
-xswp4_1 leg4 swp4_1 gp4 gpb4 vdd vss cenrad_core_tg
-xswp4_2 swp4_1 vgp gp4 gpb4 vdd vss cenrad_core_tg
+* leg 4, 1 always on in series, then one switch a side
+xstr4_1 leg4 split4 vdd vss vdd vss cenrad_core_tg
+xswn4 split4 vgn gn4 gnb4 vdd vss cenrad_core_tg
+xswp4 split4 vgp gp4 gpb4 vdd vss cenrad_core_tg
 
-* leg 3, 4 in series
-xswn3_1 leg3 swn3_1 gn3 gnb3 vdd vss cenrad_core_tg
-xswn3_2 swn3_1 swn3_2 gn3 gnb3 vdd vss cenrad_core_tg
-xswn3_3 swn3_2 swn3_3 gn3 gnb3 vdd vss cenrad_core_tg
-xswn3_4 swn3_3 vgn gn3 gnb3 vdd vss cenrad_core_tg
-xswp3_1 leg3 swp3_1 gp3 gpb3 vdd vss cenrad_core_tg
-xswp3_2 swp3_1 swp3_2 gp3 gpb3 vdd vss cenrad_core_tg
-xswp3_3 swp3_2 swp3_3 gp3 gpb3 vdd vss cenrad_core_tg
-xswp3_4 swp3_3 vgp gp3 gpb3 vdd vss cenrad_core_tg
+* leg 3, 3 always on in series, then one switch a side
+xstr3_1 leg3 str3_1 vdd vss vdd vss cenrad_core_tg
+xstr3_2 str3_1 str3_2 vdd vss vdd vss cenrad_core_tg
+xstr3_3 str3_2 split3 vdd vss vdd vss cenrad_core_tg
+xswn3 split3 vgn gn3 gnb3 vdd vss cenrad_core_tg
+xswp3 split3 vgp gp3 gpb3 vdd vss cenrad_core_tg
 
-* leg 2, 8 in series
-xswn2_1 leg2 swn2_1 gn2 gnb2 vdd vss cenrad_core_tg
-xswn2_2 swn2_1 swn2_2 gn2 gnb2 vdd vss cenrad_core_tg
-xswn2_3 swn2_2 swn2_3 gn2 gnb2 vdd vss cenrad_core_tg
-xswn2_4 swn2_3 swn2_4 gn2 gnb2 vdd vss cenrad_core_tg
-xswn2_5 swn2_4 swn2_5 gn2 gnb2 vdd vss cenrad_core_tg
-xswn2_6 swn2_5 swn2_6 gn2 gnb2 vdd vss cenrad_core_tg
-xswn2_7 swn2_6 swn2_7 gn2 gnb2 vdd vss cenrad_core_tg
-xswn2_8 swn2_7 vgn gn2 gnb2 vdd vss cenrad_core_tg
-xswp2_1 leg2 swp2_1 gp2 gpb2 vdd vss cenrad_core_tg
-xswp2_2 swp2_1 swp2_2 gp2 gpb2 vdd vss cenrad_core_tg
-xswp2_3 swp2_2 swp2_3 gp2 gpb2 vdd vss cenrad_core_tg
-xswp2_4 swp2_3 swp2_4 gp2 gpb2 vdd vss cenrad_core_tg
-xswp2_5 swp2_4 swp2_5 gp2 gpb2 vdd vss cenrad_core_tg
-xswp2_6 swp2_5 swp2_6 gp2 gpb2 vdd vss cenrad_core_tg
-xswp2_7 swp2_6 swp2_7 gp2 gpb2 vdd vss cenrad_core_tg
-xswp2_8 swp2_7 vgp gp2 gpb2 vdd vss cenrad_core_tg
+* leg 2, 7 always on in series, then one switch a side
+xstr2_1 leg2 str2_1 vdd vss vdd vss cenrad_core_tg
+xstr2_2 str2_1 str2_2 vdd vss vdd vss cenrad_core_tg
+xstr2_3 str2_2 str2_3 vdd vss vdd vss cenrad_core_tg
+xstr2_4 str2_3 str2_4 vdd vss vdd vss cenrad_core_tg
+xstr2_5 str2_4 str2_5 vdd vss vdd vss cenrad_core_tg
+xstr2_6 str2_5 str2_6 vdd vss vdd vss cenrad_core_tg
+xstr2_7 str2_6 split2 vdd vss vdd vss cenrad_core_tg
+xswn2 split2 vgn gn2 gnb2 vdd vss cenrad_core_tg
+xswp2 split2 vgp gp2 gpb2 vdd vss cenrad_core_tg
 
-* leg 1, 16 in series
-xswn1_1 leg1 swn1_1 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_2 swn1_1 swn1_2 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_3 swn1_2 swn1_3 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_4 swn1_3 swn1_4 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_5 swn1_4 swn1_5 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_6 swn1_5 swn1_6 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_7 swn1_6 swn1_7 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_8 swn1_7 swn1_8 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_9 swn1_8 swn1_9 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_10 swn1_9 swn1_10 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_11 swn1_10 swn1_11 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_12 swn1_11 swn1_12 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_13 swn1_12 swn1_13 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_14 swn1_13 swn1_14 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_15 swn1_14 swn1_15 gn1 gnb1 vdd vss cenrad_core_tg
-xswn1_16 swn1_15 vgn gn1 gnb1 vdd vss cenrad_core_tg
-xswp1_1 leg1 swp1_1 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_2 swp1_1 swp1_2 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_3 swp1_2 swp1_3 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_4 swp1_3 swp1_4 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_5 swp1_4 swp1_5 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_6 swp1_5 swp1_6 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_7 swp1_6 swp1_7 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_8 swp1_7 swp1_8 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_9 swp1_8 swp1_9 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_10 swp1_9 swp1_10 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_11 swp1_10 swp1_11 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_12 swp1_11 swp1_12 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_13 swp1_12 swp1_13 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_14 swp1_13 swp1_14 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_15 swp1_14 swp1_15 gp1 gpb1 vdd vss cenrad_core_tg
-xswp1_16 swp1_15 vgp gp1 gpb1 vdd vss cenrad_core_tg
+* leg 1, 15 always on in series, then one switch a side
+xstr1_1 leg1 str1_1 vdd vss vdd vss cenrad_core_tg
+xstr1_2 str1_1 str1_2 vdd vss vdd vss cenrad_core_tg
+xstr1_3 str1_2 str1_3 vdd vss vdd vss cenrad_core_tg
+xstr1_4 str1_3 str1_4 vdd vss vdd vss cenrad_core_tg
+xstr1_5 str1_4 str1_5 vdd vss vdd vss cenrad_core_tg
+xstr1_6 str1_5 str1_6 vdd vss vdd vss cenrad_core_tg
+xstr1_7 str1_6 str1_7 vdd vss vdd vss cenrad_core_tg
+xstr1_8 str1_7 str1_8 vdd vss vdd vss cenrad_core_tg
+xstr1_9 str1_8 str1_9 vdd vss vdd vss cenrad_core_tg
+xstr1_10 str1_9 str1_10 vdd vss vdd vss cenrad_core_tg
+xstr1_11 str1_10 str1_11 vdd vss vdd vss cenrad_core_tg
+xstr1_12 str1_11 str1_12 vdd vss vdd vss cenrad_core_tg
+xstr1_13 str1_12 str1_13 vdd vss vdd vss cenrad_core_tg
+xstr1_14 str1_13 str1_14 vdd vss vdd vss cenrad_core_tg
+xstr1_15 str1_14 split1 vdd vss vdd vss cenrad_core_tg
+xswn1 split1 vgn gn1 gnb1 vdd vss cenrad_core_tg
+xswp1 split1 vgp gp1 gpb1 vdd vss cenrad_core_tg
 
-* leg 0, 32 in series
-xswn0_1 leg0 swn0_1 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_2 swn0_1 swn0_2 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_3 swn0_2 swn0_3 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_4 swn0_3 swn0_4 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_5 swn0_4 swn0_5 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_6 swn0_5 swn0_6 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_7 swn0_6 swn0_7 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_8 swn0_7 swn0_8 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_9 swn0_8 swn0_9 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_10 swn0_9 swn0_10 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_11 swn0_10 swn0_11 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_12 swn0_11 swn0_12 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_13 swn0_12 swn0_13 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_14 swn0_13 swn0_14 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_15 swn0_14 swn0_15 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_16 swn0_15 swn0_16 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_17 swn0_16 swn0_17 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_18 swn0_17 swn0_18 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_19 swn0_18 swn0_19 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_20 swn0_19 swn0_20 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_21 swn0_20 swn0_21 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_22 swn0_21 swn0_22 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_23 swn0_22 swn0_23 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_24 swn0_23 swn0_24 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_25 swn0_24 swn0_25 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_26 swn0_25 swn0_26 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_27 swn0_26 swn0_27 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_28 swn0_27 swn0_28 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_29 swn0_28 swn0_29 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_30 swn0_29 swn0_30 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_31 swn0_30 swn0_31 gn0 gnb0 vdd vss cenrad_core_tg
-xswn0_32 swn0_31 vgn gn0 gnb0 vdd vss cenrad_core_tg
-xswp0_1 leg0 swp0_1 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_2 swp0_1 swp0_2 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_3 swp0_2 swp0_3 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_4 swp0_3 swp0_4 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_5 swp0_4 swp0_5 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_6 swp0_5 swp0_6 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_7 swp0_6 swp0_7 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_8 swp0_7 swp0_8 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_9 swp0_8 swp0_9 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_10 swp0_9 swp0_10 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_11 swp0_10 swp0_11 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_12 swp0_11 swp0_12 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_13 swp0_12 swp0_13 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_14 swp0_13 swp0_14 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_15 swp0_14 swp0_15 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_16 swp0_15 swp0_16 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_17 swp0_16 swp0_17 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_18 swp0_17 swp0_18 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_19 swp0_18 swp0_19 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_20 swp0_19 swp0_20 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_21 swp0_20 swp0_21 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_22 swp0_21 swp0_22 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_23 swp0_22 swp0_23 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_24 swp0_23 swp0_24 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_25 swp0_24 swp0_25 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_26 swp0_25 swp0_26 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_27 swp0_26 swp0_27 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_28 swp0_27 swp0_28 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_29 swp0_28 swp0_29 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_30 swp0_29 swp0_30 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_31 swp0_30 swp0_31 gp0 gpb0 vdd vss cenrad_core_tg
-xswp0_32 swp0_31 vgp gp0 gpb0 vdd vss cenrad_core_tg
+* leg 0, 31 always on in series, then one switch a side
+xstr0_1 leg0 str0_1 vdd vss vdd vss cenrad_core_tg
+xstr0_2 str0_1 str0_2 vdd vss vdd vss cenrad_core_tg
+xstr0_3 str0_2 str0_3 vdd vss vdd vss cenrad_core_tg
+xstr0_4 str0_3 str0_4 vdd vss vdd vss cenrad_core_tg
+xstr0_5 str0_4 str0_5 vdd vss vdd vss cenrad_core_tg
+xstr0_6 str0_5 str0_6 vdd vss vdd vss cenrad_core_tg
+xstr0_7 str0_6 str0_7 vdd vss vdd vss cenrad_core_tg
+xstr0_8 str0_7 str0_8 vdd vss vdd vss cenrad_core_tg
+xstr0_9 str0_8 str0_9 vdd vss vdd vss cenrad_core_tg
+xstr0_10 str0_9 str0_10 vdd vss vdd vss cenrad_core_tg
+xstr0_11 str0_10 str0_11 vdd vss vdd vss cenrad_core_tg
+xstr0_12 str0_11 str0_12 vdd vss vdd vss cenrad_core_tg
+xstr0_13 str0_12 str0_13 vdd vss vdd vss cenrad_core_tg
+xstr0_14 str0_13 str0_14 vdd vss vdd vss cenrad_core_tg
+xstr0_15 str0_14 str0_15 vdd vss vdd vss cenrad_core_tg
+xstr0_16 str0_15 str0_16 vdd vss vdd vss cenrad_core_tg
+xstr0_17 str0_16 str0_17 vdd vss vdd vss cenrad_core_tg
+xstr0_18 str0_17 str0_18 vdd vss vdd vss cenrad_core_tg
+xstr0_19 str0_18 str0_19 vdd vss vdd vss cenrad_core_tg
+xstr0_20 str0_19 str0_20 vdd vss vdd vss cenrad_core_tg
+xstr0_21 str0_20 str0_21 vdd vss vdd vss cenrad_core_tg
+xstr0_22 str0_21 str0_22 vdd vss vdd vss cenrad_core_tg
+xstr0_23 str0_22 str0_23 vdd vss vdd vss cenrad_core_tg
+xstr0_24 str0_23 str0_24 vdd vss vdd vss cenrad_core_tg
+xstr0_25 str0_24 str0_25 vdd vss vdd vss cenrad_core_tg
+xstr0_26 str0_25 str0_26 vdd vss vdd vss cenrad_core_tg
+xstr0_27 str0_26 str0_27 vdd vss vdd vss cenrad_core_tg
+xstr0_28 str0_27 str0_28 vdd vss vdd vss cenrad_core_tg
+xstr0_29 str0_28 str0_29 vdd vss vdd vss cenrad_core_tg
+xstr0_30 str0_29 str0_30 vdd vss vdd vss cenrad_core_tg
+xstr0_31 str0_30 split0 vdd vss vdd vss cenrad_core_tg
+xswn0 split0 vgn gn0 gnb0 vdd vss cenrad_core_tg
+xswp0 split0 vgp gp0 gpb0 vdd vss cenrad_core_tg
 
 * dummy switch, always on, built like leg 0
 xswt_1 legt swt_1 vdd vss vdd vss cenrad_core_tg
