@@ -62,15 +62,16 @@ set tracks {
 
 # Switch groups: units, arrangement, slot of the riser. Parallel groups tie even
 # columns to the leg and odd ones to the virtual ground; series groups use the two
-# end columns; leg 5 is two stacks of two. A string group in the vgn row is the
-# leg's always-on string with the vgn switch as its last unit; the same leg's vgp
-# row holds the vgp switch alone, under that last unit.
+# end columns. A string group in the vgn row is the leg's always-on string with the
+# vgn switch as its last unit; the same leg's vgp row holds the vgp switch alone,
+# under that last unit. Leg 5 in the vgn row is an always-on unit at each end and
+# the two vgn switches between them, and its vgp row holds the two vgp switches.
 set groups {
     9 16 parallel {}
     8 8 parallel {}
     7 4 parallel 22
     6 2 parallel 24
-    5 4 pairs 26
+    5 4 split_pairs 26
     4 2 string 27
     3 4 string 28
     2 8 string 29
@@ -290,9 +291,14 @@ proc group {leg units arrangement row_y side} {
     global nswitch pswitch NSWITCH_W UNIT_PITCH group_x riser_x star_levels n_top bar_low bar_high metal4_top
     global row_p always_on
     lassign [dict get $group_x $leg] start end
+    set outer [expr {$end + 0.51}]
     if {$arrangement eq "switch"} {
         set start $end
+    } elseif {$arrangement eq "split_pair"} {
+        set start [expr {$start + $UNIT_PITCH}]
+        set end [expr {$end - $UNIT_PITCH}]
     }
+    set splits {}
 
     for {set i 0} {$i < $units} {incr i} {
         set x [expr {$start + $i * $UNIT_PITCH}]
@@ -320,11 +326,17 @@ proc group {leg units arrangement row_y side} {
             series {set bus [expr {$c == 0 ? "A" : ($c == $units ? "B" : "-")}]}
             string {set bus [expr {$c == 0 ? "A" : ($c == $units ? "B" : ($c == $units - 1 ? "S" : "-"))}]}
             switch {set bus [expr {$c == 0 ? "S" : "B"}]}
+            split_pairs {set bus [lindex {A H B H A} $c]}
+            split_pair {set bus [lindex {S B S} $c]}
         }
         if {$bus eq "S"} {
             set split $middle
         }
-        if {$bus eq "A" || $bus eq "S"} {
+        if {$bus eq "H"} {
+            # split columns of leg 5, strapped above the leg bus
+            via via1 [expr {$middle - 0.2}] [expr {$row_y + 10.0}] [expr {$middle + 0.2}] [expr {$row_y + 11.0}]
+            lappend splits $middle
+        } elseif {$bus eq "A" || $bus eq "S"} {
             via via1 [expr {$middle - 0.2}] [expr {$row_y + 1.0}] [expr {$middle + 0.2}] [expr {$row_y + 2.5}]
         } elseif {$bus eq "B"} {
             via via1 [expr {$middle - 0.2}] [expr {$row_y - 2.5}] [expr {$middle + 0.2}] [expr {$row_y - 1.0}]
@@ -335,7 +347,7 @@ proc group {leg units arrangement row_y side} {
     set left [expr {$start - 0.51}]
     set right [expr {$end + 0.51}]
     lassign [dict get $riser_x $leg] r1 r2
-    if {$arrangement eq "parallel" || $arrangement eq "pairs" || $arrangement eq "series"} {
+    if {$arrangement in {parallel pairs series split_pairs}} {
         rect metal2 $left [expr {$row_y + 0.5}] $right [expr {$row_y + 3.0}]
         rect metal4 [expr {min($left, $r1)}] [expr {$row_y - 21.0}] [expr {max($right, $r2)}] [expr {$row_y + $metal4_top}]
         set middle [expr {($left + $right) / 2.0}]
@@ -365,6 +377,25 @@ proc group {leg units arrangement row_y side} {
         if {$arrangement eq "string"} {
             rect metal4 $strip1 [expr {$row_y + 0.5}] $strip2 [expr {$row_p + 3.0}]
         }
+    }
+    if {$arrangement eq "split_pairs"} {
+        set strip1 [expr {$outer + 2.6}]
+        set strip2 [expr {$outer + 4.1}]
+        lassign $splits s1 s2
+        rect metal2 [expr {$s1 - 0.3}] [expr {$row_y + 9.9}] [expr {$s2 + 1.1}] [expr {$row_y + 11.1}]
+        via via2 [expr {$s2 + 0.5}] [expr {$row_y + 10.0}] [expr {$s2 + 1.0}] [expr {$row_y + 11.0}]
+        rect metal3 [expr {$s2 + 0.4}] [expr {$row_y + 9.9}] $strip2 [expr {$row_y + 11.1}]
+        via via3 [expr {$strip1 + 0.2}] [expr {$row_y + 10.1}] [expr {$strip2 - 0.2}] [expr {$row_y + 10.9}]
+        rect metal4 $strip1 [expr {$row_y + 9.9}] $strip2 [expr {$row_p + 3.0}]
+    }
+    if {$arrangement eq "split_pair"} {
+        set strip1 [expr {$outer + 2.6}]
+        set strip2 [expr {$outer + 4.1}]
+        set middle [expr {($left + $right) / 2.0}]
+        rect metal2 $left [expr {$row_y + 0.5}] $right [expr {$row_y + 3.0}]
+        rect metal3 $left [expr {$row_y + 0.5}] $strip2 [expr {$row_y + 3.0}]
+        via via2 [expr {$left + 0.2}] [expr {$row_y + 0.8}] [expr {$right - 0.2}] [expr {$row_y + 2.7}]
+        via via3 [expr {$strip1 + 0.2}] [expr {$row_y + 0.8}] [expr {$strip2 - 0.2}] [expr {$row_y + 2.7}]
     }
 
     lassign [dict get $star_levels $leg] offset width
@@ -402,6 +433,16 @@ proc group {leg units arrangement row_y side} {
         via via1 [expr {$start - 0.05}] [expr {$row_y - 19.45}] [expr {$start + 0.35}] [expr {$row_y - 18.975}]
         lappend always_on [expr {$start - 0.3}] [expr {$start + 0.45}]
         set start $end
+    } elseif {$arrangement eq "split_pairs"} {
+        foreach unit [list $start $end] {
+            rect metal1 [expr {$unit - 0.23}] $bar1 [expr {$unit + 0.23}] $bar2
+            rect metal1 [expr {$unit + 0.03}] [expr {$row_y - 19.5}] [expr {$unit + 0.32}] [expr {$row_y - 18.925}]
+            via via1 [expr {$unit - 0.2}] [expr {$bar1 + 0.1}] [expr {$unit + 0.2}] [expr {$bar2 - 0.1}]
+            via via1 [expr {$unit - 0.05}] [expr {$row_y - 19.45}] [expr {$unit + 0.35}] [expr {$row_y - 18.975}]
+            lappend always_on [expr {$unit - 0.3}] [expr {$unit + 0.45}]
+        }
+        set start [expr {$start + $UNIT_PITCH}]
+        set end [expr {$end - $UNIT_PITCH}]
     }
     rect metal1 [expr {$start - 0.23}] $bar1 [expr {$end + 0.23}] $bar2
     rect metal1 [expr {$start + 0.03}] [expr {$row_y - 19.5}] [expr {$end + 0.32}] [expr {$row_y - 18.925}]
@@ -423,6 +464,9 @@ foreach row {n p} row_y [list $row_n $row_p] tap [list $tap_n $tap_p] {
         if {$arrangement eq "string" && $row eq "p"} {
             set units 1
             set arrangement switch
+        } elseif {$arrangement eq "split_pairs" && $row eq "p"} {
+            set units 2
+            set arrangement split_pair
         }
         dict set stars $leg [group $leg $units $arrangement $row_y $row]
     }
@@ -497,7 +541,7 @@ label_at vss metal2 $rail1 200.0 $rail2 210.0
 proc string_leg {net} {
     global groups
     foreach {leg units arrangement riser_slot} $groups {
-        if {$net eq "leg$leg" && $arrangement eq "string"} {
+        if {$net eq "leg$leg" && $arrangement in {string split_pairs}} {
             return 1
         }
     }

@@ -86,8 +86,8 @@ xbt midt legt vss cenrad_core_unit
 * Each step up doubles the gates in parallel and each step down doubles them in
 * series. Leg 5 is two by two rather than one gate, since a lone unit gate would
 * put about 24 uV of sigma on its drop at slow_cold.
-* Legs 0 to 4 share one string of always-on unit gates between both sides and switch
-* only the last unit of each side. A leg's switch charge follows the gates that
+* Legs 0 to 5 share one string of always-on unit gates between both sides and switch
+* only the last stage of each side. A leg's switch charge follows the gates that
 * toggle, and whole stacks of 32 and 16 toggling gates on legs 0 and 1 put charge
 * into the virtual grounds that is far from binary-weighted.
 
@@ -159,15 +159,13 @@ xswn6_2 leg6 vgn gn6 gnb6 vdd vss cenrad_core_tg
 xswp6_1 leg6 vgp gp6 gpb6 vdd vss cenrad_core_tg
 xswp6_2 leg6 vgp gp6 gpb6 vdd vss cenrad_core_tg
 
-* leg 5, 2 in parallel of 2 in series
-xswn5_1_1 leg5 swn5_1_1 gn5 gnb5 vdd vss cenrad_core_tg
-xswn5_1_2 swn5_1_1 vgn gn5 gnb5 vdd vss cenrad_core_tg
-xswn5_2_1 leg5 swn5_2_1 gn5 gnb5 vdd vss cenrad_core_tg
-xswn5_2_2 swn5_2_1 vgn gn5 gnb5 vdd vss cenrad_core_tg
-xswp5_1_1 leg5 swp5_1_1 gp5 gpb5 vdd vss cenrad_core_tg
-xswp5_1_2 swp5_1_1 vgp gp5 gpb5 vdd vss cenrad_core_tg
-xswp5_2_1 leg5 swp5_2_1 gp5 gpb5 vdd vss cenrad_core_tg
-xswp5_2_2 swp5_2_1 vgp gp5 gpb5 vdd vss cenrad_core_tg
+* leg 5, 2 always on in parallel, then two switches in parallel a side
+xstr5_1 leg5 split5 vdd vss vdd vss cenrad_core_tg
+xstr5_2 leg5 split5 vdd vss vdd vss cenrad_core_tg
+xswn5_1 split5 vgn gn5 gnb5 vdd vss cenrad_core_tg
+xswn5_2 split5 vgn gn5 gnb5 vdd vss cenrad_core_tg
+xswp5_1 split5 vgp gp5 gpb5 vdd vss cenrad_core_tg
+xswp5_2 split5 vgp gp5 gpb5 vdd vss cenrad_core_tg
 
 * leg 4, 1 always on in series, then one switch a side
 xstr4_1 leg4 split4 vdd vss vdd vss cenrad_core_tg

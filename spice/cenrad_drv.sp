@@ -100,7 +100,7 @@ xbit9 d9 clkb clkd gn9 gnb9 gp9 gpb9 ibd vdd vss cenrad_drv_slice s=16
 xbit8 d8 clkb clkd gn8 gnb8 gp8 gpb8 ibd vdd vss cenrad_drv_slice s=8
 xbit7 d7 clkb clkd gn7 gnb7 gp7 gpb7 ibd vdd vss cenrad_drv_slice s=4
 xbit6 d6 clkb clkd gn6 gnb6 gp6 gpb6 ibd vdd vss cenrad_drv_slice s=2
-xbit5 d5 clkb clkd gn5 gnb5 gp5 gpb5 ibd vdd vss cenrad_drv_slice s=4
+xbit5 d5 clkb clkd gn5 gnb5 gp5 gpb5 ibd vdd vss cenrad_drv_slice s=2
 xbit4 d4 clkb clkd gn4 gnb4 gp4 gpb4 ibd vdd vss cenrad_drv_slice s=1
 xbit3 d3 clkb clkd gn3 gnb3 gp3 gpb3 ibd vdd vss cenrad_drv_slice s=1
 xbit2 d2 clkb clkd gn2 gnb2 gp2 gpb2 ibd vdd vss cenrad_drv_slice s=1
