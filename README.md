@@ -42,7 +42,7 @@ its operating point and locks within a millisecond.
 
 | block | file | what it holds |
 |---|---|---|
-| cenrad_core (drawn) | spice/cenrad_core.sp, layout/cenrad_core.tcl | 33 resistor units, two 7 pF feedback MIMs (four 29.5 um squares each), 224 unit transmission gates (parallel units for the high legs, series stacks for the low legs, so every leg drops the same I Ron); drawn common-centroid in Magic, 1031 by 537 um (doc/core_layout.md) |
+| cenrad_core (drawn) | spice/cenrad_core.sp, layout/cenrad_core.tcl | 33 resistor units, two 7 pF feedback MIMs (four 29.5 um squares each), 165 unit transmission gates (parallel units for the high legs, always-on series strings with one switched unit a side for the low legs, so every leg drops the same I Ron); drawn common-centroid in Magic, 1031 by 537 um (doc/core_layout.md) |
 | cenrad_drv | spice/cenrad_drv.sp | one latch a bit, open while clk is low; make-before-break drivers whose overlap is set by a ramp from the bias current |
 | cenrad_amp | spice/cenrad_amp.sp | nested-Miller amplifier: pfet_01v8_lvt input pair with a replica-biased tail (its loop leaves the cell at bt and returns at btg, so the loop bench can break it), folded cascode, Monticelli class-AB output, NMOS null pair (alpha 0.05) |
 | cenrad_servo | spice/cenrad_servo.sp | 400 kOhm isolation, 270/20 um nfet_01v8 pair, cascoded single-stage integrator on 80 pF, 22 pF vcm decoupling, power-on hold of null at vcm (5 nA into a 6 pF timer) |

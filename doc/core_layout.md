@@ -9,7 +9,8 @@ with KLayout.
 ![The drawn core](plots/core_layout.png)
 
 The resistor array sits at the bottom, the channel of horizontal tracks above it, and
-the two switch rows at the top right (the vgn row below the vgp row). The feedback
+the two switch rows at the top right (the vgn row below the vgp row, with the
+always-on strings of the low legs). The feedback
 capacitors are at the two ends of the channel. The cell is 1031 by 537 um (0.55 mm2),
 of which the resistor array with its ring of dummies takes 877 by 297 um.
 
@@ -20,7 +21,8 @@ of which the resistor array with its ring of dummies takes 877 by 297 um.
 | resistor array | one generated res_high_po_5p73 device of 140 strips (5.73 by 281.2 um, 6.21 um pitch), cut by metal into 35 slots of four strips |
 | dummy rows | a generated row of 140 strips 1 um long on the same pitch along each head end, shorted by a metal1 plate |
 | channel | 32 metal3 tracks from 150 to 289 um, reached by metal4 stubs from the unit terminals |
-| vgn row, vgp row | one group of unit transmission gates for each leg and side, with the dummy at the end of the vgp row |
+| vgn row | every leg's vgn switches, and the always-on strings of legs 0 to 5 |
+| vgp row | every leg's vgp switches, and the dummy at its end |
 | star taps | a metal4 bar a side near x = 0, where the star wires, the feedback unit's wire and the port meet |
 | feedback capacitors | four 29.5 um MIM squares a side at x = -482 and +482 um |
 
@@ -100,18 +102,38 @@ unchanged and the plates add only capacitance.
 
 Every switch is the unit transmission gate of the schematic (nfet_01v8_lvt 17.5/0.5 over
 pfet_01v8 15/0.15). A group is a row of units at a 1.6 um pitch whose facing source
-and drain strips are joined by a metal1 column, NMOS and PMOS alike. A series stack
-uses only its two end columns. A parallel group ties the even columns to the leg bus and
-the odd ones to the virtual-ground bus, both in metal2 between the NMOS and PMOS halves.
-Leg 5 is two stacks of two sharing the virtual-ground column in the middle. Every
-group's gate lines are metal1 bars along its top (NMOS) and bottom (PMOS), labelled
-with the port names. Taps run above, below and through the middle of each row, so every
-diffusion is within the latch-up distance.
+and drain strips are joined by a metal1 column, NMOS and PMOS alike. A parallel group
+ties the even columns to the leg bus and the odd ones to the virtual-ground bus, both in
+metal2 between the NMOS and PMOS halves. Every group's gate lines are metal1 bars along
+its top (NMOS) and bottom (PMOS), labelled with the port names. Taps run above, below
+and through the middle of each row, so every diffusion is within the latch-up distance.
 
-Each leg rises in metal4 from its B unit to both rows. Legs 9 and 8 rise straight from
-their units; the others go along a channel track to a riser placed over a free A
-terminal so that no riser crosses another stub. Over its groups, a riser widens to the
-group's width and feeds the leg bus through via arrays along it.
+Legs 0 to 5 switch only their last stage (see the schematic's comment on switch
+charge). In the vgn row, legs 0 to 4 are a string of 2, 4, 8, 16 and 32 units in
+series: every unit but the last is always on, and the last is the vgn switch. The column
+between them is the split node. The same leg's vgp switch is a single unit in the vgp
+row, right under the last unit of the string, and the split node reaches it through a
+1.5 um metal4 strip beside the group. Leg 5's vgn group has an always-on unit at each
+end and the two vgn switches between them, with its two split columns strapped in
+metal2 above the leg bus; its vgp group is the two vgp switches. The always-on units
+have their own short gate bars. A metal2 line along the top of the vgn row ties their
+NMOS bars to the vdd spine, and one along the bottom ties their PMOS bars to the vss
+rail. The dummy at the end of the vgp row is a series stack of 32, with its NMOS gates
+on the vdd spine and its PMOS gates on a substrate tap.
+
+Each leg rises in metal4 from its B unit. Legs 9 to 6 go to both rows and legs 5 to 0
+stop at the vgn row. Legs 9 and 8 rise straight from their units; the others go along a
+channel track to a riser placed over a free A terminal so that no riser crosses another
+stub. Over its groups, a riser widens to the group's width (for a string, up to its
+split column) and feeds the leg bus through via arrays along it.
+
+| row | leg 9 | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 | dummy |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| vgn | 16 | 8 | 4 | 2 | 2 + 2 | 1 + 1 | 3 + 1 | 7 + 1 | 15 + 1 | 31 + 1 | |
+| vgp | 16 | 8 | 4 | 2 | 2 | 1 | 1 | 1 | 1 | 1 | 32 |
+
+Here "a + b" is a always-on units and b switches. The array holds 165 unit gates
+(224 before legs 0 to 5 shared their strings), of which 37 a side switch.
 
 ## Star taps and wire widths
 
@@ -132,6 +154,7 @@ legs' currents, as their switches do.
 | leg 8 star wire | 3 um metal3 | |
 | legs 7 to 5, dummy | 1.5 um metal3 | |
 | legs 4 to 0 | 1 um metal3 | up to 17 Ohm (leg 0, whose weight is 1/512 of the MSB's) |
+| split strips, legs 5 to 0 | 1.5 um metal4, about 50 um | 1.6 Ohm, in the vgp path only |
 | rungs 6 to 0, mids 7 to 0 | 4 to 2 um metal3 | |
 
 The estimates use 0.047 Ohm per square for metal3 and metal4. The extracted netlist

@@ -448,3 +448,96 @@ top-level rules: it reported no rule for 2_1_floorplan.sdc and stopped, so the C
 clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, so it always runs as a
 make of its own. Run under `make -j 2` the script failed the same way before the change
 and routed the logic after it.
+
+## Switch charge
+
+Figures in this part come from `signoff sim signoff/cenrad.toml BENCH --corner C -j 1`,
+one run a corner, on 2026-12-23. The sine runs used `--schematic`, the other benches the
+drawn core extracted with capacitance only, each on the commit named.
+
+**The low legs' stacks put unweighted charge into the virtual grounds.** On commit
+2c91066 the sine bench's glitch_rms_lsb read 0.680 LSB at tt on the extracted core.
+Legs 0 and 1 were stacks of 32 and 16 unit gates a side, every one of them switched, for
+1/512 and 1/256 of the MSB's current. A leg's drop needs every unit gate in its path, but
+its charge comes only from the gates that toggle. Legs 0 to 5 now keep their paths and
+toggle only the last stage: a string of always-on unit gates from the leg to a split
+node, shared by both sides, then the switch to each virtual ground.
+
+| leg | path to either side (unit gates) | Ron (unit gates) | switched a side, before | after |
+|---|---|---|---|---|
+| 9, 8, 7, 6 | 16, 8, 4, 2 in parallel | 1/16 to 1/2 | 16, 8, 4, 2 | unchanged |
+| 5 | 2 in parallel, then 2 in parallel (was 2 stacks of 2) | 1 | 4 | 2 |
+| 4 | 1 always on, then 1 | 2 | 2 | 1 |
+| 3 | 3 always on, then 1 | 4 | 4 | 1 |
+| 2 | 7 always on, then 1 | 8 | 8 | 1 |
+| 1 | 15 always on, then 1 | 16 | 16 | 1 |
+| 0 | 31 always on, then 1 | 32 | 32 | 1 |
+
+Every path keeps the same number of the same unit gate in the same arrangement, so no
+new width or length enters, the on-resistance ratios hold at every corner, and each
+leg's drop sigma keeps its old value. The array goes from 224 to 165 unit gates, and the
+drivers of bits 0 to 5 shrink with their lines (s = 1 for bits 0 to 4, 2 for bit 5). The
+charge model of the glitch review (1.7 fC a toggling gate) on the bench's 256 codes gives
+0.363 LSB rms as built, 0.036 LSB with legs 0 to 4 changed and 0.022 LSB with leg 5 too.
+
+| attempt | commit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| legs 0 to 4 | 84c518b | 0.223 LSB, 73.5 dB | 0.158 LSB, 77.0 dB | 0.735 LSB, 67.7 dB (0.258 LSB without the four periods of a latch event) |
+| legs 0 to 5 | 19c2a02 | 0.221 LSB, 73.7 dB | 0.154 LSB, 77.0 dB | 0.251 LSB, 72.6 dB |
+| as 19c2a02, with half-width switches (8.75/0.5 over 7.5/0.15) on legs 0 to 2 and one always-on unit fewer on each, a schematic trial not drawn | | not run | not run | 8.15 LSB, 48.1 dB (0.234 LSB without the 14 periods of three latch events) |
+
+Each cell gives glitch_rms_lsb and sfdr_period_error_db (bin 85 in every run). The
+limit of 0.25 LSB holds at tt and slow_cold, and fast_hot misses it by 0.001 LSB on the
+schematic. The extracted core has not been run through the sine bench.
+
+The half-width switch lies in the same model bins as the unit gate (nlowvt_model.5 and
+.6, pshort_model.8, all for W of 7 um and up), and the drops bench at slow_cold on it
+gave spreads of 2.1 and 2.2 uV. Its drop sigma would rise by about a third on leg 2, so
+leg 3 and up were left alone. It gained less than its charge suggests, and it needs a
+second switch cell in the layout, so it was not taken.
+
+**What is left is not the toggling gates' number.** A least-squares fit of the 19c2a02
+period errors to each bit's change, beside the three-tap fit, gives about 10 fC per
+change on each of legs 0 to 3 at tt (7 at slow_cold, 12 at fast_hot), which is one unit
+switch's charge less its binary share, and 5 fC on leg 4. Halving leg 5's switched gates
+moved its share by a few fC and the total by under 0.01 LSB. That fit leaves 0.16 LSB
+at tt and 0.19 LSB at fast_hot that no per-bit charge explains. The largest single periods
+are changes of many bits (337 to 287 to 240, and 567 to 511 across mid-scale), so the
+rest looks like an interaction of the changes, such as the virtual grounds kicked apart
+while the low legs' strings change sides. It has not been traced.
+
+**The 3rd harmonic moved with the switches.** In the period-averaged error of the
+19c2a02 runs the 3rd harmonic (bin 15) is 80.7 dB under the fundamental at tt, 83.7 dB at
+slow_cold and 80.7 dB at fast_hot. The first circuit's run at tt had it at 74.0 dB, so
+part of it came from the switch charge after all, although a charge in proportion to the
+gates puts it at -99 dB. The comparison is not exact, since that run was on the extracted
+core with the first NCO.
+
+**Drivers' latches lose a bit at fast_hot.** In three sine runs at fast_hot one or more
+legs left their side at the clock's rising edge, where the latches close with d steady,
+and came back when the latches opened a microsecond later. The sample of that code then
+reads tens to hundreds of LSB off. In the 84c518b run legs 3 and 4 did so during code
+120 (76.5 us, 23.8 LSB low); in the trial above three codes were hit; and main's own
+schematic (commit 2c91066, `--schematic`) fell by about 277 LSB during code 337 at
+104.5 us and by 768 LSB (legs 9 and 8) during code 842 at 226.5 us (function_sine
+34.8 dB). The 19c2a02 run at
+fast_hot had no such event. The function_sine row runs at tt only, so CI does not see
+it. The cause in the latch has not been found.
+
+**Drop sigma with the shared strings.** `signoff sim long/cenrad_mismatch.toml drops
+--corner slow_cold --samples 30 -j 2` on 19c2a02 (schematic core) gave a worst sigma of
+13.7 uV (leg 4 at code 0 and leg 6 at code 0, 13.6 and 13.5 uV at code 1023), under the
+14 uV of design review R5. Leg 6 is unchanged and read 11.9 uV on the earlier draw, so the
+rise is the new draw, since a sigma of 30 samples is uncertain by about 13 %. A first
+run of 5 samples gave 13.9 uV at most.
+
+**Rows kept on 19c2a02.** Drawn core extracted with capacitance only, one run a corner:
+drop spreads 0.03 and 0.34 uV at tt, 0.57 and 1.52 uV at slow_cold, 0.83 and 2.66 uV at
+fast_hot, every bias margin at least 0.39 V; settling 1.116, 1.098 and 0.998 us;
+phase margin 75.8, 83.1 and 65.9 degrees; func error 0.0056, 0.0076 and 0.040 LSB with
+2.03 mW at tt; startup error 0.053, 0.139 and 0.047 LSB with locks of 0.08, 0.50 and
+0.016 ms. `inl --corner tt --samples 3 -j 3` gave INL 0.280 and DNL 0.259 LSB at worst
+(sample 3) and rebuild_err 0.0075 LSB. The core bench at tt (R and C extraction, nominal)
+gave DNL 0.046 LSB at 512 and core_rebuild 0.0023 LSB, and the planted riser fault still
+applies and reads 0.517 LSB there. DRC and LVS are clean (470 devices and 47 ports) and
+the extraction carries 9,322 fF of wiring.
