@@ -5,18 +5,20 @@
 .subckt cenrad_drv_slice d clkb clkd gn gnb gp gpb vbp vdd vss s=1
 
 * latch, transparent while clk is low
-* The hold inverter is cut off while clk is low, so the DC solution is unique. Its
-* devices are long, so the input gate overrides it at once when the latch opens.
+* The hold inverter is cut off while clk is low, so the DC solution is unique and the
+* input gate never fights it. Its devices are of minimum length: long ones let a bit
+* flip at the rising edge, where the hold's own turn-on charge and the pass gates'
+* charge fall on m while it is held by neither path.
 xlatch_n d clkb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlatch_p d clkd m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xqb_n qb m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xqb_p qb m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xq_n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xq_p q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xhold_p1 hold_p qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_p2 m clkb hold_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_n2 m clkd hold_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_n1 hold_n qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_p1 hold_p qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhold_p2 m clkb hold_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhold_n2 m clkd hold_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_n1 hold_n qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * make before break
 * A side may turn off only once the other side has been fully on for the delay,
