@@ -462,6 +462,20 @@ whatever part of it is numerical. The cause in spice/cenrad_drv.sp has not been 
 so agree_line and the latch stand on the pending list (cenrad:spec:agree_line and
 drv_latch) rather than the decks going back to the slower solver.
 
+**The latch's hold devices were too long.** Every upset that we found later was a bit
+going from 1 to 0 at the rising edge. With the switch change of legs 0 to 5 in place
+(tree of commit 126d3b6), `signoff sim signoff/cenrad.toml sine --corner fast_hot
+--samples 0 -j 1` read code 189 as 165 (bits 3 and 4 lost) and code 765 as 212 (bits
+0, 3, 5 and 9 lost), so function_sine gave 39.9 dB and glitch_rms_lsb 15.0 LSB. The runs save only the
+outputs, so m was not probed, and the path below is our reading of the circuit. At that
+edge clkb falls first. The input NMOS turns off and the hold PMOS turns on, and both
+take their channel charge from m, which the input PMOS alone holds until clkd rises. The hold devices were 0.42/0.5 so that the input gate could override them, but
+they are cut off while the latch is transparent, so nothing needs to override them.
+They are now of minimum length (0.84/0.15 for the PMOS pair, 0.42/0.15 for the NMOS
+pair), which puts less charge on m and pulls it back about three times harder. The
+same run on commit 91499a8 read 68.66 dB and 0.257 LSB with no code off its line
+(doc/verification.md, "What the electrode sees").
+
 ## Glitch bench
 
 **The first change of a series stack after the operating point carried 7 LSB.** The
@@ -517,8 +531,9 @@ spurs are the switches' charge, which the switch change is to cut, so no row was
 26e63e7, 2026-12-23) code 434 fell 18 LSB at the rising clock edge in the middle of its
 period, and the next code was right again, so glitch_rms_lsb read 1.051 LSB where
 0.880 is left without that period. The func bench lost latches the same way under a
-20 ns step limit and holds them at 5 ns. The sine deck still runs with 50 ns, since CI
-runs it at tt alone, where no upset was seen, and a shorter step limit was not tried.
+20 ns step limit and holds them at 5 ns. The sine deck still runs with 50 ns, and the
+latches' hold devices, not the step limit, turned out to be the cause (see "The latch's
+hold devices were too long").
 
 ## Switch charge
 
@@ -557,15 +572,23 @@ charge model of the glitch review (1.7 fC a toggling gate) on the bench's 256 co
 | legs 0 to 5 | 19c2a02 | 0.221 LSB, 73.7 dB | 0.154 LSB, 77.0 dB | 0.251 LSB, 72.6 dB |
 | as 19c2a02, with half-width switches (8.75/0.5 over 7.5/0.15) on legs 0 to 2 and one always-on unit fewer on each, a schematic trial not drawn | | not run | not run | 8.15 LSB, 48.1 dB (0.234 LSB without the 14 periods of three latch events) |
 
+| legs 0 to 5, latches mended (see "The latch's hold devices were too long") | 91499a8 | not run | not run | 0.2501 LSB, 72.5 dB |
+| as 91499a8, with the half-width switches on legs 0 to 2, a schematic trial not drawn | | not run | not run | 0.2335 LSB, 72.9 dB |
+| legs 0 to 5, latches mended, drawn core extracted with capacitance only | 91499a8 | 0.233 LSB, 73.4 dB | 0.163 LSB, 76.3 dB | 0.257 LSB, 72.3 dB |
+
 Each cell gives glitch_rms_lsb and sfdr_period_error_db (bin 85 in every run). The
-limit of 0.25 LSB holds at tt and slow_cold, and fast_hot misses it by 0.001 LSB on the
-schematic. The extracted core has not been run through the sine bench.
+limit of 0.25 LSB holds at tt and slow_cold, and fast_hot misses it by 0.007 LSB on the
+extracted core (0.0001 LSB on the schematic), so glitch_rms stands on the pending list.
+With the latches mended, the half-width trial is the one attempt that passes at
+fast_hot, by 0.017 LSB on the schematic, about what the extraction added to the unit
+switches.
 
 The half-width switch lies in the same model bins as the unit gate (nlowvt_model.5 and
 .6, pshort_model.8, all for W of 7 um and up), and the drops bench at slow_cold on it
 gave spreads of 2.1 and 2.2 uV. Its drop sigma would rise by about a third on leg 2, so
 leg 3 and up were left alone. It gained less than its charge suggests, and it needs a
-second switch cell in the layout, so it was not taken.
+second switch cell in the layout, whose rows are built on the unit gate's height, so it
+has not been drawn yet.
 
 **What is left is not the toggling gates' number.** A least-squares fit of the 19c2a02
 period errors to each bit's change, beside the three-tap fit, gives about 10 fC per
@@ -592,8 +615,9 @@ reads tens to hundreds of LSB off. In the 84c518b run legs 3 and 4 did so during
 schematic (commit 2c91066, `--schematic`) fell by about 277 LSB during code 337 at
 104.5 us and by 768 LSB (legs 9 and 8) during code 842 at 226.5 us (function_sine
 34.8 dB). The 19c2a02 run at
-fast_hot had no such event. The function_sine row runs at tt only, so CI does not see
-it. The cause in the latch has not been found.
+fast_hot had no such event. The function_sine row ran at tt only, so CI did not see
+it. The hold devices were the cause, and they are now of minimum length (see "The
+latch's hold devices were too long" above).
 
 **Drop sigma with the shared strings.** `signoff sim long/cenrad_mismatch.toml drops
 --corner slow_cold --samples 30 -j 2` on 19c2a02 (schematic core) gave a worst sigma of
