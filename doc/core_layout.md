@@ -3,16 +3,16 @@
 The core (ladder, feedback units and switch array, without the drivers) is the one
 block that is drawn. `make layout` runs layout/cenrad_core.tcl in Magic, which places
 the kit's generated devices and draws every wire, and writes
-build/layout/cenrad_core.gds in about 5 s. `make layout-plot` draws the picture below
+build/layout/cenrad_core.gds in about 2 s. `make layout-plot` draws the picture below
 with KLayout.
 
 ![The drawn core](plots/core_layout.png)
 
 The resistor array sits at the bottom, the channel of horizontal tracks above it, and
 the two switch rows at the top right (the vgn row below the vgp row, with the
-always-on strings of the low legs). The feedback
-capacitors are at the two ends of the channel. The cell is 1031 by 537 um (0.55 mm2),
-of which the resistor array with its ring of dummies takes 877 by 297 um.
+always-on strings of the low legs). The feedback capacitors are at the two ends of the
+channel. The cell is 1031 by 537 um (553,724 um2), of which the resistor array with its
+ring of dummies takes 877 by 297 um.
 
 ## Floorplan
 
@@ -108,18 +108,27 @@ metal2 between the NMOS and PMOS halves. Every group's gate lines are metal1 bar
 its top (NMOS) and bottom (PMOS), labelled with the port names. Taps run above, below
 and through the middle of each row, so every diffusion is within the latch-up distance.
 
-Legs 0 to 5 switch only their last stage (see the schematic's comment on switch
-charge). In the vgn row, legs 0 to 4 are a string of 2, 4, 8, 16 and 32 units in
-series: every unit but the last is always on, and the last is the vgn switch. The column
-between them is the split node. The same leg's vgp switch is a single unit in the vgp
-row, right under the last unit of the string, and the split node reaches it through a
-1.5 um metal4 strip beside the group. Leg 5's vgn group has an always-on unit at each
-end and the two vgn switches between them, with its two split columns strapped in
-metal2 above the leg bus; its vgp group is the two vgp switches. The always-on units
-have their own short gate bars. A metal2 line along the top of the vgn row ties their
-NMOS bars to the vdd spine, and one along the bottom ties their PMOS bars to the vss
-rail. The dummy at the end of the vgp row is a series stack of 32, with its NMOS gates
-on the vdd spine and its PMOS gates on a substrate tap.
+Legs 0 to 5 toggle only their last unit gate a side. A leg's switch charge comes from
+the gates that toggle, while its drop needs every gate in its path, so each of these
+legs keeps its old path but shares all of it except the last stage between both sides
+(doc/design_notes.md, Switch charge). Legs 0 to 4 have a string of 1, 3, 7, 15 and 31
+always-on units from the leg to a split node, and from there one unit to each virtual
+ground. In the vgn row the string and the vgn switch are one series group of 2, 4, 8,
+16 and 32 units whose last unit is the vgn switch, and the column before it is the
+split node. The vgp switch is a single unit in the vgp row, right under the last unit
+of the string, and the split node reaches it through a 1.5 um metal4 strip beside the
+group.
+
+Leg 5 is two and two: two always-on units in parallel from the leg to its split node,
+then two switches in parallel to each side. A lone unit would put about 24 uV of sigma
+on its drop at slow_cold, against the 14 uV allowed. Its vgn group has an always-on
+unit at each end and the two vgn switches between them, with its two split columns
+strapped in metal2 above the leg bus, and its vgp group is the two vgp switches.
+
+The always-on units have their own short gate bars. A metal2 line along the top of the
+vgn row ties their NMOS bars to the vdd spine, and one along the bottom ties their PMOS
+bars to the vss rail. The dummy at the end of the vgp row is a series stack of 32, with
+its NMOS gates on the vdd spine and its PMOS gates on a substrate tap.
 
 Each leg rises in metal4 from its B unit. Legs 9 to 6 go to both rows and legs 5 to 0
 stop at the vgn row. Legs 9 and 8 rise straight from their units; the others go along a
@@ -132,8 +141,10 @@ split column) and feeds the leg bus through via arrays along it.
 | vgn | 16 | 8 | 4 | 2 | 2 + 2 | 1 + 1 | 3 + 1 | 7 + 1 | 15 + 1 | 31 + 1 | |
 | vgp | 16 | 8 | 4 | 2 | 2 | 1 | 1 | 1 | 1 | 1 | 32 |
 
-Here "a + b" is a always-on units and b switches. The array holds 165 unit gates
-(224 before legs 0 to 5 shared their strings), of which 37 a side switch.
+Here "a + b" is a always-on units and b switches. The rows hold 165 unit gates, 330
+transistors in all: 37 switches a side, 59 always-on units in the strings of legs 0 to
+5 and the 32 of the dummy. Before legs 0 to 5 shared their strings there were 224, and
+every unit gate of a leg toggled.
 
 ## Star taps and wire widths
 
@@ -162,26 +173,26 @@ carries the real figures, and the bench below measures what they cost.
 
 ## Checks
 
-`signoff run signoff/cenrad_core.toml -j 3` on the working tree on top of commit
-5513401, 2026-12-22 (the layout with the ring closed and the vss rail), ended in
-SIGNOFF PASS:
+`signoff run signoff/cenrad_core.toml -j 1` on commit 91499a8 (the shared strings of
+legs 0 to 5), 2026-12-23, ended in SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | clean |
-| LVS, Magic and netgen | circuits match uniquely (415 devices after parallel and series merging, the 280 head-end dummy strips dropped as shorted) |
-| extraction | Magic, resistance and capacitance (`parasitics = "rc"`), 9,988 fF of wiring |
-| area | 548,569 um2 |
-| core_dnl, 30 mismatch samples at tt | worst 0.227 LSB (sample 30), limit 0.5 |
-| core_rebuild, nominal at every corner | worst 0.0026 LSB (fast_hot), limit 0.02 |
-| planted fault | core_dnl fails at 0.678 LSB (sample 14), 16 of 30 samples above 0.5 |
+| LVS, Magic and netgen | circuits match uniquely, 470 devices (330 transistors, 132 resistor strips, 8 MIM capacitors) and 47 ports, 291 after parallel and series merging; the 288 dummy strips (both head-end rows and the two side dummy units) are dropped as shorted |
+| extraction | Magic, resistance and capacitance (`parasitics = "rc"`), 9,322 fF and 7,818 resistors of wiring |
+| area | 553,724 um2 |
+| core_dnl, 30 mismatch samples at tt | worst 0.256 LSB (sample 3, at 512), limit 0.5 |
+| core_dnl_corners, nominal at every corner | worst 0.056 LSB (fast_hot), limit 0.5 |
+| core_rebuild, nominal at every corner | worst 0.0027 LSB (fast_hot), limit 0.02 |
+| planted fault | core_dnl_corners fails at 0.582 LSB (fast_hot) |
 
-The run took 24 minutes of wall time and 60 minutes of CPU: LVS 23 s, DRC 52 s, the
-extraction 105 s, the rows 820 s and the fault 632 s. The earlier run without the ring
-and rail (working tree on top of commit 614db2d) gave 0.261 LSB and a fault at 0.744 LSB.
-The 280 added dummy strips take their own mismatch draws, so a sample number no longer
-draws the same units as before and the two worst cases are not comparable one to one.
-`make layout` takes about 2.5 s.
+The run took 9 minutes of wall time on one core: LVS 19 s, DRC 80 s, the extraction
+141 s, the rows 434 s and the fault 107 s. The last run before the switch change (the
+CI run of commit 2c91066, 2026-12-23) gave 0.223 LSB on the 30 samples. The switch
+change took 118 transistors out, and each device takes its own mismatch draw, so a
+sample number no longer draws the same units as before and the two worst cases are not
+comparable one to one.
 
 ## The core bench
 
@@ -198,34 +209,42 @@ with cenrad/linearity.py. The project's own row core_rebuild holds the checks wi
 every .dc point of the extracted core afresh (about 1 s a point with KLU and 1 TOhm
 node shunts, 20 s with gmin stepping without them).
 
-Nominal figures at tt, each from `signoff sim ... core --corner tt --samples 0` on the
-working tree on top of commit 614db2d, 2026-12-22:
+Nominal figures at each corner on commit 91499a8, 2026-12-23. The extracted core's
+come from the sign-off run above, the schematic's from `signoff sim
+signoff/cenrad_core.toml core --corner C --schematic --samples 0 -j 1` on the same tree:
 
-| netlist | DNL (LSB) | INL (LSB) | checks against the rebuild (LSB) |
-|---|---|---|---|
-| schematic | 0.0138 at 512 | 0.0117 | 2.5e-6 |
-| extracted, capacitance only | 0.0144 at 512 | 0.0120 | 0.0007 |
-| extracted, resistance and capacitance | 0.0563 at 512 | 0.0424 | 0.0023 |
+| corner | netlist | DNL (LSB) | INL (LSB) | checks against the rebuild (LSB) |
+|---|---|---|---|---|
+| tt | schematic | 0.0138 at 512 | 0.0117 at 63 | 6.9e-6 |
+| tt | extracted, R and C | 0.0462 at 512 | 0.0368 at 808 | 0.0023 |
+| slow_cold | schematic | 0.0162 at 512 | 0.0139 at 960 | 0.0004 |
+| slow_cold | extracted, R and C | 0.0499 at 512 | 0.0381 at 800 | 0.0020 |
+| fast_hot | schematic | 0.0244 at 512 | 0.0218 at 960 | 0.0001 |
+| fast_hot | extracted, R and C | 0.0561 at 512 | 0.0447 at 808 | 0.0027 |
 
-So the drawn wires cost 0.042 LSB of DNL and 0.030 LSB of INL at the MSB transition,
-which a capacitance-only extraction would not show.
+So the drawn wires cost 0.032 to 0.034 LSB of DNL at the MSB transition and 0.023 to
+0.025 LSB of INL at every corner. One LSB is 60.9 nA of differential current at tt,
+55.1 nA at slow_cold and 69.0 nA at fast_hot.
 
-The rebuild was compared once with a `.dc` through all 1024 codes of the same
-extracted netlist (ngspice run directly on the bench's deck with the sweep widened,
-nominal, tt, 2026-12-22, 31 minutes on one core). The sweep gave DNL 0.0540 LSB at 512
-and INL 0.0406 LSB at 800, and the rebuilt codes lie within 0.0023 LSB of it at every
-code. No mismatch sample has been swept in full.
+The layout of commit 614db2d, before the dummy ring, the vss rail and the switch
+change, read 0.0563 LSB of DNL and 0.0424 LSB of INL at tt with R and C, 0.0144 and
+0.0120 with capacitance only, and the same 0.0138 on the schematic. Which of the three
+changes took the 0.010 LSB off the DNL has not been looked for. On that netlist the
+rebuild was also compared once with a `.dc` through all 1024 codes (ngspice run
+directly on the bench's deck with the sweep widened, nominal, tt, 2026-12-22, 31
+minutes on one core). The sweep gave DNL 0.0540 LSB at 512 and INL 0.0406 LSB at 800,
+and the rebuilt codes lay within 0.0023 LSB of it at every code. No mismatch sample has
+been swept in full, and the present layout has not been swept.
 
 ## Planted fault
 
 tests/faults/core_msb_riser.patch draws the MSB leg's terminal stack and riser at
-minimum width with single vias, the slip of a wire copied from a gate line. On the
-nominal extracted core at tt it moves the DNL at 512 from 0.056 to 0.507 LSB, and over
-the 30 samples the row reads 0.744 LSB. It is aimed at core_dnl_corners, the same DNL
-limit at each corner's nominal point, which needs three core runs instead of the 30
-samples: with the fault that row read 0.517, 0.460 and 0.582 LSB at tt, slow_cold and
-fast_hot (`signoff sim signoff/cenrad_core.toml core --corner C --samples 0` on a copy
-with the patch applied, 2026-12-23), so it fails at tt and fast_hot.
+minimum width with single vias, the slip of a wire copied from a gate line. It is aimed
+at core_dnl_corners, the same DNL limit at each corner's nominal point, which needs
+three core runs instead of the 30 samples. In the sign-off run above the fault moved
+the DNL at 512 to 0.517 LSB at tt, 0.460 LSB at slow_cold and 0.582 LSB at fast_hot, so
+the row fails at tt and fast_hot. Before it was aimed at that row, the fault read
+0.744 LSB over the 30 samples of core_dnl (commit 614db2d).
 
 ## In the whole circuit
 
@@ -233,9 +252,10 @@ signoff/cenrad.toml simulates the drawn core in every whole-circuit bench, extra
 with capacitance only. With resistance as well, the settle bench at tt was still in its
 operating point after 26 minutes (dynamic gmin stepping failed after 21), against about
 4 minutes with capacitance only, so the wire resistance is judged by the core's own row.
-The settling figures on the extracted core (`signoff sim signoff/cenrad.toml settle`,
-2026-12-22) are 1.144 us at tt, 1.145 us at slow_cold and 1.023 us at fast_hot, which
-leaves more than 0.35 us to the limit, so Cf stays at 7 pF.
+The settling figures on the extracted core with the shared strings (`signoff sim
+signoff/cenrad.toml settle --corner C -j 1`, commit 19c2a02, 2026-12-23) are 1.116 us
+at tt, 1.098 us at slow_cold and 0.998 us at fast_hot, which leaves more than 0.38 us to
+the limit, so Cf stays at 7 pF.
 
 Run times of ngspice alone at tt, one bench at a time with `signoff sim` on a machine
 shared with other jobs (working tree on top of commit 614db2d, 2026-12-22):
