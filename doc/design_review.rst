@@ -11,9 +11,11 @@ says so, and the item stands in ``signoff/pending``.
 Rows S1 to S8 come from a later review of the built project (its measurement scripts and
 model with their tests, the drawn core in its GDS, and the logic with its benches and
 flow), and rows P1, P4 and P5 from a review of the plan beyond the specification (the
-sine source). Neither ran a transistor simulation. Where the run that covers a row has
-not been made yet, the row names the bench and row of ``signoff/cenrad.toml`` that
-will make it.
+sine source). Rows G1 to G5 come from a review of the glitch energy plan, worked with
+small numpy models of each transition's charge through the sine bench's period average
+and fit. None of these reviews ran a transistor simulation. Where the run that covers a
+row has not been made yet, the row names the bench and row of ``signoff/cenrad.toml``
+that will make it.
 
 .. list-table::
    :header-rows: 1
@@ -304,3 +306,94 @@ will make it.
        ``function_sine``): 0.034 LSB at worst and 68.65 dB in the CI run of commit
        6e92299; ``tests/test_stimulus.py``
        (``test_reset_slots_follow_the_logic_release``).
+   * - G1
+     - A charge in proportion to each leg's unit gates (32, 16, 8, 4, 2, 4, 2, 4, 8
+       and 16 for bits 0 to 9, about 1.7 fC a gate) reproduces the sine's
+       period-error spur, -61.0 dB at bin 85 against -61.3 dB measured. Without legs 0
+       and 1 it reads -75.1 dB, while thermometer MSBs, both gate lines switched
+       together or another overlap move it by under 1 dB. The first plan blamed the
+       overlap and the PMOS line's delay.
+     - misleads: the named causes do not move the figure
+     - The glitch bench prints each transition's area less its binary-weighted part.
+       Legs 0 to 5 keep their paths of unit gates and share all of each path but the
+       last stage between both sides: strings of 1, 3, 7, 15 and 31 always-on units
+       then one switch a side for legs 0 to 4, and two always-on units then two
+       switches a side for leg 5. Each leg toggles one or two unit gates a side
+       instead of up to 32, and every leg's drop keeps its value.
+     - The switch change (commits 84c518b and 19c2a02), drawn and signed off by
+       ``signoff run signoff/cenrad_core.toml -j 1`` on commit 91499a8 (2026-12-23,
+       SIGNOFF PASS, ``core_dnl`` 0.256 LSB worst of 30). ``glitch`` bench at every
+       corner on the new switches (commit 9fdba6d, the circuit of 91499a8,
+       doc/verification.md, Glitch bench): every step of bits 0 to 3 reads 0.114 LSB
+       or less at every corner, against up to 1.26 LSB on commit e7395ec. Drops on
+       19c2a02: spreads of 0.03 to 2.66 uV over the three corners, and a worst sigma
+       of 13.7 uV on 30 samples at slow_cold (``long/cenrad_mismatch.toml``). ``inl``
+       on 3 samples at tt on 19c2a02 gave 0.280 LSB of INL and 0.259 LSB of DNL; the
+       30-sample ``inl`` run on the new switches has not been run yet. The sine bench
+       is in G2.
+   * - G2
+     - Channel charge follows the NMOS overdrive, about 0.15, 0.4 and 0.6 V at
+       slow_cold, tt and fast_hot. Charges cancelled at tt come apart by 50 to 60 % at
+       the extremes (about -66 dB), and the spur as built would read about -57 dB at
+       fast_hot.
+     - breaks a 70 dB row at the corners
+     - The charge is taken out at its source (G1) rather than cancelled, and the
+       remainder is judged at every corner.
+     - ``sine`` bench at every corner, the project's row ``glitch_rms`` (0.25 LSB,
+       judged at every corner since commit 91499a8). On the schematic core of
+       19c2a02 (``signoff sim signoff/cenrad.toml sine --corner C --schematic -j 1``,
+       2026-12-23) it read 0.221 LSB at tt, 0.154 LSB at slow_cold and 0.251 LSB at
+       fast_hot. On the drawn core extracted with capacitance only, commit 91499a8
+       (``signoff sim signoff/cenrad.toml sine --corner C --samples 0 -j 1``,
+       2026-12-23, 14 to 15 minutes a corner) it read 0.233 LSB at tt and
+       0.163 LSB at slow_cold, and it misses at fast_hot with 0.257 LSB
+       (doc/design_notes.md, Switch charge), so this row is open. The ``glitch``
+       bench prints every transition at every corner (G1). The part of bit 0's charge
+       that turns with the step is 0.058, 0.082 and 0.087 LSB at slow_cold, tt and fast_hot (0.69, 0.91
+       and 1.10 LSB before).
+   * - G3
+     - The same charges read -61.0 dBc on the 256-code record and -69.9 dBc on a
+       coprime 4096-code record, so a spur row on the short record cannot agree with
+       the model's long record. Period averaging also reads glitch spurs 1.6 to
+       3.4 dB low near 166 to 233 kHz against the held waveform.
+     - misleads
+     - The row ``glitch_rms`` judges the rms of the period-averaged error, which does
+       not depend on the record, and the spurs are printed beside it. The model plays
+       4096 codes and also prints ``glitch_rms_256_lsb`` on the sine bench's own
+       record, which must lie within 20 % of the sine bench's ``glitch_rms_lsb``.
+     - ``sine`` bench, row ``glitch_rms`` at every corner (G2). ``model`` bench
+       against the sine bench on the old switches (commit 26e63e7, nominal,
+       doc/verification.md, Glitch term): ``glitch_rms_256_lsb`` was 1.11 times the
+       sine bench at tt (0.753 against 0.680 LSB), 1.06 times at slow_cold and 1.02
+       times at fast_hot with the period of a latch upset left out. The same
+       comparison on the new switches has not been run yet.
+   * - G4
+     - The 3rd harmonic of the period error, at -74.0 dB, is not switch charge (the
+       charge model puts it at -99 dB) and not the ladder's code-dependent loading at
+       10 MHz of GBW (-87 dB).
+     - margin risk within 100 kHz
+     - Its cause is found first, by the sine bench with ideal amplifiers and with
+       ideal switches, with the 3rd harmonic (``h3_period_error_db``) printed at each
+       corner.
+     - ``long/cenrad_ideal.toml``, outside CI, recorded in doc/verification.md (Ideal
+       blocks in the sine). At tt on commit 244deed's tree (old switches, schematic
+       core, 2026-12-23) the sine read 76.09 dB and its ideal-switch variant
+       92.18 dB, so the 3rd harmonic comes from the switches. The ideal-amplifier
+       variant gave no figure (its operating point was wrong and ngspice ran past its
+       60 minutes), and the variant with both was not run. No variant has been run at
+       slow_cold or fast_hot, on the new switches or on the extracted core. The sine
+       bench itself on the new switches (G2's runs of commit 91499a8) puts the 3rd
+       harmonic at 79.45, 82.90 and 79.99 dB at tt, slow_cold and fast_hot.
+   * - G5
+     - With the virtual grounds held by sources a block bench misses the overlap
+       path: an MSB leg joins vgn to vgp through about 116 ohm for 1 to 3 ns, and the
+       grounds, kicked 10 mV apart, share about 50 fC, some 0.4 LSB of period
+       average.
+     - misleads the model
+     - The charges are measured in the whole circuit, and the model's 256-code rms
+       must match the whole circuit's within 20 %.
+     - ``glitch`` bench (single bits and major carries) and the model's glitch steps
+       (``benches/model/glitch_steps.sp``, one-code steps across each carry, played in
+       every ``model`` run), both on the whole circuit with its amplifiers and servo.
+       The glitch bench at every corner is in G1, the model against the sine bench in
+       G3.

@@ -602,6 +602,16 @@ it. The cause in the latch has not been found.
 rise is the new draw, since a sigma of 30 samples is uncertain by about 13 %. A first
 run of 5 samples gave 13.9 uV at most.
 
+**glitch_rms misses at fast_hot on the drawn core.** `signoff sim signoff/cenrad.toml
+sine --corner C --samples 0 -j 1` on commit 91499a8 (drawn core extracted with
+capacitance only, the drivers' new latch devices in) read glitch_rms_lsb 0.233 LSB at
+tt, 0.163 at slow_cold and 0.257 at fast_hot against 0.25, with sfdr_period_error_db
+73.4, 76.3 and 72.3 dB (bin 85 each). The fast_hot record has no latch event
+(sfdr_error_db 100.6 dB). The schematic core of 19c2a02 read 0.251 LSB there, so the
+drawn core adds about 0.006 LSB. The cause is the remainder described above, which no
+per-bit charge explains, and it has not been traced. No fix has been tried and the
+limit stands.
+
 **Rows kept on 19c2a02.** Drawn core extracted with capacitance only, one run a corner:
 drop spreads 0.03 and 0.34 uV at tt, 0.57 and 1.52 uV at slow_cold, 0.83 and 2.66 uV at
 fast_hot, every bias margin at least 0.39 V; settling 1.116, 1.098 and 0.998 us;
