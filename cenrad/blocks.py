@@ -385,12 +385,16 @@ def slew_rate(time, value, edges=SLEW_EDGES, hold=SLEW_HOLD):
     return float(min(rates))
 
 
-# The model reads each bit's charge from a step of one code across the carry into
-# that bit, which keeps every step as small as the sine's. A single bit's own step of
-# 2^k codes adds nonlinear settling that the sine never sees. The carry 255 to 256 is
-# played too, as a check of the superposition.
+# The model reads each bit's charge from a step across the carry into that bit, as
+# large as the sine's steps are there but no larger. A one-code step turns every lower
+# bit with the carry, where the sine's steps of tens of codes turn a few, and the
+# charge that all those legs share at once landed on the top bit (1.6 LSB too much at
+# mid-scale at tt). A single bit's own step of 2^k codes adds nonlinear settling that
+# the sine never sees. The carry into bit 8 at 256 is played the same way, as a check
+# of the superposition.
 GLITCH_BASE = 512
-GLITCH_CHECK = (255, 256)
+# codes either side of a carry: the sine's steps reach 56 codes at mid-scale
+GLITCH_REACH = 27
 
 
 def glitch_carry(bit):
@@ -398,8 +402,16 @@ def glitch_carry(bit):
     return GLITCH_BASE - 1 if bit == BITS - 1 else GLITCH_BASE + (1 << bit) - 1
 
 
-GLITCH_STEPS = [pair for bit in range(BITS) for pair in ((glitch_carry(bit), glitch_carry(bit) + 1),
-                                                         (glitch_carry(bit) + 1, glitch_carry(bit)))]
+def glitch_step(bit, carry=None):
+    """The step up across the carry into `bit`, reaching GLITCH_REACH codes either side
+    but never into the next bit."""
+    carry = glitch_carry(bit) if carry is None else carry
+    reach = min(GLITCH_REACH, (1 << bit) - 1)
+    return carry - reach, carry + 1 + reach
+
+
+GLITCH_STEPS = [pair for bit in range(BITS) for pair in (glitch_step(bit), glitch_step(bit)[::-1])]
+GLITCH_CHECK = glitch_step(BITS - 2, 255)
 GLITCH_CHECKS = [GLITCH_CHECK, GLITCH_CHECK[::-1]]
 
 
@@ -422,7 +434,7 @@ def glitch_key(old, new):
 
 
 def run_glitch(folder, header, netlist):
-    """Area of each one-code step in the whole circuit, in LSB: the output averaged over
+    """Area of each carry step in the whole circuit, in LSB: the output averaged over
     the period after the change, less the new code's settled level (as in
     cenrad.glitch)."""
     codes, places = glitch_plan()

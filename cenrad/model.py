@@ -9,7 +9,7 @@
 | step | out(t) = out0 + step y(t - t_slew), y from Re H(jw) of the closed loop | converters: AC current into vgp and out of vgn at 256 and 768 (converter_steps.txt) |
 | slewing | t_slew = step / SR - step / (step max dy/dt) where the linear rate is above SR | amplifiers alone: slew_v_per_us from an inverting stage whose output moves 0.5 V |
 | settled sample | sample = out - step (1 - y(1.99 us - t_slew)) | the step and slewing rows |
-| glitch | period average = settled sample + settling area + sum of each changed bit's charge; bit k's charge = area of the one-code step across its carry - settling area - the lower bits' charges | glitch steps in the whole circuit: glitch_{old}_{new}_lsb for the one-code steps up and down across each bit's carry (blocks.GLITCH_STEPS), and 255 to 256 each way as the check |
+| glitch | period average = settled sample + settling area + sum of each changed bit's charge; bit k's charge = area of the step across its carry - settling area - the lower bits' charges | glitch steps in the whole circuit: glitch_{old}_{new}_lsb for the steps up and down across each bit's carry, up to 27 codes either side (blocks.GLITCH_STEPS), and 228 to 283 each way as the check |
 | sine | SFDR of the period averages of 83 cycles in 4096 NCO codes (sfdr_db), of the settled samples (sfdr_settled_db), of the codes alone (sfdr_codes_db), and of the settled samples less the codes on their fitted line (sfdr_error_db); the rms of the averages less the three-tap fit on that record (glitch_rms_lsb) and on the sine bench's 256 codes (glitch_rms_256_lsb) | every row above |
 | noise | 4kT (Rp^2 Y_pp + Rn^2 Y_nn - 2 Rp Rn Y_pn) + 4kT (Rp + Rn) + e_n^2 ((1 + Rp Y_pp)^2 + (1 + Rn Y_nn)^2), integrated from 100 Hz to 100 kHz, plus the measured shares | ladder admittance Y from the fitted ladder; amplifiers alone: en_{f}hz_v; noise parts: noise_servo_uv, noise_bias_uv, noise_reference_uv, noise_other_uv |
 
@@ -242,20 +242,27 @@ class Model:
         return self.area_shares[key]
 
     def bit_charges(self):
-        """Each bit's charge up and down, in LSB of period average, from the one-code
-        steps across the carries: each step's measured area, less the model's own
-        settling area of that step, less the charges of the lower bits that turn the
-        other way. Whatever the model misses of the settling, and whatever the lower
-        bits carry into the higher ones, grows in proportion to the bit's weight, and the
-        three-tap fit takes it out again."""
+        """Each bit's charge up and down, in LSB of period average, from the steps across
+        the carries: each step's measured area, less the model's own settling area of
+        that step, less the charges of the lower bits that it turns. Whatever the model
+        misses of the settling, and whatever the lower bits carry into the higher ones,
+        grows in proportion to the bit's weight, and the three-tap fit takes it out
+        again."""
         if self.charges is None:
             up, down = np.zeros(BITS), np.zeros(BITS)
             for bit in range(BITS):
-                low = blocks.glitch_carry(bit)
-                up[bit] = self.beyond_settling(low, low + 1) - down[:bit].sum()
-                down[bit] = self.beyond_settling(low + 1, low) - up[:bit].sum()
+                low, high = blocks.glitch_step(bit)
+                lower = (1 << bit) - 1
+                up[bit] = self.beyond_settling(low, high) - self.composed(low & lower, high & lower, up, down)
+                down[bit] = self.beyond_settling(high, low) - self.composed(high & lower, low & lower, up, down)
             self.charges = up, down
         return self.charges
+
+    @staticmethod
+    def composed(old, new, up, down):
+        rising = np.array([(new & ~old) >> bit & 1 for bit in range(BITS)])
+        falling = np.array([(old & ~new) >> bit & 1 for bit in range(BITS)])
+        return float(rising @ up + falling @ down)
 
     def beyond_settling(self, old, new):
         key = blocks.glitch_key(old, new)
@@ -265,10 +272,7 @@ class Model:
 
     def charge(self, old, new):
         """Charge of a change, by superposition of its bits' charges, in LSB."""
-        up, down = self.bit_charges()
-        rising = np.array([(new & ~old) >> bit & 1 for bit in range(BITS)])
-        falling = np.array([(old & ~new) >> bit & 1 for bit in range(BITS)])
-        return float(rising @ up + falling @ down)
+        return self.composed(old, new, *self.bit_charges())
 
     def transition_area(self, old, new):
         return self.settling_area(old, new) + self.charge(old, new)

@@ -521,10 +521,10 @@ def test_superposition_holds_for_composed_carries(ideal):
 
 def test_superposition_shows_a_carry_that_breaks_it(ideal):
     charge = GATE_CHARGE_LSB * np.array(UNIT_GATES)
-    dac = model.Model(with_charges(ideal, charge, -charge, {(256, 255): -0.2}))
+    dac = model.Model(with_charges(ideal, charge, -charge, {(283, 228): -0.2}))
     left = dac.superposition()
-    assert left[(256, 255)] == pytest.approx(-0.2, abs=1e-9)
-    assert left[(255, 256)] == pytest.approx(0, abs=1e-9)
+    assert left[(283, 228)] == pytest.approx(-0.2, abs=1e-9)
+    assert left[(228, 283)] == pytest.approx(0, abs=1e-9)
 
 
 def test_model_without_glitch_areas_fails(ideal):
@@ -538,8 +538,8 @@ def test_glitch_results_need_every_transition():
     transitions = blocks.GLITCH_STEPS + blocks.GLITCH_CHECKS
     areas = np.linspace(-1, 1, len(transitions))
     results = blocks.glitch_results(transitions, areas)
-    assert results["glitch_511_512_lsb"] == pytest.approx(areas[transitions.index((511, 512))])
-    with pytest.raises(blocks.BlockError, match="255 to 256"):
+    assert results["glitch_484_539_lsb"] == pytest.approx(areas[transitions.index((484, 539))])
+    with pytest.raises(blocks.BlockError, match="228 to 283"):
         blocks.glitch_results(transitions[:-2], areas[:-2])
     with pytest.raises(blocks.BlockError):
         blocks.glitch_results(transitions, areas[:-1])
@@ -548,13 +548,16 @@ def test_glitch_results_need_every_transition():
         blocks.glitch_results(transitions, areas)
 
 
-def test_glitch_plan_measures_one_code_steps_after_the_turns():
+def test_glitch_plan_measures_carry_steps_after_the_turns():
     codes, places = blocks.glitch_plan()
     measured = [(codes[k - 1], codes[k]) for k in places]
     assert measured == blocks.GLITCH_STEPS + blocks.GLITCH_CHECKS
-    assert all(abs(new - old) == 1 for old, new in measured)
+    assert all(abs(new - old) <= 2 * blocks.GLITCH_REACH + 1 for old, new in measured)
+    assert measured[:2] == [(512, 513), (513, 512)]
+    assert (484, 539) in measured
     for bit in range(10):
         old, new = measured[2 * bit]
         assert (old ^ new) >> bit == 1
+    assert blocks.GLITCH_CHECK == (228, 283)
     turns = codes[stimulus.RESET_SLOTS:places[0] - 1]
     assert turns == [511, 512] * stimulus.GLITCH_TURNS

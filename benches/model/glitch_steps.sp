@@ -1,4 +1,4 @@
-Cenrad model block: one-code steps across each bit's carry, clock held low
+Cenrad model block: steps across each bit's carry, clock held low
 
 * The codes come from cenrad.blocks, written into the run folder as glitch_steps.inc.
 .include ../environment.inc
