@@ -499,9 +499,10 @@ twice first and stepped from code 512 the model's 256-code rms was 1.02 LSB agai
 sine bench's 0.680, and 512 to 511 composed to -0.52 LSB against 2.71 measured, since
 the steps of 256 and 512 codes of bits 8 and 9 carry a large-signal part that a sine's
 steps of a few tens of codes never have. The model now plays its own glitch steps
-deck, a one-code step across the carry into each bit, and solves the charges from the
-lowest bit up. It reads 0.753 LSB at tt (commit 26e63e7), 1.11 times the sine bench (doc/verification.md,
-"Glitch term").
+deck, a one-code step across the carry into each bit (later a step of up to 27 codes
+either side, see below), and solves the charges from the lowest bit up. On the first
+switches it read 0.753 LSB at tt (commit 26e63e7), 1.11 times the sine bench
+(doc/verification.md, "Glitch term").
 
 **The check carry is still about 1 LSB off.** 255 to 256 composes to -1.64 LSB from the
 bits' charges, which take bit 8 from 767 to 768, against -2.89 measured, and 256 to 255
@@ -509,9 +510,32 @@ is 0.97 LSB off the other way, so a bit's charge moves with the code. A fit of b
 charges to the sine bench's own areas puts bit 0 at about 0.7 LSB where the one-code
 steps give 1.05 up and -0.77 down. The cause has not been looked for.
 
-**sfdr_corners now misses at every corner.** With the glitch term the model's sine
-reads 70.45, 67.31 and 65.64 dB at slow_cold, tt and fast_hot, against 72 dB. The
-spurs are the switches' charge, which the switch change is to cut, so no row was eased.
+**sfdr_corners still missed at tt and fast_hot after the switch change.** On the first
+switches the model's sine read 70.45, 67.31 and 65.64 dB at slow_cold, tt and fast_hot.
+On commit 91499a8, with the switch change of legs 0 to 5, the sine bench's
+glitch_rms_lsb fell to 0.163, 0.233 and 0.257 LSB, but the model with one-code steps
+read 72.61, 68.11 and 66.70 dB and 1.44, 1.60 and 1.68 times the bench's rms. The
+switches' own charge was no longer the largest term, and the model's was its carry at
+mid-scale. 511 to 512 (-2.39 LSB at tt) turns all ten legs at once, and the chain of
+charges put that on bit 9, so every sine change across mid-scale read -1.5 to -1.6 LSB
+up and +1.0 to +1.1 LSB down where the bench reads -0.7 to +1.0 LSB (rms 1.34 against
+0.49 LSB over those nine periods). The model now takes each bit's charge from a step
+across its carry that reaches 27 codes either side, about the sine's own step there.
+Nominal runs on the same tree (doc/verification.md, "Glitch term"):
+
+| charges from | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| one-code steps | 72.61 dB, 1.44 | 68.11 dB, 1.60 | 66.70 dB, 1.68 |
+| steps of up to 27 codes either side | 73.03 dB, 1.57 | 72.44 dB, 1.16 | 71.92 dB, 1.08 |
+
+Each cell gives sfdr_db and glitch_rms_256_lsb against the sine bench. The model now
+meets the 20 % at tt, and sfdr_corners holds at slow_cold and tt and misses by 0.08 dB
+at fast_hot. The agreement is in the rms, not the periods: the mid-scale crossings now
+read 0.15 LSB rms against the bench's 0.49, the other periods 0.26 against 0.18, and
+slow_cold reads further off than before. The check carry (228 to 283) is still 0.57 to
+1.08 LSB off, so a bit's charge still moves with the code, and the model's sfdr_db
+stands only as well as that. The 30 samples of sfdr_total were not run with the new
+steps. No limit or row was changed.
 
 **A latch of the sine bench upset at fast_hot.** In a sine run at fast_hot (commit
 26e63e7, 2026-12-23) code 434 fell 18 LSB at the rising clock edge in the middle of its

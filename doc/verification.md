@@ -288,7 +288,7 @@ which must fail.
 The glitch bench (benches/model/glitch.sp, bench glitch of signoff/cenrad.toml) measures
 the charges that make up the sine's period-averaged error one transition at a time, in
 the whole circuit, so the path that an MSB leg opens between the virtual grounds during
-its overlap is in them. The model bench plays its own list of one-code steps instead
+its overlap is in them. The model bench plays its own steps across each carry instead
 (see "Glitch term" under "Error model"). After the four reset codes every bit goes twice to the other
 side and back (512, 511, 512, 511, 512) without being measured, then each bit steps
 from 512 and back, and then the carries 255 to 256, 511 to 512 and 767 to 768 go up
@@ -550,7 +550,7 @@ term's equation and the block result that feeds it.
 | converters and servo | benches/model/converters.sp | the whole circuit at codes 256 and 768: amp P's offset, vgp - vgn left by the servo, the reference at the core, the drop on each feedback wire, and each converter's closed-loop response from 1 Hz to 200 MHz to an AC current into vgp and out of vgn |
 | noise parts | benches/model/noise_parts.sp | the whole circuit's .noise at code 512, each resistor's share of the output noise, added up for the servo, the bias, the reference and the remaining wires |
 | amplifiers alone | benches/model/amp_noise.sp | input noise density of a follower from 100 Hz to 100 kHz, and the slew rate of an inverting stage whose output moves 0.5 V |
-| glitch steps | benches/model/glitch_steps.sp | the whole circuit with the clock held low, the area of each one-code step up and down across each bit's carry, and of 255 to 256 each way (see "Glitch term" below) |
+| glitch steps | benches/model/glitch_steps.sp | the whole circuit with the clock held low, the area of a step up and down across each bit's carry, of up to 27 codes either side, and of 228 to 283 each way (see "Glitch term" below) |
 
 The core bench reads only the core's ports, since a layout that fails LVS keeps no
 inner net names. The 30 resistances of the nodal ladder (nine series units, each leg's
@@ -735,17 +735,21 @@ converters' step responses, with slewing) and the sum of the charges of the bits
 moved, each bit with its own charge up and down.
 
 The charges come from the glitch steps block (cenrad.blocks.glitch_plan), which
-plays, with the clock held low, a step of one code up and back across the carry into
-each bit (512 to 513 for bit 0, 513 to 514 for bit 1, and so on to 767 to 768 for bit 8
-and 511 to 512 for bit 9). The area of each step, the period average less the new
-code's settled level as in cenrad/glitch.py, less the model's settling area, less the
-charges of the lower bits that turn the other way, is that bit's charge. Whatever the
-model misses of the settling, and whatever the lower bits add, grows in proportion to
-the bit's weight, which the three-tap fit removes. Every bit turns twice first, since
-the glitch bench found that the first change of a series switch stack after the
-operating point carries several LSB of extra area. The carry 255 to 256 is played
-each way as a check, and glitch_superposition_lsb is the larger of its two
-differences from the composed area.
+plays, with the clock held low, a step up and back across the carry into each bit that
+reaches 27 codes either side of it (GLITCH_REACH), or less where it would reach the
+next bit. Bit 0 steps 512 to 513, bit 1 512 to 515, bit 4 512 to 543, bit 5 516 to 571,
+bit 8 740 to 795 and bit 9 484 to 539. The sine's steps reach 56 codes at mid-scale, so
+each carry is played about as the sine meets it. The area of each step, the period
+average less the new code's settled level as in cenrad/glitch.py, less the model's
+settling area, less the charges of the lower bits that the step turns, is that bit's
+charge. Whatever the model misses of the settling, and whatever the lower bits add,
+grows in proportion to the bit's weight, which the three-tap fit removes. Every bit
+turns twice first, since the glitch bench found that the first change of a series
+switch stack after the operating point carries several LSB of extra area. The carry
+into bit 8 at 256 is played the same way (228 to 283 and back) as a check, and
+glitch_superposition_lsb is the larger of its two differences from the composed area.
+Up to commit 91499a8 every step was one code across its carry, with 255 to 256 as the
+check (doc/design_notes.md, "Error model's glitch term").
 
 The bench prints sfdr_db from the 4096 period averages, sfdr_period_error_db and
 glitch_rms_lsb from the averages less the three-tap fit on that record, and
@@ -763,78 +767,89 @@ on the check carry shows up in the superposition figure.
 
 #### Runs at tt
 
-Each model figure below comes from `signoff sim signoff/cenrad.toml model --corner tt
---samples 0 -j 1 --out /tmp/gmodel/...` on 2026-12-23, drawn core extracted with
-capacitance only. The sine bench's figure comes from `signoff sim signoff/cenrad.toml
-sine --corner tt -j 1` started on the tree of commit 2c91066 (12.5 minutes of wall
-time); its post ran after the merge of the glitch bench (44c2da7), which only adds
-h3_period_error_db. It read glitch_rms_lsb 0.680 LSB and sfdr_period_error_db 63.44 dB
-at bin 95, as on main.
+Each figure below comes from `signoff sim signoff/cenrad.toml model --corner tt
+--samples 0 -j 1` on 2026-12-23, drawn core extracted with capacitance only, on the
+commit named (the last row on the tree of 91499a8 with the carry steps of the next
+commit, run with `--out build/sim_fix_tt`). The sine bench's figures come from `signoff
+sim signoff/cenrad.toml sine --corner C --samples 0 -j 1`, also extracted: 0.680 LSB on
+commit 2c91066 (the first switches) and 0.233 LSB on commit 91499a8 (the switch change
+of legs 0 to 5).
 
-| model | glitch_rms_256_lsb | against the sine bench | glitch_rms_lsb | sfdr_db (bin) | glitch_superposition_lsb |
-|---|---|---|---|---|---|
-| settled samples only (commit 2c91066) | | | | 78.93 (271) | |
-| each bit's own step from code 512 (commit 55d4d30) | 1.021 | 1.50 | 1.055 | 62.88 (166) | 3.22 |
-| one-code steps across each carry (commit 26e63e7) | 0.753 | 1.11 | 0.786 | 67.31 (913) | 1.25 |
+| model | commit | glitch_rms_256_lsb | against the sine bench | glitch_rms_lsb | sfdr_db (bin) | glitch_superposition_lsb |
+|---|---|---|---|---|---|---|
+| settled samples only | 2c91066 | | | | 78.93 (271) | |
+| each bit's own step from code 512 | 55d4d30 | 1.021 | 1.50 | 1.055 | 62.88 (166) | 3.22 |
+| one-code steps across each carry | 26e63e7 | 0.753 | 1.11 | 0.786 | 67.31 (913) | 1.25 |
+| one-code steps, switch change | 91499a8 | 0.374 | 1.60 | 0.394 | 68.11 (1577) | 0.93 |
+| steps of up to 27 codes either side of each carry | 91499a8 with the carry steps | 0.270 | 1.16 | 0.277 | 72.44 (1635) | 0.93 |
 
-With each bit's own step (the glitch bench's plan) the areas of bits 8 and 9, steps of
-256 and 512 codes, hold a large-signal part that the sine never sees: bit 9 read -0.79
-LSB up and -1.80 down beyond the settling, and 512 to 511 composed to -0.52 LSB against
-2.71 measured. The one-code steps keep every step as small as the sine's. The same
-steps played with the code clock running (ngspice on a copy of the tt run's deck with
-the sources of `stimulus.sources` and a 5 ns step limit, 3.9 minutes against 1.4) gave
-0.7528 against 0.7535 LSB, so holding the clock low costs nothing here.
+On the first switches the bits' own steps of 256 and 512 codes held a large-signal part
+that the sine never sees, and the one-code steps brought the model to 1.11 times the
+bench. The switch change cut the bench to a third, and the one-code steps then read 1.60
+times it. The period errors of the two records, set side by side (the bench's sine.txt
+read with cenrad.period, the model's with cenrad.model's own functions), show where:
 
-Most of the remaining 11 % is in the areas, not the levels (computed from the two run
-folders with cenrad.model's own functions). The model's settled samples with the sine
-bench's own period areas give 0.678 LSB, and the bench's settled samples with the
-model's areas give 0.756. A least-squares fit of
-twenty bit charges and a settling slope to the sine bench's own 254 areas leaves 0.22
-LSB rms, so superposition describes the sine well, but its bit 0 charge is about 0.72
-LSB up and -0.70 down against 1.05 and -0.77 from the one-code steps. The check carry
-is 1.25 LSB off (255 to 256 composes to -1.64 LSB from the carry at 767 to 768, against
--2.89 measured), so the bits' charges depend on the code by about that much. Neither
-cause has been looked for.
+| periods of the 256-code record | count | sine bench rms | one-code steps | carry steps |
+|---|---|---|---|---|
+| crossing 512 | 9 | 0.485 LSB | 1.337 LSB | 0.154 LSB |
+| crossing 256 or 768 | 20 | 0.459 LSB | 0.613 LSB | 0.401 LSB |
+| all others | 227 | 0.181 LSB | 0.228 LSB | 0.258 LSB |
+
+With one-code steps every change across mid-scale read -1.5 to -1.6 LSB up and +1.0 to
++1.1 LSB down, where the bench reads -0.7 to +1.0 LSB, since 511 to 512 (-2.39 LSB)
+turns all ten legs where the sine's steps of about 56 codes turn five or six. The carry
+steps put the mid-scale crossings too low and the other periods too high, so the rms
+agrees within 20 % at tt while the periods do not, and the check carry is still 0.93
+LSB off.
+
+Two mismatch samples at tt, `signoff sim signoff/cenrad.toml model --corner tt
+--samples 2 -j 2` on commit 91499a8 (one-code steps), 546 s of wall time for the
+nominal point and both samples:
+
+| figure | sample 1 | sample 2 | nominal |
+|---|---|---|---|
+| sfdr_db | 70.53 | 70.75 | 68.11 |
+| glitch_rms_lsb | 0.302 | 0.282 | 0.394 |
+| glitch_rms_256_lsb | 0.293 | 0.273 | 0.374 |
+| glitch_superposition_lsb | 0.88 | 1.18 | 0.93 |
+| area of 511 to 512 | -1.40 LSB | -1.78 LSB | -2.39 LSB |
+
+The samples read lower than the nominal point because the one-code carry at mid-scale
+moves with the draw, and that carry sets bit 9's charge. sfdr (60 dB) and sfdr_stretch
+(66 dB) hold on both samples, and sfdr_total (72 dB) misses on both. The 30 samples were
+not run, and the samples were not run with the carry steps.
 
 #### Other corners
 
-Nominal model runs of commit 26e63e7, two corners side by side:
+Nominal runs at each corner, one at a time, on the same trees as above:
 
 | figure | slow_cold | tt | fast_hot |
 |---|---|---|---|
-| sfdr_db | 70.45 (bin 1909) | 67.31 (913) | 65.64 (913) |
+| sine bench glitch_rms_lsb (91499a8) | 0.163 | 0.233 | 0.257 |
+| one-code steps (91499a8): sfdr_db (bin) | 72.61 (1577) | 68.11 (1577) | 66.70 (1577) |
 | sfdr_settled_db | 78.93 | 78.93 | 78.93 |
-| glitch_rms_lsb | 0.635 | 0.786 | 0.939 |
-| glitch_rms_256_lsb | 0.610 | 0.753 | 0.897 |
-| glitch_superposition_lsb | 0.85 | 1.25 | 1.49 |
+| glitch_rms_lsb | 0.246 | 0.394 | 0.457 |
+| glitch_rms_256_lsb, against the sine bench | 0.234, 1.44 | 0.374, 1.60 | 0.434, 1.68 |
+| glitch_superposition_lsb | 0.58 | 0.93 | 1.10 |
+| carry steps: sfdr_db (bin) | 73.03 (1635) | 72.44 (1635) | 71.92 (1328) |
+| glitch_rms_lsb | 0.258 | 0.277 | 0.287 |
+| glitch_rms_256_lsb, against the sine bench | 0.255, 1.57 | 0.270, 1.16 | 0.279, 1.08 |
+| glitch_superposition_lsb | 0.57 | 0.93 | 1.08 |
 
-The sine bench at the same two corners (`signoff sim signoff/cenrad.toml sine --corner
-C -j 1`, tree of commit 26e63e7, 11 minutes each, side by side) read glitch_rms_lsb
-0.578 LSB at slow_cold, so the model is 1.06 times the bench there, and 1.051 LSB at
-fast_hot (0.85 times). At fast_hot one code of the record is wrong: code 434, period 27
-after the reset codes, falls 18 LSB at the rising clock edge in the middle of its period
-and is sampled 18 LSB low (sfdr_error_db 69.96 dB at bin 1). That is the latch upset
-that the func bench showed at fast_hot under a 20 ns step limit (doc/design_notes.md),
-and the sine deck runs with 50 ns. Left out of the fit, that period leaves 0.880 LSB,
-and the model reads 1.02 times that.
-
-Every corner now misses the 72 dB of sfdr_corners, and sfdr_total (72 dB on 30
-samples at tt) is expected to miss as well, since the samples share the charges. The
-locked sfdr row (60 dB) holds with room at all three corners. sfdr_stretch (66 dB on
-the 30 samples at tt) holds at tt's nominal point by 1.3 dB. The 30 samples were not run.
-Two mismatch samples (`signoff sim signoff/cenrad.toml model --corner tt --samples 2
--j 2`, tree of commit bf40743, 6 minutes) read sfdr_db 66.66 and 68.42 dB,
-glitch_rms_lsb 0.754 to 0.788 and glitch_rms_256_lsb 0.725 to 0.756 LSB, so the stretch
-row has 0.7 dB of room on the worse of two and may miss on 30. The figure follows the switches' charge (architecture, "Glitch energy"), so these
-rows wait for the switch change, and no limit was changed.
+With one-code steps sfdr_corners (72 dB) holds only at slow_cold. With the carry steps
+it holds at slow_cold and tt and misses by 0.08 dB at fast_hot. The agreement within 20 % is asked at tt, where the carry steps
+meet it. At slow_cold they read further from the bench than the one-code steps. On
+the first switches (commit 26e63e7) the model read 0.610, 0.753 and 0.897 LSB at
+slow_cold, tt and fast_hot, 1.06, 1.11 and 1.02 times the bench (fast_hot without one
+period of a latch upset), and sfdr_db 70.45, 67.31 and 65.64 dB.
 
 #### Run time
 
-The glitch steps take 41 codes (82 us) and 72 s of a model run at tt. The model run
-took 162 s at tt (commit 26e63e7) against 118 s for commit 2c91066 a few minutes
-earlier, each with four to seven other simulations on the machine, and 160 to 164 s at
-the extremes. CI runs the model bench 33 times, so the glitch steps add about 40 minutes
-of CPU time.
+The glitch steps take 41 codes (82 us) of a model run. A nominal run on commit 91499a8
+took 241 s of wall time at tt, 246 s at slow_cold and 243 s at fast_hot, and 244 s,
+258 s and 261 s with the carry steps, each with four to six sine runs of other
+work on the machine. On the first switches (commit 26e63e7) a run took 160 to 164 s
+with four to seven other simulations. CI runs the model bench 33 times.
 
 ## Logic
 
