@@ -769,8 +769,9 @@ on the check carry shows up in the superposition figure.
 
 Each figure below comes from `signoff sim signoff/cenrad.toml model --corner tt
 --samples 0 -j 1` on 2026-12-23, drawn core extracted with capacitance only, on the
-commit named (the last row on the tree of 91499a8 with the carry steps of the next
-commit, run with `--out build/sim_fix_tt`). The sine bench's figures come from `signoff
+commit named. The carry steps ran on the tree of 91499a8 with the model code of
+commit 668d8f0, whose only other changes are its tests, a docstring and the deck's
+title line. The sine bench's figures come from `signoff
 sim signoff/cenrad.toml sine --corner C --samples 0 -j 1`, also extracted: 0.680 LSB on
 commit 2c91066 (the first switches) and 0.233 LSB on commit 91499a8 (the switch change
 of legs 0 to 5).
@@ -781,7 +782,7 @@ of legs 0 to 5).
 | each bit's own step from code 512 | 55d4d30 | 1.021 | 1.50 | 1.055 | 62.88 (166) | 3.22 |
 | one-code steps across each carry | 26e63e7 | 0.753 | 1.11 | 0.786 | 67.31 (913) | 1.25 |
 | one-code steps, switch change | 91499a8 | 0.374 | 1.60 | 0.394 | 68.11 (1577) | 0.93 |
-| steps of up to 27 codes either side of each carry | 91499a8 with the carry steps | 0.270 | 1.16 | 0.277 | 72.44 (1635) | 0.93 |
+| steps of up to 27 codes either side of each carry | 668d8f0 | 0.270 | 1.16 | 0.277 | 72.44 (1635) | 0.93 |
 
 On the first switches the bits' own steps of 256 and 512 codes held a large-signal part
 that the sine never sees, and the one-code steps brought the model to 1.11 times the
