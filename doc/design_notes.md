@@ -656,9 +656,9 @@ capacitance only, the drivers' new latch devices in) read glitch_rms_lsb 0.233 L
 tt, 0.163 at slow_cold and 0.257 at fast_hot against 0.25, with sfdr_period_error_db
 73.4, 76.3 and 72.3 dB (bin 85 each). The fast_hot record has no latch event
 (sfdr_error_db 100.6 dB). The schematic core of 19c2a02 read 0.251 LSB there, so the
-drawn core adds about 0.006 LSB. The cause is the remainder described above, which no
-per-bit charge explains, and it has not been traced. No fix has been tried and the
-limit stands.
+drawn core adds about 0.006 LSB. Most of it is the remainder described above, which no
+per-bit charge explains and which has not been traced. The attempts against it are in
+the table above, and the limit stands.
 
 **Rows kept on 19c2a02.** Drawn core extracted with capacitance only, one run a corner:
 drop spreads 0.03 and 0.34 uV at tt, 0.57 and 1.52 uV at slow_cold, 0.83 and 2.66 uV at
