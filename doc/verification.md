@@ -18,7 +18,8 @@ runs each bench at tt, slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_h
 | loop | benches/loop.sp | pm_n_deg, pm_p_deg, pm_servo_deg, pm_rep_n_deg, pm_rep_p_deg (the tail replica loops), pm_deg | phase_margin |
 | noise | benches/noise.sp | vn_uvrms | noise |
 | func | benches/func.sp | err_lsb, p_mw | function, power |
-| sine | benches/sine.sp | sfdr_db, and sfdr_error_db, sfdr_period_error_db and glitch_rms_lsb (the circuit's own error in the settled samples and in the period averages, not judged) | function_sine |
+| sine | benches/sine.sp | sfdr_db, and sfdr_error_db, sfdr_period_error_db, h3_period_error_db and glitch_rms_lsb (the circuit's own error in the settled samples and in the period averages, not judged) | function_sine |
+| glitch | benches/model/glitch.sp | each single bit's and major carry's period-averaged area beyond the linear settling and its part that is not binary-weighted, the worst of each, and the carries' areas | glitch_non_binary (the project's own, 0.25 LSB) |
 | inl | benches/inl.sp | inl_lsb, dnl_lsb, vg_residual_uv, rebuild_err_lsb, hold_change_lsb | inl, dnl, inl_stretch (30 samples at tt); rebuild_err (within 0.05 LSB) and inl_settled (within 0.02 LSB), the project's own, 30 samples at tt |
 | drops | benches/drops.sp | I Ron of every leg and the dummy, and its spread on each side, in uV; vgp - vgn at codes 0 and 1023; the four bias pins of cenrad_bias and their margins over the mirrors' compliance | drop_spread_p, drop_spread_n (the project's own, design review R5); bias_margin_amp_p, bias_margin_amp_n, bias_margin_servo, bias_margin_drv (the project's own, at least 0.2 V) |
 | core (signoff/cenrad_core.toml) | benches/core.sp | dnl_lsb, inl_lsb, rebuild_err_lsb of the drawn core alone, both virtual grounds held | core_dnl (30 samples at tt); core_rebuild (the project's own, within 0.02 LSB) |
@@ -33,7 +34,9 @@ benches/stimulus/. The data lines change 100 ns after each rising clock edge, th
 passes the new code at the falling edge, and each code is sampled 10 ns before the next
 falling edge. In the func and sine benches cenrad_ctrl drives the data lines (see
 "Logic" below). The inl bench is the exception: it holds the clock low, so the latches
-pass the data lines straight through, and holds each code for 30 us (see below).
+pass the data lines straight through, and holds each code for 30 us (see below). The
+glitch bench also holds the clock low, and moves the data lines at each code's update
+time.
 
 The settle post checks every step's size before it times the step. The record's own
 LSB, the slope of a line through the settled samples against the codes, must lie
