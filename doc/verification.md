@@ -358,6 +358,33 @@ held clock within 0.016 LSB on every area but bit 8's step up, which reads -0.79
 clocked against -0.937 held. The held deck with a 5 ns step limit in place of 50 ns (4
 min 25 s) moved no area by more than 0.047 LSB (bit 8 down).
 
+### Ideal blocks in the sine
+
+The sine post also prints h3_period_error_db, the 3rd harmonic (bin 15) of the period
+error set against the fundamental, with the same two periods after reset left out.
+long/cenrad_ideal.toml plays the sine bench with blocks of long/ideal in place of the
+amplifiers (linear, 100 dB, one pole at 10 MHz of unity gain) or of the core's switches
+(each unit gate as its tt conductance, 2.365 mS NMOS and 0.144 mS PMOS, switched by its
+gate lines, with small capacitors to ground and none across). Each variant runs the
+core's schematic, so its reference is the sine bench on the schematic. Runs of
+`signoff sim ... --corner tt -j 1` on commit 244deed's tree, 2026-12-23:
+
+| run | sfdr_period_error_db (bin) | h3_period_error_db | glitch_rms_lsb | sfdr_error_db |
+|---|---|---|---|---|
+| `signoff/cenrad.toml sine --schematic` (13 min) | 68.94 (95) | 76.09 | 0.385 | 104.96 |
+| `long/cenrad_ideal.toml sine_ideal_switch` (8 min) | 84.38 (55) | 92.18 | 0.083 | 104.17 |
+| `long/cenrad_ideal.toml sine_ideal_amp` | not finished | | | |
+
+With ideal switches the 3rd harmonic drops by 16 dB, so on the schematic it comes
+from the switches and not from the amplifiers. The ideal amplifiers gave no figure.
+Their operating point left outp - outn at -0.50 V at code 512 (vgp - vgn 1.3 mV), which
+points at the null port's sign or gain in long/ideal/cenrad_amp_ideal.sp, and ngspice
+ran past signoff's 60 minutes. The variant with both ideal blocks was not run, and no
+variant was run at slow_cold or fast_hot or on the extracted core. The drawn core
+extracted with capacitance only reads 63.44 dB and 0.680 LSB (What the electrode
+sees), so its wiring adds to the switches' share. The figure on the extracted core
+with this post was not taken in the time there was.
+
 ## Start-up, stability and bias
 
 Every figure in this section comes from the schematic (every block as transistors,
