@@ -18,7 +18,8 @@ runs each bench at tt, slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_h
 | loop | benches/loop.sp | pm_n_deg, pm_p_deg, pm_servo_deg, pm_rep_n_deg, pm_rep_p_deg (the tail replica loops), pm_deg | phase_margin |
 | noise | benches/noise.sp | vn_uvrms | noise |
 | func | benches/func.sp | err_lsb, p_mw | function, power |
-| sine | benches/sine.sp | sfdr_db, and sfdr_error_db, sfdr_period_error_db and glitch_rms_lsb (the circuit's own error in the settled samples and in the period averages, not judged) | function_sine |
+| sine | benches/sine.sp | sfdr_db, and sfdr_error_db, sfdr_period_error_db, h3_period_error_db and glitch_rms_lsb (the circuit's own error in the settled samples and in the period averages, not judged) | function_sine |
+| glitch | benches/model/glitch.sp | each single bit's and major carry's period-averaged area beyond the linear settling and its part that is not binary-weighted, the worst of each, and the carries' areas | glitch_non_binary (the project's own, 0.25 LSB) |
 | inl | benches/inl.sp | inl_lsb, dnl_lsb, vg_residual_uv, rebuild_err_lsb, hold_change_lsb | inl, dnl, inl_stretch (30 samples at tt); rebuild_err (within 0.05 LSB) and inl_settled (within 0.02 LSB), the project's own, 30 samples at tt |
 | drops | benches/drops.sp | I Ron of every leg and the dummy, and its spread on each side, in uV; vgp - vgn at codes 0 and 1023; the four bias pins of cenrad_bias and their margins over the mirrors' compliance | drop_spread_p, drop_spread_n (the project's own, design review R5); bias_margin_amp_p, bias_margin_amp_n, bias_margin_servo, bias_margin_drv (the project's own, at least 0.2 V) |
 | core (signoff/cenrad_core.toml) | benches/core.sp | dnl_lsb, inl_lsb, rebuild_err_lsb of the drawn core alone, both virtual grounds held | core_dnl (30 samples at tt); core_rebuild (the project's own, within 0.02 LSB) |
@@ -33,7 +34,9 @@ benches/stimulus/. The data lines change 100 ns after each rising clock edge, th
 passes the new code at the falling edge, and each code is sampled 10 ns before the next
 falling edge. In the func and sine benches cenrad_ctrl drives the data lines (see
 "Logic" below). The inl bench is the exception: it holds the clock low, so the latches
-pass the data lines straight through, and holds each code for 30 us (see below).
+pass the data lines straight through, and holds each code for 30 us (see below). The
+glitch bench also holds the clock low, and moves the data lines at each code's update
+time.
 
 The settle post checks every step's size before it times the step. The record's own
 LSB, the slope of a line through the settled samples against the codes, must lie
@@ -354,6 +357,33 @@ long/cenrad_glitch.toml glitch_clocked --corner tt -j 1`, 4 min 46 s), agree wit
 held clock within 0.016 LSB on every area but bit 8's step up, which reads -0.791 LSB
 clocked against -0.937 held. The held deck with a 5 ns step limit in place of 50 ns (4
 min 25 s) moved no area by more than 0.047 LSB (bit 8 down).
+
+### Ideal blocks in the sine
+
+The sine post also prints h3_period_error_db, the 3rd harmonic (bin 15) of the period
+error set against the fundamental, with the same two periods after reset left out.
+long/cenrad_ideal.toml plays the sine bench with blocks of long/ideal in place of the
+amplifiers (linear, 100 dB, one pole at 10 MHz of unity gain) or of the core's switches
+(each unit gate as its tt conductance, 2.365 mS NMOS and 0.144 mS PMOS, switched by its
+gate lines, with small capacitors to ground and none across). Each variant runs the
+core's schematic, so its reference is the sine bench on the schematic. Runs of
+`signoff sim ... --corner tt -j 1` on commit 244deed's tree, 2026-12-23:
+
+| run | sfdr_period_error_db (bin) | h3_period_error_db | glitch_rms_lsb | sfdr_error_db |
+|---|---|---|---|---|
+| `signoff/cenrad.toml sine --schematic` (13 min) | 68.94 (95) | 76.09 | 0.385 | 104.96 |
+| `long/cenrad_ideal.toml sine_ideal_switch` (8 min) | 84.38 (55) | 92.18 | 0.083 | 104.17 |
+| `long/cenrad_ideal.toml sine_ideal_amp` | not finished | | | |
+
+With ideal switches the 3rd harmonic drops by 16 dB, so on the schematic it comes
+from the switches and not from the amplifiers. The ideal amplifiers gave no figure.
+Their operating point left outp - outn at -0.50 V at code 512 (vgp - vgn 1.3 mV), which
+points at the null port's sign or gain in long/ideal/cenrad_amp_ideal.sp, and ngspice
+ran past signoff's 60 minutes. The variant with both ideal blocks was not run, and no
+variant was run at slow_cold or fast_hot or on the extracted core. The drawn core
+extracted with capacitance only reads 63.44 dB and 0.680 LSB (What the electrode
+sees), so its wiring adds to the switches' share. The figure on the extracted core
+with this post was not taken in the time there was.
 
 ## Start-up, stability and bias
 
