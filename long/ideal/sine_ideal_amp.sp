@@ -53,7 +53,9 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 5n $&tstop 0 50n
+* With the transistor switches and a 50 ns step limit the output wandered by a few LSB
+* within each period, and a 5 ns limit removed it, so this deck runs at 5 ns.
+tran 1n $&tstop 0 5n
 let vout = v(outp) - v(outn)
 wrdata sine.txt vout
 .endc
