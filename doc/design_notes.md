@@ -589,6 +589,17 @@ part of it came from the switch charge after all, although a charge in proportio
 gates puts it at -99 dB. The comparison is not exact, since that run was on the extracted
 core with the first NCO.
 
+**The 3rd harmonic comes from the transistor switches.** On the new switches the sine
+with ideal switches reads the period error's 3rd harmonic at 91.1, 91.0 and 91.7 dB at
+tt, slow_cold and fast_hot, and with ideal amplifiers as well 92.1 dB at tt, against
+79.5, 82.9 and 80.0 dB for the real circuit (doc/verification.md, Ideal blocks in the
+sine). The amplifiers alone add about 1 dB. A charge per toggled gate puts it near 99 dB,
+so the cause is a switch charge that depends on the output level, and where it arises
+has not been traced. The ideal-amplifier variant first read 64 dB in its settled
+samples under the 50 ns step limit, from numerical wander of a few LSB in every period
+that a 5 ns limit removes, so it now runs at 5 ns. That run had not finished by the time
+of writing.
+
 **Drivers' latches lose a bit at fast_hot.** In three sine runs at fast_hot one or more
 legs left their side at the clock's rising edge, where the latches close with d steady,
 and came back when the latches opened a microsecond later. The sample of that code then

@@ -402,11 +402,13 @@ min 25 s) moved no area by more than 0.047 LSB (bit 8 down).
 The sine post also prints h3_period_error_db, the 3rd harmonic (bin 15) of the period
 error set against the fundamental, with the same two periods after reset left out.
 long/cenrad_ideal.toml plays the sine bench with blocks of long/ideal in place of the
-amplifiers (linear, 100 dB, one pole at 10 MHz of unity gain) or of the core's switches
+amplifiers (linear, 100 dB, one pole at 10 MHz of unity gain), of the core's switches
 (each unit gate as its tt conductance, 2.365 mS NMOS and 0.144 mS PMOS, switched by its
-gate lines, with small capacitors to ground and none across). Each variant runs the
-core's schematic, so its reference is the sine bench on the schematic. Runs of
-`signoff sim ... --corner tt -j 1` on commit 244deed's tree, 2026-12-23:
+gate lines, with small capacitors to ground and none across), or of both. Each variant
+runs the core's schematic, so its reference is the sine bench on the schematic.
+
+The first runs were on commit 244deed's tree, with the old switches (every unit gate of
+legs 0 to 5 toggled), `signoff sim ... --corner tt -j 1` on 2026-12-23:
 
 | run | sfdr_period_error_db (bin) | h3_period_error_db | glitch_rms_lsb | sfdr_error_db |
 |---|---|---|---|---|
@@ -414,15 +416,51 @@ core's schematic, so its reference is the sine bench on the schematic. Runs of
 | `long/cenrad_ideal.toml sine_ideal_switch` (8 min) | 84.38 (55) | 92.18 | 0.083 | 104.17 |
 | `long/cenrad_ideal.toml sine_ideal_amp` | not finished | | | |
 
-With ideal switches the 3rd harmonic drops by 16 dB, so on the schematic it comes
-from the switches and not from the amplifiers. The ideal amplifiers gave no figure.
-Their operating point left outp - outn at -0.50 V at code 512 (vgp - vgn 1.3 mV), which
-points at the null port's sign or gain in long/ideal/cenrad_amp_ideal.sp, and ngspice
-ran past signoff's 60 minutes. The variant with both ideal blocks was not run, and no
-variant was run at slow_cold or fast_hot or on the extracted core. The drawn core
-extracted with capacitance only reads 63.44 dB and 0.680 LSB (What the electrode
-sees), so its wiring adds to the switches' share. The figure on the extracted core
-with this post was not taken in the time there was.
+The ideal amplifiers gave no figure then, since ngspice ran past signoff's 60 minutes.
+Their operating point is sound. It is solved with every data line low (code 0), where
+outp - outn = -0.50 V is the right output, and on the present tree vgp - vgn reads
+-1.4 uV there. What held that run past 60 minutes was not traced.
+
+The runs on the new switches, where legs 0 to 5 switch only their last stage, are
+`signoff sim long/cenrad_ideal.toml BENCH --corner C --samples 0 -j 1` on commit 9fdba6d
+(1bc9075 for the ideal amplifiers at 5 ns), 2026-12-23, with two simulations of this
+tree and others on the machine. The real circuit beside them is `signoff sim
+signoff/cenrad.toml sine --corner C --samples 0 -j 1` on commit 91499a8 (the same
+circuit), with the drawn core extracted with capacitance only.
+
+| run | corner | wall time | sfdr_period_error_db (bin) | h3_period_error_db | glitch_rms_lsb | sfdr_error_db (bin) |
+|---|---|---|---|---|---|---|
+| sine, extracted core | tt | not noted | 73.40 (85) | 79.45 | 0.233 | 105.08 (1) |
+| sine, extracted core | slow_cold | not noted | 76.34 (85) | 82.90 | 0.163 | 106.47 (1) |
+| sine, extracted core | fast_hot | not noted | 72.25 (85) | 79.99 | 0.257 | 100.62 (1) |
+| sine_ideal_switch | tt | 12 min 40 s | 84.27 (55) | 91.12 | 0.083 | 104.03 (1) |
+| sine_ideal_switch | slow_cold | 11 min 47 s | 84.32 (55) | 91.01 | 0.082 | 104.33 (1) |
+| sine_ideal_switch | fast_hot | 12 min 15 s | 84.38 (55) | 91.73 | 0.079 | 100.85 (1) |
+| sine_ideal_amp, 50 ns step limit | tt | 15 min 21 s | 68.29 (81) | 70.34 | 0.482 | 64.32 (30) |
+| sine_ideal_amp, 5 ns step limit | tt | not finished after 42 min | | | | |
+| sine_ideal_both | tt | 11 min 43 s | 85.13 (55) | 92.14 | 0.075 | 108.54 (1) |
+
+Under the deck's 50 ns step limit the ideal amplifiers with the transistor switches
+read 64.32 dB in the settled samples, where every other run reads 100 dB or more. Their
+output wandered by 1 to 3 LSB within each period and was still moving at the sample.
+A 20 us run of the same deck by ngspice alone with a 5 ns limit had no such wander (in
+the second sine period the output 500 ns after the change sat 1.2 LSB off its sample,
+against 3.1 LSB at 50 ns, and the other periods agreed), so the wander is numerical and
+the variant now runs at 5 ns. With ideal switches as well it read clean at 50 ns.
+
+The switches make the 3rd harmonic. With ideal switches it sits at 91.0 to 91.7 dB
+under the fundamental at every corner, and with ideal amplifiers as well at 92.1 dB, so
+the amplifiers add about 1 dB of it on their own and 92 dB is the floor of the bench.
+The real circuit on the same switches reads 79.5, 82.9 and 80.0 dB at tt, slow_cold and
+fast_hot, 11 to 12 dB above the ideal switches. The first circuit read 74.0 dB at tt
+(extracted, first NCO) and 76.1 dB on the schematic of 244deed, against 80.7 dB on the
+schematic of 19c2a02 (doc/design_notes.md, Switch charge), so cutting the low legs'
+toggling gates took 4 to 6 dB off it, but most of it is still there. A charge in
+proportion to the toggling gates puts it near 99 dB (design review G4), so what is left
+depends on the output level in a way that a charge per bit does not. The ideal
+amplifiers with the transistor switches would show whether the amplifiers' response to
+that charge takes part. Their run at 5 ns had not finished when this was written, and
+the run at 50 ns is numerical wander, not a figure of the circuit.
 
 ## Start-up, stability and bias
 
