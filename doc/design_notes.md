@@ -636,12 +636,6 @@ part of it came from the switch charge after all, although a charge in proportio
 gates puts it at -99 dB. The comparison is not exact, since that run was on the extracted
 core with the first NCO.
 
-**glitch_rms misses at fast_hot.** The sine on commit 91499a8 (drawn core extracted
-with capacitance only, 2026-12-23) reads glitch_rms_lsb 0.233, 0.163 and 0.257 LSB at
-tt, slow_cold and fast_hot against 0.25, so fast_hot misses by 0.007 LSB. The carries
-and the MSB legs hold most of what the glitch bench still reads (doc/verification.md,
-Glitch bench), and no fix has been tried yet.
-
 **The 3rd harmonic comes from the transistor switches.** On the new switches the sine
 with ideal switches reads the period error's 3rd harmonic at 91.1, 91.0 and 91.7 dB at
 tt, slow_cold and fast_hot, and with ideal amplifiers as well 92.1 dB at tt, against
@@ -679,7 +673,8 @@ tt, 0.163 at slow_cold and 0.257 at fast_hot against 0.25, with sfdr_period_erro
 73.4, 76.3 and 72.3 dB (bin 85 each). The fast_hot record has no latch event
 (sfdr_error_db 100.6 dB). The schematic core of 19c2a02 read 0.251 LSB there, so the
 drawn core adds about 0.006 LSB. Most of it is the remainder described above, which no
-per-bit charge explains and which has not been traced. The attempts against it are in
+per-bit charge explains and which has not been traced, and the carries and the MSB legs
+hold most of what the glitch bench still reads (doc/verification.md, Glitch bench). The attempts against it are in
 the table above, and the limit stands.
 
 **Rows kept on 19c2a02.** Drawn core extracted with capacitance only, one run a corner:
