@@ -3,6 +3,7 @@
 python3 -m cenrad.plots inl OUT.png PART_FOLDER...     INL and DNL of the full play
 python3 -m cenrad.plots rebuilt OUT.png RUN_FOLDER     INL and DNL rebuilt by the inl bench
 python3 -m cenrad.plots sine OUT.png RUN_FOLDER        spectrum of the settled samples
+python3 -m cenrad.plots sine_period OUT.png RUN_FOLDER settled against period-averaged
 python3 -m cenrad.plots settle OUT.png RUN_FOLDER      the half-scale steps
 python3 -m cenrad.plots noise OUT.png RUN_FOLDER       output noise density
 python3 -m cenrad.plots model OUT.png RUN_FOLDER       the model's long-sine spectrum
@@ -16,7 +17,7 @@ import sys
 
 import numpy as np
 
-from cenrad import blocks, datasheet, linearity, model, nco, post, spectrum, stimulus
+from cenrad import blocks, datasheet, linearity, model, nco, period, post, settling, spectrum, stimulus
 from cenrad.waveform import WaveformError, read_table
 
 
@@ -79,6 +80,30 @@ def plot_sine(out, folder, label):
     plot_spectrum(out, samples, stimulus.SINE_CYCLES, "Sine of 9.77 kHz at -1 dBFS", label)
 
 
+def plot_sine_period(out, folder, label):
+    """The settled samples' spectrum beside that of the output averaged over each code
+    period less the three-tap fit, which holds the glitch energy that the electrode sees."""
+    played, table = post.sine_table(pathlib.Path(folder))
+    first, cycles = stimulus.RESET_SLOTS, stimulus.SINE_CYCLES
+    samples = settling.settled_samples(table["time"], table["vout"], len(played))[first:]
+    starts = [stimulus.update_time(k) for k in range(first, len(played))]
+    averages = period.period_averages(table["time"], table["vout"], starts, stimulus.PERIOD)
+    signal, error = period.period_error_spectrum(averages, played, first, post.SINE_START_PERIODS, cycles)
+    settled = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
+    frequency = np.arange(len(settled)) / (len(samples) * stimulus.PERIOD) / 1e3
+    rms = period.period_error_rms(averages, played, first, post.SINE_START_PERIODS) / settling.LSB_V
+    fig, axes = figure(f"Settled and period-averaged sine, glitch rms {rms:.3f} LSB", label)
+    axes.plot(frequency[1:], 10 * np.log10(np.maximum(settled / settled[cycles], 1e-15))[1:],
+              marker=".", lw=0.6, label="settled samples")
+    axes.plot(frequency[1:], 10 * np.log10(np.maximum(error / signal, 1e-15))[1:],
+              marker=".", lw=0.6, label="period average less the three-tap fit")
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("dBc")
+    axes.set_ylim(-130, 5)
+    axes.legend(loc="upper right", fontsize=8)
+    save(fig, out)
+
+
 def plot_settle(out, folder, label):
     table = post.transient(pathlib.Path(folder), "settle", ["vout"], len(stimulus.STEP_CODES))
     fig, axes = figure("Half-scale steps 256 to 768 and back", label)
@@ -133,6 +158,7 @@ PLOTS = [
     ("settle_slow_cold.png", plot_settle, "settle", "slow_cold", None),
     ("noise_tt.png", plot_noise, "noise", "tt", None),
     ("sine_tt.png", plot_sine, "sine", "tt", None),
+    ("sine_period_fast_hot.png", plot_sine_period, "sine", "fast_hot", None),
     ("model_spectrum.png", plot_model, "model", None, ("sfdr", False)),
 ]
 
@@ -205,13 +231,13 @@ def netlist_label(bench, cells, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write a datasheet plot.")
-    parser.add_argument("kind", choices=["inl", "rebuilt", "sine", "settle", "noise", "model", "all", "nco"])
+    parser.add_argument("kind", choices=["inl", "rebuilt", "sine", "sine_period", "settle", "noise", "model", "all", "nco"])
     parser.add_argument("out")
     parser.add_argument("folders", nargs="*")
     parser.add_argument("--label", default="schematic, tt")
     parser.add_argument("--config", default="signoff/cenrad.toml", help="all: the configuration that was run")
     arguments = parser.parse_args(argv)
-    single = {"rebuilt": plot_rebuilt, "sine": plot_sine, "settle": plot_settle,
+    single = {"rebuilt": plot_rebuilt, "sine": plot_sine, "sine_period": plot_sine_period, "settle": plot_settle,
               "noise": plot_noise, "model": plot_model}
     if arguments.kind == "nco":
         plot_nco(arguments.out, "reference NCO (cenrad/nco.py), equal to the RTL's codes")

@@ -243,6 +243,12 @@ playing the codes:
 
 ![Spectrum of the settled sine samples](plots/sine_tt.png)
 
+The same sine at fast_hot, the corner with the most switch charge: the settled samples
+beside the output averaged over each code period less the three-tap fit to the codes,
+which is what the electrode sees beyond the linear settling and what glitch_rms judges:
+
+![Settled and period-averaged sine at fast_hot](plots/sine_period_fast_hot.png)
+
 The error model's spectrum of the NCO's sine at 83 cycles in 4096 codes, averaged
 over each code period, for the worst of the 30 mismatch samples of the sfdr row. The
 plot solves the model again from the block results that the model bench left in that
