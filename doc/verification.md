@@ -1100,7 +1100,13 @@ latch upset, doc/design_notes.md). With KLU in the decks, the core's fault on th
 nominal runs and the agree bench without the noise parts, the run met the 40-minute
 aim. The same tree with agree_line and the latch added to signoff/pending (commit
 6ff4022) was started in CI at 12:43 UTC; the machine was shut down before it ended, so
-that run gave no result. The same tree with these documents then ran CI: CI3_RESULT
+that run gave no result. The same tree with these documents (commit b0fe51a) then ran CI from 13:27 UTC,
+with five to ten other simulations on the machine beside it the whole time. It took 115
+minutes of wall time (6871 s in `make check`) and exited 2. The core ended SIGNOFF PASS.
+The whole circuit ended SIGNOFF FAIL because the stock flow had not finished within the
+flow bench's 20 minutes, so the five flow rows got no value; the flow bench now has 45.
+agree_line read 3.989 LSB on sample 9 again, as listed, every other row passed, and the
+three faults were caught.
 
 `.ci/run` on a clean clone of commit 6e92299 with an empty HOME, on this 8-core machine
 from 05:33 UTC on 2026-12-23 with nothing else running, took 85 minutes of wall time
