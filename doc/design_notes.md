@@ -476,7 +476,7 @@ pair), which puts less charge on m and pulls it back about three times harder. T
 same run on commit 91499a8 read 68.66 dB and 0.257 LSB with no code off its line
 (doc/verification.md, "What the electrode sees").
 The agree bench on its 10 samples at tt (`signoff sim signoff/cenrad.toml agree
---corner tt --samples 10 -j 2`, same tree) then read agree_line 0.0158 to 0.0171 LSB,
+--corner tt --samples 10 -j 2`, the circuit of commit 91499a8) then read agree_line 0.0158 to 0.0171 LSB,
 sample 9 included, so agree_line and the latch left the pending list.
 
 ## Glitch bench
