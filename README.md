@@ -81,58 +81,100 @@ extraction. The sfdr rows come from the error model, fed by block benches of the
 netlist, corner and sample.
 
 Unless a row says otherwise, the figures come from `.ci/run` (that is, `make check`) on
-a clean clone of commit 2c91066 with an empty HOME (2026-12-23, 12:04 to 12:39 UTC), the
-run that CI makes. Every row of both configurations passed there but one of the
-project's own, agree_line, which read 3.989 LSB on mismatch sample 9 because one of the
-drivers' latches kept bit 2 on its old side (see below). That row is now on the pending
-list (commit 6ff4022), and doc/verification.md, "Run times", records the CI runs made
-since. All four planted faults were caught. Rows with 30
-samples are judged at tt on 30 fixed-seed mismatch samples, and the figure is the worst
-of them.
+a clean clone of commit 9b7ae77 with an empty HOME (2026-12-23, 15:44 to 16:57 UTC), the
+run that CI makes. The core's configuration ended SIGNOFF PASS. In the whole circuit
+every row of the specification passed, and three rows of the project's own missed, all
+from the switches' glitch energy at fast_hot and in the model's period-averaged sine
+(glitch_rms, sfdr_corners and sfdr_total, each on the pending list with its attempts).
+Because sfdr_corners now fails without it, signoff counted the planted open strip on
+leg 5 as unable to catch anything, so that fault is on the pending list too. Rows with
+30 samples are judged at tt on 30 fixed-seed mismatch samples, and the figure is the
+worst of them.
 
 | row | limit | tt | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
-| inl: endpoint INL, all 1024 codes rebuilt from the linearity set | 1 LSB | 0.225 (worst of 30) | | | whole circuit, core extracted (C) | met |
-| dnl | 0.5 LSB | 0.174 (worst of 30) | | | whole circuit, core extracted (C) | met |
-| core_dnl: drawn core alone, virtual grounds held | 0.5 LSB | 0.223 (worst of 30) | | | core, R and C extraction | met |
-| settling, 256 to 768 and back, to 0.5 LSB | 1.5 us | 1.116 | 1.101 | 0.999 | whole circuit, core extracted (C) | met |
+| inl: endpoint INL, all 1024 codes rebuilt from the linearity set | 1 LSB | 0.280 (worst of 30) | | | whole circuit, core extracted (C) | met |
+| dnl | 0.5 LSB | 0.259 (worst of 30) | | | whole circuit, core extracted (C) | met |
+| core_dnl: drawn core alone, virtual grounds held | 0.5 LSB | 0.256 (worst of 30) | | | core, R and C extraction | met |
+| settling, 256 to 768 and back, to 0.5 LSB | 1.5 us | 1.116 | 1.098 | 0.997 | whole circuit, core extracted (C) | met |
 | phase margin, lowest of amp N at code 0, amp P at code 1023, the servo and both tail replica loops | 55 deg | 75.8 | 83.1 | 65.9 | whole circuit, core extracted (C) | met |
 | output noise, 100 Hz to 100 kHz, code 512 (from .noise, an estimate for a clocked circuit) | 40 uVrms | 17.5 | 14.7 | 20.1 | whole circuit, core extracted (C) | met |
-| sfdr: 10.13 kHz sine at -1 dBFS, 83 cycles in 4096 codes of the NCO | 60 dB | 76.41 (worst of 30) | | | error model | met |
-| supply power (vdd and the reference input) | 2.6 mW (tt) | 2.04 | | | whole circuit, core extracted (C) | met |
-| function: carry sequence through cenrad_ctrl, largest settled error from the endpoint line | 1 LSB | 0.006 | 0.007 | 0.034 | whole circuit, core extracted (C) | met |
+| sfdr: 10.13 kHz sine at -1 dBFS, 83 cycles in 4096 codes of the NCO, averaged over each code period | 60 dB | 71.61 (worst of 30) | | | error model | met |
+| supply power (vdd and the reference input) | 2.6 mW (tt) | 2.03 | | | whole circuit, core extracted (C) | met |
+| function: carry sequence through cenrad_ctrl, largest settled error from the endpoint line | 1 LSB | 0.006 | 0.008 | 0.040 | whole circuit, core extracted (C) | met |
 | function_sine: cenrad_ctrl's NCO through the whole circuit, 5 cycles in 256 codes, SFDR of the settled samples | 60 dB (tt) | 68.65 | | | whole circuit, core extracted (C) | met |
-| startup: power-up from 0 V, settled error 20 ms later | 1 LSB | 0.025 | 0.123 | 0.047 | whole circuit, core extracted (C) | met |
-| model_agreement: model against transistors on the carry sequence | 0.25 LSB | 0.012 | 0.014 | 0.049 | error model and whole circuit | met |
+| startup: power-up from 0 V, settled error 20 ms later | 1 LSB | 0.051 | 0.101 | 0.047 | whole circuit, core extracted (C) | met |
+| model_agreement: model against transistors on the carry sequence | 0.25 LSB | 0.012 | 0.014 | 0.023 | error model and whole circuit | met |
 | logic_bench: failed checks and unknown outputs after reset | 0 | 0 (of 7731 checks) | | | RTL in Icarus | met |
 | logic_setup and logic_hold: worst slack at the slow and fast libraries, 5 % derate | 0 ns | 896.5 setup, 0.091 hold | | | routed logic, stock OpenROAD flow | met |
 | logic_route: routing violations | 0 | 0 | | | routed logic | met |
-| inl_stretch and sfdr_stretch | 0.5 LSB and 66 dB | 0.225 and 76.41 (worst of 30) | | | as above | met (stretch) |
-
+| inl_stretch and sfdr_stretch | 0.5 LSB and 66 dB | 0.280 and 71.61 (worst of 30) | | | as above | met (stretch) |
 
 The project's own rows in the same CI run:
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| rebuild_err: check codes 171, 511, 512, 852, 1023 against the rebuild | 0.05 LSB | 0.0088 (worst of 30) | | |
-| inl_settled: change over the last 10 us of a code's hold | 0.02 LSB | 0.0024 (worst of 30) | | |
+| rebuild_err: check codes 171, 511, 512, 852, 1023 against the rebuild | 0.05 LSB | 0.0091 (worst of 30) | | |
+| inl_settled: change over the last 10 us of a code's hold | 0.02 LSB | 0.0023 (worst of 30) | | |
 | startup_vg: vgp - vgn 20 ms after power-up | 200 uV | -4.2 | 7.8 | -25.7 |
 | startup_lock: time from which vgp - vgn stays within 0.1 mV | 5 ms | 0.084 | 0.500 | 0.016 |
-| drop_spread_p and drop_spread_n: I Ron spread on each side | 20 uV | 0.03 / 0.34 | 0.57 / 1.52 | 0.87 / 2.70 |
+| drop_spread_p and drop_spread_n: I Ron spread on each side | 20 uV | 0.03 / 0.34 | 0.57 / 1.52 | 0.83 / 2.66 |
 | bias margins, least of the four pins (ibdrv) | 0.2 V | 0.594 | 0.394 | 0.788 |
-| core_rebuild (drawn core) | 0.02 LSB | 0.0021 to 0.0026 over the three corners | | |
+| core_rebuild and core_dnl_corners (drawn core, nominal) | 0.02 and 0.5 LSB | 0.0023 and 0.046 | 0.0020 and 0.050 | 0.0027 and 0.056 |
 | logic_codes_sfdr: SFDR of 2^16 RTL codes, worst of six words from 100 Hz to 98 kHz | 78 dB | 78.94 | | |
-| sfdr_total: the model's sine, worst of 30 | 72 dB | 76.41 | | |
-| sfdr_corners: the model's sine, nominal | 72 dB | 78.93 | 78.93 | 78.93 |
-| agree_line: model less transistors on the carry sequence, each on its own endpoint line | 0.05 LSB | 3.989 (sample 9; the other nine 0.0156 to 0.0168), unmet, pending | | |
+| glitch_rms: the sine's period-averaged output less a three-tap fit to the codes, rms | 0.25 LSB | 0.233 | 0.163 | 0.257, unmet, pending |
+| sfdr_total: the model's period-averaged sine, worst of 30 | 72 dB | 71.61, unmet, pending | | |
+| sfdr_corners: the model's period-averaged sine, nominal | 72 dB | 72.44 | 73.03 | 71.92, unmet, pending |
+| agree_line: model less transistors on the carry sequence, each on its own endpoint line | 0.05 LSB | 0.0171 (worst of 10) | | |
 | logic_slew and logic_cap: the flow's slew and capacitance violations | 0 | 0 and 0 | | |
+| glitch_non_binary (stretch, printed): largest non-binary area over the glitch bench's transitions | 0.25 LSB | 2.32 | 1.53 | 2.75 |
 
 Printed beside them and not judged: the sine bench's sfdr_error_db (the settled samples
-less the ideal codes, 105.1 dB) and sfdr_period_error_db (the output averaged over each
-code period, less a three-tap fit to the codes, 63.4 dB at bin 95, with the first two
-periods after reset left out as a start-up transient), and agree's line-referred
-difference at the other corners (0.018 LSB at slow_cold, 0.080 LSB at fast_hot, on the
-pending list).
+less the ideal codes, 105.1, 106.5 and 100.6 dB at tt, slow_cold and fast_hot),
+sfdr_period_error_db (73.4, 76.3 and 72.3 dB, bin 85 each) and the 3rd harmonic of the
+period error (79.5, 82.9 and 80.0 dB), with the first two periods after reset left out
+as a start-up transient, and agree's line-referred difference at the other corners
+(pending row model_line_fast_hot).
+
+### Glitch energy
+
+The electrode sees the whole waveform, not the settled samples, so the sine bench also
+averages the output over each code period and fits the averages to the code and the two
+codes before it, which takes out the linear settling. What is left is the switch charge
+that is not binary-weighted. It was 0.68 LSB rms at tt when legs 0 and 1 switched stacks
+of 32 and 16 unit gates. Legs 0 to 5 now keep their series paths as always-on strings
+and toggle only the last unit gate of each side, which brought it to 0.233, 0.163 and
+0.257 LSB at tt, slow_cold and fast_hot. fast_hot still misses 0.25 LSB by 0.007. A
+schematic trial with half-width switches on legs 0 to 2 reads 0.2335 LSB there against
+0.2501 for the unit switches, but it needs a second switch cell in the drawn rows and
+is not drawn yet (doc/design_notes.md, "Switch charge"). The glitch bench prints each
+transition's area at every corner. The major carries in the CI run:
+
+| carry, up / back (LSB of period average) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 255 to 256 | -1.84 / 0.57 | -0.95 / 0.24 | -2.15 / 0.61 |
+| 511 to 512 | -2.39 / 1.81 | -1.62 / 1.34 | -2.81 / 2.02 |
+| 767 to 768 | -0.92 / 1.51 | -0.37 / 0.81 | -1.06 / 1.69 |
+
+Runs with ideal switches put the period error's 3rd harmonic at about 91 dB at every
+corner against 79.5 to 82.9 dB for the real circuit, and ideal amplifiers added about
+1 dB more, so the 3rd harmonic comes from the transistor switches
+(doc/verification.md).
+
+The error model now plays the period-averaged sine. Each bit's charge comes from a step
+of up to 27 codes either side of its carry, played in the whole circuit with the virtual
+grounds free, and its 256-code rms reads 1.16 times the sine bench at tt
+(doc/verification.md, "Glitch term"). Its sfdr_db therefore covers the real output, and
+that is why sfdr_total and sfdr_corners at fast_hot now miss 72 dB by under 0.4 dB.
+The settled samples alone still read 76.3 dB or more on every sample.
+
+The drivers' latches had long hold devices, which let a bit fall from 1 to 0 at the
+clock's rising edge. That is what sample 9 of the agree bench showed in earlier CI runs
+(code 4 read as code 0), and the sine at fast_hot lost four bits at two codes. With
+minimum-length hold devices the same sine on the same tree keeps every code, and all
+ten agree samples hold (doc/design_notes.md).
+
+### Model and faults
 
 The inl rows rest on the rebuild, which sees only errors of bit-pair form. A step that
 starts between two codes of the linearity set is rebuilt at the next code of the set
@@ -142,56 +184,33 @@ the rebuild), but not one that starts at 193 to 255 or at 641 to 767: such a ste
 rebuilt at 256 or 768 with its size kept, and no check code moves (pending row
 rebuild_pair_form, doc/verification.md "Linearity set").
 
-The sfdr rows once read a model whose sine repeated every 256 codes, so their figure
-was the codes' rounding. The model now plays one period of the
-NCO's sine at 83 cycles in 4096 codes (10.13 kHz), coprime, whose codes alone give
-78.94 dB, and prints beside sfdr_db the codes' own figure (sfdr_codes_db) and that of
-its output less the ideal codes on their fitted line (sfdr_error_db). The project's row
-sfdr_total holds sfdr_db to 72 dB on the 30 samples, sfdr_corners holds it to 72 dB at
-each corner's nominal point, and agree_line holds the model within 0.05 LSB of the
-transistors on 10 mismatch samples, each record on its own endpoint line. The error
-model beside the transistors, from the model bench run nominal at each corner and on the
-30 samples at tt in the same CI run:
+The model plays one period of the NCO's sine at 83 cycles in 4096 codes (10.13 kHz),
+coprime, whose codes alone give 78.94 dB. Beside the transistors, from the model bench
+run nominal at each corner and on the 30 samples at tt in the same CI run:
 
 | figure | model | transistors |
 |---|---|---|
-| sfdr_db, worst of 30 | 76.41 (sample 29) | |
-| sfdr_error_db, worst of 30 | 79.82 (sample 28) | |
-| INL, worst of 30 | 0.221 | 0.225 |
-| DNL, worst of 30 | 0.172 | 0.174 |
-| half-scale settling, nominal, tt, slow_cold and fast_hot | 1.110, 1.093 and 1.004 us | 1.116, 1.101 and 0.999 us |
+| sfdr_db (period average), worst of 30 | 71.61 (sample 29) | |
+| sfdr_error_db (settled), worst of 30 | 76.72 (sample 3) | |
+| INL, worst of 30 | 0.281 | 0.280 |
+| DNL, worst of 30 | 0.271 | 0.259 |
+| half-scale settling, nominal, tt, slow_cold and fast_hot | 1.109, 1.090 and 1.002 us | 1.116, 1.098 and 0.997 us |
 | output noise, nominal, tt, slow_cold and fast_hot | 17.47, 14.74 and 19.93 uVrms | 17.5, 14.7 and 20.1 uVrms |
-| carry sequence, model less transistors on their endpoint lines, samples 1 to 10 but 9 (agree_line) | 0.0168 LSB | |
+| carry sequence, model less transistors on their endpoint lines, worst of 10 (agree_line) | 0.0171 LSB | |
 
 The model's step comes from each converter's whole closed-loop response, measured from
 1 Hz so that it holds the servo's slow correction after each step, and its noise adds
-the measured shares of the servo, the bias and the reference. Its Monte Carlo (`make
-model-mc`, outside CI) puts the 90th percentile of the worst-of-30 INL at 0.156 LSB and
-DNL at 0.293 LSB, and none of its 60000 drawn ladders misses a row. The planted open
-strip on leg 5 now fails sfdr_corners (50.64 dB at fast_hot in the CI run), so it reruns
-one model run a corner rather than the 30 samples.
+the measured shares of the servo, the bias and the reference.
 
-In that run `signoff run signoff/cenrad.toml` caught its three planted faults: the
-servo's sense resistors crossed failed startup_vg (-35512 uV at fast_hot), an open strip
-in leg 5's second unit failed sfdr_corners (50.64 dB at fast_hot, 50.64 to 50.75 dB over
-the corners), and cenrad_ctrl's last table interval read towards entry 0 instead of
-the peak failed logic_bench (72 failures). `signoff run signoff/cenrad_core.toml` ended SIGNOFF
-PASS with DRC and LVS clean, and its planted fault (the MSB leg's riser at minimum width)
-failed core_dnl_corners, the locked DNL limit at each corner's nominal point, which
-needs three core runs rather than 30 samples. The whole-circuit sine plays 5 cycles in 256 codes, whose
-codes alone give 68.66 dB, so function_sine reads the rounding of a 256-code period. The
-settled samples less the ideal codes have their largest spur 105.1 dB under the
-fundamental. The electrode sees more: the period average leaves 63.4 dB (bin 95), which
-is the switches' glitch energy, and later work cuts it. The run took 35 minutes of wall
-time on eight cores (2070 s in `make check`, doc/verification.md, "Run times"), against
-an aim of 40, now that every whole-circuit deck but the noise decks solves with KLU.
-
-In sample 9 of the agree bench's carry sequence, code 4 read as code 0: bit 2's latch
-kept its old state through the clock edge. The same sample read 0.0156 LSB in the CI
-run of 6e92299, before the decks asked for KLU, and sine runs at fast_hot outside CI
-(on the schematic core) showed the same kind of upset, legs falling back for one code.
-The drivers' latches are therefore on the pending list (drv_latch) until their margin
-is found and fixed.
+In that run `signoff run signoff/cenrad.toml` caught two of its planted faults: the
+servo's sense resistors crossed failed startup_vg, and cenrad_ctrl's last table interval
+read towards entry 0 instead of the peak failed logic_bench. The open strip in leg 5's
+second unit read 51.00 to 51.24 dB on sfdr_corners over the corners, but that row fails
+at fast_hot without it, so the fault is listed as pending. `signoff run
+signoff/cenrad_core.toml` ended SIGNOFF PASS with DRC and LVS clean (470 devices), and
+its planted fault (the MSB leg's riser at minimum width) failed core_dnl_corners. The
+run took 72 minutes of wall time on eight cores (4330 s in `make check`,
+doc/verification.md, "Run times"), against an aim of 45.
 
 ![Spectrum of the settled sine samples](doc/plots/sine_tt.png)
 
@@ -207,14 +226,15 @@ samples of the drops bench at slow_cold and fast_hot, the crossings of the state
 ranges, the error model's runs and the logic's), and doc/core_layout.md the drawn core.
 
 The open items are listed in `signoff/pending`, which CI prints. No row of the
-specification is open. Among the items: the whole circuit runs on the core's
-capacitance-only extraction because it found no operating point with wire resistance,
-the core bench plays the linearity set rather than every code, a supply dip to half of
-vdd takes 6.1 ms to relock at slow_cold, the drivers' latches can lose a bit at a clock
-edge (agree_line misses on one sample), the NCO's codes fall under 78 dB within a bin of simple fractions of the clock, the
-rebuild cannot see a step that starts at codes 193 to 255 or 641 to 767, the model
-differs from the transistors by 0.080 LSB on the endpoint line at fast_hot, the core
-has no tap ring yet, and the amplifier and the servo are not drawn yet.
+specification is open. Among the items: glitch_rms at fast_hot and the model's sfdr rows
+that carry the same glitch energy, with the leg 5 fault that aims at one of them; the
+whole circuit runs on the core's capacitance-only extraction because it found no
+operating point with wire resistance; the core bench plays the linearity set rather than
+every code; a supply dip to half of vdd takes 6.1 ms to relock at slow_cold; the NCO's
+codes fall under 78 dB within a bin of simple fractions of the clock; the rebuild cannot
+see a step that starts at codes 193 to 255 or 641 to 767; the model differs from the
+transistors by 0.080 LSB on the endpoint line at fast_hot; CI takes 72 minutes against
+45; the core has no tap ring yet; and the amplifier and the servo are not drawn yet.
 
 ## Use
 

@@ -1089,6 +1089,18 @@ read 0.0056, 0.0072 and 0.034 LSB at tt, slow_cold and fast_hot, and the sine 68
 
 ## Run times
 
+`.ci/run` on a clean clone of commit 9b7ae77 with an empty HOME, on this 8-core machine
+from 15:44 UTC on 2026-12-23 with nothing else running, took 72 minutes of wall time
+(4330 s in `make check`) and exited 2. `signoff run signoff/cenrad_core.toml` ended
+SIGNOFF PASS. `signoff run signoff/cenrad.toml` ended SIGNOFF FAIL on one item: the
+planted open strip on leg 5 is aimed at sfdr_corners, which now fails at fast_hot without
+it (71.92 dB, listed), so signoff counts that fault as unable to catch anything. The
+fault itself read 51.00 to 51.24 dB. Every other failure was on the pending list
+(glitch_rms, sfdr_total and sfdr_corners). The fault is now listed too (commit fe6c3d9),
+and that tree ran CI again from 17:07 UTC. The time grew from 35 minutes, since each of
+the model bench's 33 runs plays its glitch steps (about 250 s a run against 160 s) and
+the sine runs at every corner for glitch_rms (pending row ci_time).
+
 `.ci/run` on a clean clone of commit 2c91066 with an empty HOME, on this 8-core machine
 from 12:04 UTC on 2026-12-23 with nothing else running, took 35 minutes of wall time
 (2070 s in `make check`) and exited 2. `signoff run signoff/cenrad_core.toml` ended
