@@ -83,11 +83,8 @@ def plot_sine(out, folder, label):
 def plot_sine_period(out, folder, label):
     """The settled samples' spectrum beside that of the output averaged over each code
     period less the three-tap fit, which holds the glitch energy that the electrode sees."""
-    played, table = post.sine_table(pathlib.Path(folder))
+    played, samples, averages = post.sine_periods(pathlib.Path(folder))
     first, cycles = stimulus.RESET_SLOTS, stimulus.SINE_CYCLES
-    samples = settling.settled_samples(table["time"], table["vout"], len(played))[first:]
-    starts = [stimulus.update_time(k) for k in range(first, len(played))]
-    averages = period.period_averages(table["time"], table["vout"], starts, stimulus.PERIOD)
     signal, error = period.period_error_spectrum(averages, played, first, post.SINE_START_PERIODS, cycles)
     settled = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
     frequency = np.arange(len(settled)) / (len(samples) * stimulus.PERIOD) / 1e3

@@ -310,16 +310,23 @@ def sine_samples(folder):
 SINE_START_PERIODS = 2
 
 
-def sine(folder):
+def sine_periods(folder):
+    """The played codes, the settled samples after the reset codes, and the output
+    averaged over each of those codes' periods, from the falling edge that puts the
+    code on the ladder."""
     played, table = sine_table(folder)
+    first = stimulus.RESET_SLOTS
+    samples = settling.settled_samples(table["time"], table["vout"], len(played))[first:]
+    starts = [stimulus.update_time(k) for k in range(first, len(played))]
+    averages = period.period_averages(table["time"], table["vout"], starts, stimulus.PERIOD)
+    return played, samples, averages
+
+
+def sine(folder):
+    played, samples, averages = sine_periods(folder)
     first = stimulus.RESET_SLOTS
     codes = played[first:]
     cycles = stimulus.SINE_CYCLES
-    samples = settling.settled_samples(table["time"], table["vout"], len(played))[first:]
-
-    # each code's period, from the falling edge that puts it on the ladder
-    starts = [stimulus.update_time(k) for k in range(first, len(played))]
-    averages = period.period_averages(table["time"], table["vout"], starts, stimulus.PERIOD)
     return {
         "sfdr_db": spectrum.sfdr_db(samples, cycles),
         "spur_bin": spectrum.worst_spur_bin(samples, cycles),
