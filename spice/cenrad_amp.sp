@@ -60,23 +60,24 @@ xm9b mb lb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 * class-AB control
 xmpab nb pab pa pa sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmpd2
 xmnab pa nab nb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmnd2
-xmpd1 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1/22 of xmpo
+xmpd1 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1/28 of xmpo
 xmpd2 pab pab pd pd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmpab
 xmb7 pab bn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA, simple mirror for headroom
-xmnd1 nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/22 of xmno
+xmnd1 nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/28 of xmno
 xmnd2 nab nab nd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmnab
 xmb8 nab ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA, simple mirror for headroom
 
 * output
-xmpo out pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=130 l=0.5 ad=37.7 as=37.7 pd=260.58 ps=260.58 $ about 0.3 mA quiescent, gm3 sets the third pole
-xmno out nb vss vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ as xmpo
+xmpo out pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=169 l=0.5 ad=49.01 as=49.01 pd=338.58 ps=338.58 $ about 0.46 mA quiescent, gm3 near 8 mS sets the third pole
+xmno out nb vss vss sky130_fd_pr__nfet_01v8_lvt w=57 l=0.5 ad=16.53 as=16.53 pd=114.58 ps=114.58 $ as xmpo
 
 * compensation
-* xcm1: 5.0 pF let amp P ring at the mid codes at ff, 1.9 V, 85 C, passives high
-* (1.557 us to settle); 4.05 pF left amp N 55.8 degrees at fast_hot.
-xcm1 v1 vz sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5 $ 4.5 pF, unity gain near 10 MHz with gm1
+* Cm1 is set by amp P at the mid codes. There the legs on vgp make the feedback factor
+* lag near the Rf Cf zero and the step rings, less so the faster the amplifier. The
+* output stage's gm3 and Rz hold the factor-1 loop's margin at that speed.
+xcm1 v1 vz sky130_fd_pr__cap_mim_m3_1 w=43.65 l=43.65 $ 3.8 pF, unity gain near 11 MHz with gm1
 xcm2p pa vz sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF, half of cm2
 xcm2n nb vz sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF, half of cm2
-xrz vz out vss sky130_fd_pr__res_high_po_5p73 l=32 $ 1.9 kOhm, zero near 15 MHz lifts the phase at the factor-1 crossover
+xrz vz out vss sky130_fd_pr__res_high_po_5p73 l=48 $ 2.8 kOhm, zero near 15 MHz lifts the phase at the factor-1 crossover
 
 .ends cenrad_amp
