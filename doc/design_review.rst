@@ -159,12 +159,9 @@ that will make it.
        capacitance within the 1.5 us settling limit.
      - margin risk on settling
      - Cut Rf Cf if the extracted core comes within 0.2 us of the limit.
-     - ``settle`` bench on the extracted core at every corner in CI (1.02 to 1.15 us
-       before the CI run), so Cf stays at 7 pF. At the crossing ff, 1.9 V, 85 C with
-       res and cap high the step took 1.547 us (``long/cenrad_crossings.toml``,
-       outside CI), from amp P ringing at the mid codes. With the first Miller
-       capacitor at 4.5 pF it takes 1.466 us there, and 0.999 to 1.116 us at the
-       three corners in CI.
+     - ``settle`` bench on the extracted core at every corner in CI, so Cf stays at
+       7 pF, and at the four crossings of ``long/cenrad_crossings.toml`` outside CI
+       (see V6).
    * - V5
      - Mirrored legs push the series units to the leftover slots, and a 550 um
        series link in 1 um metal1 costs 0.55 LSB of DNL.
@@ -173,6 +170,12 @@ that will make it.
        link is sized with the leg above it.
      - ``core_dnl`` on the R and C extraction, 30 samples (worst 0.223 LSB in the CI
        run of commit 0672e88), and the layout fault of a narrowed MSB riser.
+   * - V6
+     - The extracted core deepens amp P's mid-code feedback dip at ff, 1.9 V, 85 C,
+       passives high, and the step took 1.562 us.
+     - breaks settling
+     - Cm1 3.8 pF, output devices 1.3 times wider, Rz 2.8 kOhm.
+     - ``settle`` at fast_passives_high, ``long/cenrad_crossings.toml``, extracted core.
    * - S1
      - The first NCO dropped the phase's low eight bits. Its codes gave 69.3 dB only at
        words that are odd multiples of 256 (the sine bench's 1280). At 79, 81 or 83

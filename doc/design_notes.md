@@ -333,8 +333,42 @@ commit a2890b3, 2026-12-22; the locked corners of signoff/cenrad.toml with the c
 extracted, the crossings of long/cenrad_crossings.toml with the core as schematic): amp N kept only 55.8 degrees at fast_hot
 (71.0 with 5.0 pF), against a limit of 55. With 4.5 pF amp N keeps 65.7 degrees at
 fast_hot and 72.0 at ff, 1.7 V, 85 C, and the step at the passives-high crossing
-settles in 1.466 us (1.155 us at ff, 1.7 V, 85 C), so both amplifiers now use 4.5 pF.
-The margin at that crossing is 34 ns.
+settles in 1.466 us (1.155 us at ff, 1.7 V, 85 C), so both amplifiers took 4.5 pF,
+with 34 ns of margin at that crossing on the schematic core.
+
+**Amp P at the mid codes on the extracted core.** The crossing run simulated the core
+as its schematic. With the drawn core extracted (capacitance only), as sign-off
+simulates it, the 256 to 768 step at fast_passives_high took 1.562 us (commit 34110b8).
+The extraction adds wiring capacitance on vgp, which deepens the dip in amp P's
+feedback factor. A loop bench at the mid codes (outside the project, amp P broken at
+codes 256 and 768) read 76 degrees at 1.5 MHz, so the margin at crossover is not the
+problem. The phase sits near -123 degrees around 0.5 MHz, where |T| is still about 3,
+so the closed loop peaks by 1.1 dB near 0.7 MHz, and the step undershoots by 0.97 LSB
+1.34 us after the edge. Only more loop gain in that band helps, that is a faster
+amplifier, and amp N's factor-1 loop at code 0 then meets the output stage's complex
+pole pair near 14 MHz (3.7 dB of closed-loop peaking there at fast_hot even with
+4.5 pF). The output devices were made 1.3 times wider (quiescent 0.36 to 0.46 mA at
+tt, gm3 6.5 to 8.4 mS), Cm1 went from 4.5 to 3.8 pF and Rz from 1.9 to 2.8 kOhm, which
+keeps its zero near 15 MHz. The step at the crossing now takes 1.402 us, and amp N
+keeps 68.7 degrees at fast_hot with 10.5 dB of gain margin. The other attempts, on the
+same extracted core (step at fast_passives_high, amp N at code 0 at fast_hot):
+
+| change | t_settle_us | pm_deg |
+|---|---|---|
+| Cm1 4.05 pF | 1.464 | 57.0 |
+| Cm1 4.05 pF, output 1.3 times | 1.464 | 62.7 |
+| Cm1 4.05 pF, output 1.3 times, Rz 2.4 kOhm | 1.470 | 68.5 |
+| Cm1 3.8 pF, output 1.3 times | 1.397 | 58.0 |
+| Cm1 3.8 pF, output 1.5 times | 1.397 | 60.3 |
+| Cm1 3.8 pF, Rz 2.6 kOhm | 1.400 | 54.5 |
+| Cm1 3.6 pF, output 1.3 times, Rz 2.8 kOhm | 1.092 | 63.6 |
+
+A lower Rz (1.5 kOhm) or a Cm2 1.5 times larger cost margin (50.9 and 52.3 degrees with
+Cm1 4.05 pF). With Cm1 3.6 pF the undershoot sits at the 0.5 LSB band's edge (0.51
+LSB), so its settling time jumps to the first crossing of the band and says little
+about the margin. It was not taken for that reason and for its 63.6 degrees
+(`signoff sim` of scratch copies of long/cenrad_crossings.toml on commit ffdf20f,
+2026-12-24).
 
 ## Logic
 

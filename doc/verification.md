@@ -609,25 +609,24 @@ to 12.5 uV. A sigma from 30 samples is itself uncertain by about 13 %.
 
 ### Crossings
 
-`signoff sim long/cenrad_crossings.toml drops loop settle startup -j 5` ran each
+`signoff sim long/cenrad_crossings.toml drops loop settle startup -j 4` ran each
 block's shortest whole-circuit bench at four crossings of the stated ranges, on commit
-afcd2e1 (both amplifiers' first Miller capacitor at 4.5 pF), schematic core,
-2026-12-22. The rows there repeat the locked limits and the project's own, and all of
-them are met.
+089672d, 2026-12-24, with the drawn core extracted with capacitance only and the other
+blocks as schematics, as in signoff/cenrad.toml. The rows there repeat the locked
+limits and the project's own, and all of them are met.
 
 | crossing | process, supply, temperature, passives | drop spread p / n | least bias margin | startup err_lsb, t_lock_ms, vg_20ms_uv | t_settle_us | pm_deg |
 |---|---|---|---|---|---|---|
-| slow_cold_high | ss, 1.9 V, -40 C, nominal | 0.03 / 0.07 uV | 0.591 V (drv) | 0.018, 0.019, -1.2 | 0.76 | 79.3 (replicas) |
-| fast_hot_low | ff, 1.7 V, 85 C, nominal | 1.05 / 2.39 uV | 0.591 V (drv) | 0.087, 0.104, -14.5 | 1.16 | 72.0 (amp N) |
-| slow_passives_low | ss, 1.7 V, -40 C, res and cap low | 1.41 / 2.00 uV | 0.393 V (drv) | 0.012, 0.474, 4.3 | 0.69 | 61.7 (amp N) |
-| fast_passives_high | ff, 1.9 V, 85 C, res and cap high | 0.64 / 1.83 uV | 0.790 V (drv) | 0.063, 0.017, -18.7 | 1.47 | 82.3 (amp N) |
+| slow_cold_high | ss, 1.9 V, -40 C, nominal | 0.02 / 0.06 uV | 0.591 V (drv) | 0.017, 0.019, -1.2 | 0.76 | 75.3 (amp N) |
+| fast_hot_low | ff, 1.7 V, 85 C, nominal | 1.32 / 2.58 uV | 0.591 V (drv) | 0.065, 0.104, -14.5 | 1.11 | 79.1 (amp N) |
+| slow_passives_low | ss, 1.7 V, -40 C, res and cap low | 1.03 / 1.61 uV | 0.393 V (drv) | 0.013, 0.474, 4.3 | 0.69 | 64.6 (amp N) |
+| fast_passives_high | ff, 1.9 V, 85 C, res and cap high | 0.84 / 1.92 uV | 0.790 V (drv) | 0.040, 0.017, -18.7 | 1.40 | 87.7 (servo) |
 
-With the earlier 5.0 pF (commit 5513401) the step from 256 to 768 at
-fast_passives_high took 1.547 us, over the 1.5 us limit. Amp P rang near 0.8 MHz at
-the mid codes, which the loop bench (amp N at code 0, amp P at 1023) does not measure
-(doc/design_notes.md). 4.05 pF settled there in 1.359 us but left amp N 55.8 degrees
-at fast_hot, so 4.5 pF was taken, which leaves 34 ns of margin at that crossing and
-65.7 degrees at fast_hot.
+The step at fast_passives_high is the slowest, because at codes 256 and 768 the legs on
+vgp make amp P's feedback factor lag near the Rf Cf zero and the step rings near
+0.7 MHz. The loop bench measures amp P only at code 1023, so the settle bench at this
+crossing is the row that sees it (doc/design_notes.md, "Amp P at the mid codes on the
+extracted core").
 
 ### Planted circuit fault
 
