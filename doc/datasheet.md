@@ -33,6 +33,9 @@ The analog top level is the subcircuit cenrad_dac in spice/cenrad_dac.sp.
 | d0 to d9 | input | 0 to vdd | offset-binary code, d9 the MSB; must be steady around the rising edge of clk |
 | outp, outn | output | 0.4 to 0.9 V each | differential voltage output, outp - outn rising with the code |
 
+Place one cenrad_dac in an ngspice netlist. The servo's net is named null, which
+ngspice treats as a global node.
+
 The optional logic cenrad_ctrl (rtl/cenrad_ctrl.sv) drives d0 to d9 from a register or
 from a sine generator.
 
