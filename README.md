@@ -81,58 +81,60 @@ extraction. The sfdr rows come from the error model, fed by block benches of the
 netlist, corner and sample.
 
 Unless a row says otherwise, the figures come from `.ci/run` (that is, `make check`) on
-a clean clone of commit 9b7ae77 with an empty HOME (2026-12-23, 15:44 to 16:57 UTC), the
-run that CI makes. The core's configuration ended SIGNOFF PASS. In the whole circuit
-every row of the specification passed, and three rows of the project's own missed, all
-from the switches' glitch energy at fast_hot and in the model's period-averaged sine
-(glitch_rms, sfdr_corners and sfdr_total, each on the pending list with its attempts).
-Because sfdr_corners now fails without it, signoff counted the planted open strip on
-leg 5 as unable to catch anything, so that fault is on the pending list too. Rows with
-30 samples are judged at tt on 30 fixed-seed mismatch samples, and the figure is the
-worst of them.
+a clean clone of commit 56adb5c with an empty HOME (2026-12-24, 04:40 to 05:41 UTC), the
+run that CI makes. The core's configuration ended SIGNOFF PASS. The whole circuit ended
+SIGNOFF OPEN. Every row of the specification passed, and one row of the project's own
+missed, glitch_rms at fast_hot, from the switches' glitch energy (on the pending list
+with its attempts). Rows with 30 samples are judged at tt on 30 fixed-seed mismatch
+samples, and the figure is the worst of them.
 
 | row | limit | tt | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
-| inl: endpoint INL, all 1024 codes rebuilt from the linearity set | 1 LSB | 0.280 (worst of 30) | | | whole circuit, core extracted (C) | met |
-| dnl | 0.5 LSB | 0.259 (worst of 30) | | | whole circuit, core extracted (C) | met |
+| inl: endpoint INL, all 1024 codes rebuilt from the linearity set | 1 LSB | 0.279 (worst of 30) | | | whole circuit, core extracted (C) | met |
+| dnl | 0.5 LSB | 0.258 (worst of 30) | | | whole circuit, core extracted (C) | met |
 | core_dnl: drawn core alone, virtual grounds held | 0.5 LSB | 0.256 (worst of 30) | | | core, R and C extraction | met |
-| settling, 256 to 768 and back, to 0.5 LSB | 1.5 us | 1.116 | 1.098 | 0.997 | whole circuit, core extracted (C) | met |
-| phase margin, lowest of amp N at code 0, amp P at code 1023, the servo and both tail replica loops | 55 deg | 75.8 | 83.1 | 65.9 | whole circuit, core extracted (C) | met |
+| settling, 256 to 768 and back, to 0.5 LSB | 1.5 us | 0.848 | 1.057 | 0.910 | whole circuit, core extracted (C) | met |
+| phase margin, lowest of amp N at code 0, amp P at code 1023, the servo and both tail replica loops | 55 deg | 78.2 | 87.4 | 68.7 | whole circuit, core extracted (C) | met |
 | output noise, 100 Hz to 100 kHz, code 512 (from .noise, an estimate for a clocked circuit) | 40 uVrms | 17.5 | 14.7 | 20.1 | whole circuit, core extracted (C) | met |
-| sfdr: 10.13 kHz sine at -1 dBFS, 83 cycles in 4096 codes of the NCO, averaged over each code period | 60 dB | 71.61 (worst of 30) | | | error model | met |
-| supply power (vdd and the reference input) | 2.6 mW (tt) | 2.03 | | | whole circuit, core extracted (C) | met |
-| function: carry sequence through cenrad_ctrl, largest settled error from the endpoint line | 1 LSB | 0.006 | 0.008 | 0.040 | whole circuit, core extracted (C) | met |
+| sfdr: 10.13 kHz sine at -1 dBFS, 83 cycles in 4096 codes of the NCO, averaged over each code period | 60 dB | 72.43 (worst of 30) | | | error model | met |
+| supply power (vdd and the reference input) | 2.6 mW (tt) | 2.38 | | | whole circuit, core extracted (C) | met |
+| function: carry sequence through cenrad_ctrl, largest settled error from the endpoint line | 1 LSB | 0.005 | 0.006 | 0.040 | whole circuit, core extracted (C) | met |
 | function_sine: cenrad_ctrl's NCO through the whole circuit, 5 cycles in 256 codes, SFDR of the settled samples | 60 dB (tt) | 68.65 | | | whole circuit, core extracted (C) | met |
-| startup: power-up from 0 V, settled error 20 ms later | 1 LSB | 0.051 | 0.101 | 0.047 | whole circuit, core extracted (C) | met |
-| model_agreement: model against transistors on the carry sequence | 0.25 LSB | 0.012 | 0.014 | 0.023 | error model and whole circuit | met |
+| startup: power-up from 0 V, settled error 20 ms later | 1 LSB | 0.032 | 0.093 | 0.050 | whole circuit, core extracted (C) | met |
+| model_agreement: model against transistors on the carry sequence | 0.25 LSB | 0.012 | 0.014 | 0.022 | error model and whole circuit | met |
 | logic_bench: failed checks and unknown outputs after reset | 0 | 0 (of 7731 checks) | | | RTL in Icarus | met |
 | logic_setup and logic_hold: worst slack at the slow and fast libraries, 5 % derate | 0 ns | 896.5 setup, 0.091 hold | | | routed logic, stock OpenROAD flow | met |
 | logic_route: routing violations | 0 | 0 | | | routed logic | met |
-| inl_stretch and sfdr_stretch | 0.5 LSB and 66 dB | 0.280 and 71.61 (worst of 30) | | | as above | met (stretch) |
+| inl_stretch and sfdr_stretch | 0.5 LSB and 66 dB | 0.279 and 72.43 (worst of 30) | | | as above | met (stretch) |
+
+Outside CI, at the crossings of the stated ranges (`signoff sim
+long/cenrad_crossings.toml` on commit 089672d, drawn core extracted with capacitance
+only), the half-scale step takes at most 1.40 us (ff, 1.9 V, 85 C with res and cap
+high) and the lowest phase margin is 64.6 degrees (doc/verification.md, "Crossings").
 
 The project's own rows in the same CI run:
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| rebuild_err: check codes 171, 511, 512, 852, 1023 against the rebuild | 0.05 LSB | 0.0091 (worst of 30) | | |
-| inl_settled: change over the last 10 us of a code's hold | 0.02 LSB | 0.0023 (worst of 30) | | |
+| rebuild_err: check codes 171, 511, 512, 852, 1023 against the rebuild | 0.05 LSB | 0.0077 (worst of 30) | | |
+| inl_settled: change over the last 10 us of a code's hold | 0.02 LSB | 0.0020 (worst of 30) | | |
 | startup_vg: vgp - vgn 20 ms after power-up | 200 uV | -4.2 | 7.8 | -25.7 |
 | startup_lock: time from which vgp - vgn stays within 0.1 mV | 5 ms | 0.084 | 0.500 | 0.016 |
 | drop_spread_p and drop_spread_n: I Ron spread on each side | 20 uV | 0.03 / 0.34 | 0.57 / 1.52 | 0.83 / 2.66 |
 | bias margins, least of the four pins (ibdrv) | 0.2 V | 0.594 | 0.394 | 0.788 |
 | core_rebuild and core_dnl_corners (drawn core, nominal) | 0.02 and 0.5 LSB | 0.0023 and 0.046 | 0.0020 and 0.050 | 0.0027 and 0.056 |
 | logic_codes_sfdr: SFDR of 2^16 RTL codes, worst of six words from 100 Hz to 98 kHz | 78 dB | 78.94 | | |
-| glitch_rms: the sine's period-averaged output less a three-tap fit to the codes, rms | 0.25 LSB | 0.233 | 0.163 | 0.257, unmet, pending |
-| sfdr_total: the model's period-averaged sine, worst of 30 | 72 dB | 71.61, unmet, pending | | |
-| sfdr_corners: the model's period-averaged sine, nominal | 72 dB | 72.44 | 73.03 | 71.92, unmet, pending |
-| agree_line: model less transistors on the carry sequence, each on its own endpoint line | 0.05 LSB | 0.0171 (worst of 10) | | |
+| glitch_rms: the sine's period-averaged output less a three-tap fit to the codes, rms | 0.25 LSB | 0.231 | 0.160 | 0.256, unmet, pending |
+| sfdr_total: the model's period-averaged sine, worst of 30 | 72 dB | 72.43 | | |
+| sfdr_corners: the model's period-averaged sine, nominal | 72 dB | 73.28 | 73.76 | 72.14 |
+| agree_line: model less transistors on the carry sequence, each on its own endpoint line | 0.05 LSB | 0.0165 (worst of 10) | | |
 | logic_slew and logic_cap: the flow's slew and capacitance violations | 0 | 0 and 0 | | |
-| glitch_non_binary (stretch, printed): largest non-binary area over the glitch bench's transitions | 0.25 LSB | 2.32 | 1.53 | 2.75 |
+| glitch_non_binary (stretch, printed): largest non-binary area over the glitch bench's transitions | 0.25 LSB | 2.32 | 1.49 | 2.74 |
 
 Printed beside them and not judged: the sine bench's sfdr_error_db (the settled samples
-less the ideal codes, 105.1, 106.5 and 100.6 dB at tt, slow_cold and fast_hot),
-sfdr_period_error_db (73.4, 76.3 and 72.3 dB, bin 85 each) and the 3rd harmonic of the
-period error (79.5, 82.9 and 80.0 dB), with the first two periods after reset left out
+less the ideal codes, 106.6, 107.9 and 101.8 dB at tt, slow_cold and fast_hot),
+sfdr_period_error_db (73.3, 76.3 and 72.2 dB, bin 85 each) and the 3rd harmonic of the
+period error (79.2, 82.4 and 79.7 dB), with the first two periods after reset left out
 as a start-up transient, and agree's line-referred difference at the other corners
 (pending row model_line_fast_hot).
 
@@ -143,8 +145,8 @@ averages the output over each code period and fits the averages to the code and 
 codes before it, which takes out the linear settling. What is left is the switch charge
 that is not binary-weighted. It was 0.68 LSB rms at tt when legs 0 and 1 switched stacks
 of 32 and 16 unit gates. Legs 0 to 5 now keep their series paths as always-on strings
-and toggle only the last unit gate of each side, which brought it to 0.233, 0.163 and
-0.257 LSB at tt, slow_cold and fast_hot. fast_hot still misses 0.25 LSB by 0.007. A
+and toggle only the last unit gate of each side, which brought it to 0.231, 0.160 and
+0.256 LSB at tt, slow_cold and fast_hot. fast_hot still misses 0.25 LSB by 0.006. A
 schematic trial with half-width switches on legs 0 to 2 reads 0.2335 LSB there against
 0.2501 for the unit switches, but it needs a second switch cell in the drawn rows and
 is not drawn yet (doc/design_notes.md, "Switch charge"). The glitch bench prints each
@@ -152,21 +154,22 @@ transition's area at every corner. The major carries in the CI run:
 
 | carry, up / back (LSB of period average) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 255 to 256 | -1.84 / 0.57 | -0.95 / 0.24 | -2.15 / 0.61 |
-| 511 to 512 | -2.39 / 1.81 | -1.62 / 1.34 | -2.81 / 2.02 |
-| 767 to 768 | -0.92 / 1.51 | -0.37 / 0.81 | -1.06 / 1.69 |
+| 255 to 256 | -1.30 / 0.57 | -0.93 / 0.24 | -2.14 / 0.61 |
+| 511 to 512 | -2.39 / 1.81 | -1.57 / 1.34 | -2.80 / 2.01 |
+| 767 to 768 | -0.91 / 1.50 | -0.38 / 0.80 | -1.05 / 1.68 |
 
-Runs with ideal switches put the period error's 3rd harmonic at about 91 dB at every
-corner against 79.5 to 82.9 dB for the real circuit, and ideal amplifiers added about
-1 dB more, so the 3rd harmonic comes from the transistor switches
+Runs with ideal switches, on the amplifiers before commit 089672d, put the period
+error's 3rd harmonic at about 91 dB at every corner against 79.5 to 82.9 dB for the
+real circuit then, and ideal amplifiers added about 1 dB more, so the 3rd harmonic comes from the transistor switches
 (doc/verification.md).
 
 The error model now plays the period-averaged sine. Each bit's charge comes from a step
 of up to 27 codes either side of its carry, played in the whole circuit with the virtual
 grounds free, and its 256-code rms reads 1.16 times the sine bench at tt
-(doc/verification.md, "Glitch term"). Its sfdr_db therefore covers the real output, and
-that is why sfdr_total and sfdr_corners at fast_hot now miss 72 dB by under 0.4 dB.
-The settled samples alone still read 76.3 dB or more on every sample.
+(doc/verification.md, "Glitch term"). Its sfdr_db therefore covers the real output. It
+reads 72.43 dB on the worst of the 30 samples and 72.14 dB nominal at fast_hot, against
+the 72 dB of sfdr_total and sfdr_corners. The settled samples alone read 76.3 dB or more
+on every sample.
 
 The drivers' latches had long hold devices, which let a bit fall from 1 to 0 at the
 clock's rising edge. That is what sample 9 of the agree bench showed in earlier CI runs
@@ -190,26 +193,25 @@ run nominal at each corner and on the 30 samples at tt in the same CI run:
 
 | figure | model | transistors |
 |---|---|---|
-| sfdr_db (period average), worst of 30 | 71.61 (sample 29) | |
+| sfdr_db (period average), worst of 30 | 72.43 (sample 29) | |
 | sfdr_error_db (settled), worst of 30 | 76.72 (sample 3) | |
-| INL, worst of 30 | 0.281 | 0.280 |
-| DNL, worst of 30 | 0.271 | 0.259 |
-| half-scale settling, nominal, tt, slow_cold and fast_hot | 1.109, 1.090 and 1.002 us | 1.116, 1.098 and 0.997 us |
-| output noise, nominal, tt, slow_cold and fast_hot | 17.47, 14.74 and 19.93 uVrms | 17.5, 14.7 and 20.1 uVrms |
-| carry sequence, model less transistors on their endpoint lines, worst of 10 (agree_line) | 0.0171 LSB | |
+| INL, worst of 30 | 0.281 | 0.279 |
+| DNL, worst of 30 | 0.271 | 0.258 |
+| half-scale settling, nominal, tt, slow_cold and fast_hot | 0.849, 1.048 and 0.912 us | 0.848, 1.057 and 0.910 us |
+| output noise, nominal, tt, slow_cold and fast_hot | 17.45, 14.72 and 19.92 uVrms | 17.5, 14.7 and 20.1 uVrms |
+| carry sequence, model less transistors on their endpoint lines, worst of 10 (agree_line) | 0.0165 LSB | |
 
 The model's step comes from each converter's whole closed-loop response, measured from
 1 Hz so that it holds the servo's slow correction after each step, and its noise adds
 the measured shares of the servo, the bias and the reference.
 
-In that run `signoff run signoff/cenrad.toml` caught two of its planted faults: the
-servo's sense resistors crossed failed startup_vg, and cenrad_ctrl's last table interval
-read towards entry 0 instead of the peak failed logic_bench. The open strip in leg 5's
-second unit read 51.00 to 51.24 dB on sfdr_corners over the corners, but that row fails
-at fast_hot without it, so the fault is listed as pending. `signoff run
+In that run `signoff run signoff/cenrad.toml` caught all three of its planted faults.
+The servo's sense resistors crossed failed startup_vg, cenrad_ctrl's last table interval
+read towards entry 0 instead of the peak failed logic_bench, and the open strip in leg
+5's second unit read 50.98 to 51.22 dB on sfdr_corners over the corners. `signoff run
 signoff/cenrad_core.toml` ended SIGNOFF PASS with DRC and LVS clean (470 devices), and
 its planted fault (the MSB leg's riser at minimum width) failed core_dnl_corners. The
-run took 72 minutes of wall time on eight cores (4330 s in `make check`,
+run took 61 minutes of wall time on eight cores (3638 s in `make check`,
 doc/verification.md, "Run times"), against an aim of 45.
 
 ![Spectrum of the settled sine samples](doc/plots/sine_tt.png)
@@ -226,14 +228,14 @@ samples of the drops bench at slow_cold and fast_hot, the crossings of the state
 ranges, the error model's runs and the logic's), and doc/core_layout.md the drawn core.
 
 The open items are listed in `signoff/pending`, which CI prints. No row of the
-specification is open. Among the items: glitch_rms at fast_hot and the model's sfdr rows
-that carry the same glitch energy, with the leg 5 fault that aims at one of them; the
+specification is open. Among the items: glitch_rms at fast_hot; the amplifier's
+nulling resistor, which sits far above the 1/gm3 that the specification names; the
 whole circuit runs on the core's capacitance-only extraction because it found no
 operating point with wire resistance; the core bench plays the linearity set rather than
 every code; a supply dip to half of vdd takes 6.1 ms to relock at slow_cold; the NCO's
 codes fall under 78 dB within a bin of simple fractions of the clock; the rebuild cannot
 see a step that starts at codes 193 to 255 or 641 to 767; the model differs from the
-transistors by 0.080 LSB on the endpoint line at fast_hot; CI takes 72 minutes against
+transistors by 0.080 LSB on the endpoint line at fast_hot; CI takes 61 minutes against
 45; the core has no tap ring yet; and the amplifier and the servo are not drawn yet.
 
 ## Use

@@ -342,7 +342,7 @@ simulates it, the 256 to 768 step at fast_passives_high took 1.562 us (commit 34
 The extraction adds wiring capacitance on vgp, which deepens the dip in amp P's
 feedback factor. A loop bench at the mid codes (outside the project, amp P broken at
 codes 256 and 768) read 76 degrees at 1.5 MHz, so the margin at crossover is not the
-problem. The phase sits near -123 degrees around 0.5 MHz, where |T| is still about 3,
+problem. The phase sits near -123 degrees from 0.4 to 0.6 MHz, where |T| is still 3 to 5,
 so the closed loop peaks by 1.1 dB near 0.7 MHz, and the step undershoots by 0.97 LSB
 1.34 us after the edge. Only more loop gain in that band helps, that is a faster
 amplifier, and amp N's factor-1 loop at code 0 then meets the output stage's complex
@@ -369,6 +369,11 @@ LSB), so its settling time jumps to the first crossing of the band and says litt
 about the margin. It was not taken for that reason and for its 63.6 degrees
 (`signoff sim` of scratch copies of long/cenrad_crossings.toml on commit ffdf20f,
 2026-12-24).
+The change moved none of the listed misses the wrong way. In the CI run of commit
+56adb5c glitch_rms at fast_hot reads 0.256 LSB (0.257 before), and the model's
+period-averaged sine 72.43 dB on the worst of 30 samples at tt and 72.14 dB nominal at
+fast_hot (71.61 and 71.92 before), so sfdr_total and sfdr_corners hold again. Supply
+power at tt rose from 2.03 to 2.38 mW against 2.6.
 
 ## Logic
 

@@ -1088,6 +1088,15 @@ read 0.0056, 0.0072 and 0.034 LSB at tt, slow_cold and fast_hot, and the sine 68
 
 ## Run times
 
+`.ci/run` on a clean clone of commit 56adb5c with an empty HOME, on this 8-core machine
+from 04:40 UTC on 2026-12-24 with nothing else running, took 61 minutes of wall time
+(3638 s in `make check`) and exited 0. `signoff run signoff/cenrad_core.toml` ended
+SIGNOFF PASS (DRC 88 s, LVS 19 s, extraction 140 s, the rows 384 s, the fault 76 s).
+`signoff run signoff/cenrad.toml` spent 3333 s on its rows and 302 s on its three
+faults, all caught, and ended SIGNOFF OPEN on glitch_rms at fast_hot alone, which is
+listed. That is 11 minutes less than the run of 9b7ae77 below; which benches gained has
+not been looked into.
+
 `.ci/run` on a clean clone of commit 9b7ae77 with an empty HOME, on this 8-core machine
 from 15:44 UTC on 2026-12-23 with nothing else running, took 72 minutes of wall time
 (4330 s in `make check`) and exited 2. `signoff run signoff/cenrad_core.toml` ended
