@@ -160,8 +160,8 @@ transition's area at every corner. The major carries in the CI run:
 
 Runs with ideal switches, on the amplifiers before commit 089672d, put the period
 error's 3rd harmonic at about 91 dB at every corner against 79.5 to 82.9 dB for the
-real circuit then, and ideal amplifiers added about 1 dB more, so the 3rd harmonic comes from the transistor switches
-(doc/verification.md).
+real circuit then, and ideal amplifiers added about 1 dB more, so the 3rd harmonic
+comes from the transistor switches (doc/verification.md).
 
 The error model now plays the period-averaged sine. Each bit's charge comes from a step
 of up to 27 codes either side of its carry, played in the whole circuit with the virtual

@@ -369,6 +369,7 @@ LSB), so its settling time jumps to the first crossing of the band and says litt
 about the margin. It was not taken for that reason and for its 63.6 degrees
 (`signoff sim` of scratch copies of long/cenrad_crossings.toml on commit ffdf20f,
 2026-12-24).
+
 The change moved none of the listed misses the wrong way. In the CI run of commit
 56adb5c glitch_rms at fast_hot reads 0.256 LSB (0.257 before), and the model's
 period-averaged sine 72.43 dB on the worst of 30 samples at tt and 72.14 dB nominal at
